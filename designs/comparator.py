@@ -1,0 +1,70 @@
+"""Specification of the hysteretic comparator of the resistance-to-period oscillator."""
+
+from sizer.spec import ComparatorSpec, Corner, DeviceGroup, Row
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def _corners() -> tuple[Corner, ...]:
+    return (
+        Corner("tt", "tt", 1.80, 27),
+        Corner("ss_cold", "ss", 1.62, -40, "high", "high"),
+        Corner("ss_hot", "ss", 1.62, 125, "high", "high"),
+        Corner("ff_cold", "ff", 1.98, -40, "low", "low"),
+        Corner("ff_hot", "ff", 1.98, 125, "low", "low"),
+    )
+
+
+def _rows() -> tuple[Row, ...]:
+    every = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+    return (
+        Row("offset_sigma", "trip.offset_mv", "mV", "input offset, standard deviation of 40 mismatch samples",
+            maximum=3, samples=40, statistic="sigma", corners=every),
+        Row("offset_spread", "trip.offset_mv", "mV",
+            "input offset, mean -3 sigma and mean +3 sigma of 40 mismatch samples",
+            minimum=-9, maximum=9, samples=40, statistic="3sigma", corners=every),
+        Row("hysteresis", "trip.hysteresis_mv", "mV", "upper trip point minus lower trip point",
+            minimum=14, maximum=26),
+        Row("delay_rise", "delay.rise_ns", "ns", "50% input to 50% output, 10 mV overdrive, 100 fF load",
+            maximum=50),
+        Row("delay_fall", "delay.fall_ns", "ns", "50% input to 50% output, 10 mV overdrive, 100 fF load",
+            maximum=50),
+        Row("supply_current", "supply.current_ua", "uA",
+            "static supply current, reference included, worst of both output states", maximum=20),
+        Row("bounce_shift", "bounce.shift_mv", "mV",
+            "largest shift of either trip point while the counter bounces VDD and ground", maximum=5),
+        Row("bounce_level", "bounce.ripple_mvpp", "mVpp",
+            "peak-to-peak 20 MHz square wave on VDD and on ground, each printed", minimum=100),
+        Row("area", "comparator.area_um2", "um2", "bounding box of the comparator layout",
+            maximum=2500, cell=None),
+        Row("hysteresis_mismatch", "trip.hysteresis_mv", "mV", "hysteresis of every one of 40 mismatch samples",
+            minimum=14, maximum=26, samples=40, corners=every, stretch=True),
+        Row("oscillator_period", "oscillator.period_error_pct", "%",
+            "period against 2RC ln((1+b)/(1-b)), extracted comparator, schematic-level integrator OTA",
+            minimum=-1, maximum=1, at=(("rsense", (10e3, 100e3, 1e6)),), stretch=True),
+    )
+
+
+def specification() -> ComparatorSpec:
+    return ComparatorSpec(
+        kit="sky130",
+        supply_min_v=1.62,
+        supply_nominal_v=1.80,
+        supply_max_v=1.98,
+        temp_min_c=-40,
+        temp_max_c=125,
+        load_ff=100,
+        overdrive_mv=10,
+        hysteresis_target_mv=20,
+        vcm_v=0.95,
+        vcm_min_v=0.87,
+        vcm_max_v=1.03,
+        pair_area_min_um2=10,
+        corners=_corners(),
+        rows=_rows(),
+        groups=(
+            DeviceGroup("input_pair", NFET, gm_id=22, length_um=1.5, current_ua=1.0),
+            DeviceGroup("tail", NFET, gm_id=12, length_um=2.0, current_ua=2.0),
+            DeviceGroup("reference", NFET, gm_id=24, length_um=4.0, current_ua=0.5),
+        ),
+    )
