@@ -1,0 +1,2 @@
+# A design file that forgot to define specification()
+SUPPLY_V = 1.8
