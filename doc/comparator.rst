@@ -1,0 +1,133 @@
+Hysteretic comparator
+=====================
+
+The comparator decides when the square wave of the resistance-to-period oscillator
+flips, as in the astable multivibrator of the sensor-interface book (Analog Circuits
+and Systems for Voltage-Mode and Current-Mode Sensor Interfacing Applications,
+Sect. 3.3, Fig. 3.24). It sits beside the sky130_fd_sc_hd period counter, so the
+counter's supply bounce must not move its trip points. Every block is built from
+sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 devices, biased from a
+self-biased reference.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - inp
+     - input
+     - non-inverting input
+   * - inn
+     - input
+     - inverting input
+   * - out
+     - output
+     - high when inp is above inn by more than the upper trip point
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     -
+
+The specification is built by ``designs/comparator.py`` and its rows are the locked
+limits in ``signoff/comparator.limits.toml``. A test holds the two equal.
+
+Status
+------
+
+The core that carries the gain and the hysteresis is chosen by a schematic study at
+the five corners, which has not run yet. Until then only the input pair is sized
+and drawn. It is signed off as the cell ``input_pair`` for DRC, LVS and extraction.
+Every other part of the comparator is listed in ``signoff/pending``.
+
+Input pair
+----------
+
+The pair is NMOS because the PMOS threshold leaves no input range at ss_cold. M1 has
+its gate on inp and its drain on dp, M2 has its gate on inn and its drain on dn, and
+both sources meet at tail. Bodies are on vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - inp, inn
+     - gates of M1 and M2
+   * - dp, dn
+     - drains of M1 and M2
+   * - tail
+     - common source
+   * - vdd
+     - N-well guard ring
+   * - vss
+     - P+ substrate ring, dummies and bodies
+
+Hand sizing
+~~~~~~~~~~~
+
+Until the sizing engine exists, the pair is sized by hand equations in
+``sizer/equations.py``. We use the EKV interpolation of gm/ID against the inversion
+coefficient IC,
+
+.. math::
+
+   \frac{g_m}{I_D} = \frac{2}{n U_T \left(1 + \sqrt{1 + 4\,IC}\right)},
+   \qquad
+   IC = \frac{I_D}{I_{spec} \, W/L}
+
+with two constants fitted to the kit's nfet_01v8 at L = 1 µm. The slope factor
+n = 1.35 follows from the weak-inversion ceiling of 21.6 /V that the kit shows at
+125 °C (1 / (21.6 /V x 34.3 mV)). The kit gives 20.3 /V at 0.3 µA per square at
+27 °C, which is IC = 0.58 and so a specific current of 0.52 µA per square.
+
+The specification asks for gm/ID = 22 /V at 1 µA per device with L = 1.5 µm. That
+is IC = 0.39, so W/L = 1 µA / (0.39 x 0.52 µA) = 4.93 and W = 7.40 µm. Offset sets
+a floor on the area. With the kit's threshold mismatch of 3.36 mV·µm and its
+geometry factor of about 1.15, a pair of two W·L = 10 µm² devices has
+
+.. math::
+
+   \sigma_{V_{OS}} = \sqrt{2} \times \frac{3.36 \times 1.15}{\sqrt{W L}} = 1.73\ \text{mV}
+
+so the width is raised, if needed, until W·L reaches 10 µm². At L = 1.5 µm the
+gm/ID width already gives 11.1 µm², so the floor does not bind. Each device is
+drawn as four fingers, and the finger width is rounded up to the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - finger W x L
+     - 1.855 µm x 1.5 µm
+   * - fingers per device
+     - 4
+   * - W·L per device
+     - 11.13 µm²
+   * - pair offset sigma, threshold term only
+     - 1.64 mV
+
+The 1.64 mV leaves about 2.2 mV of the 3 mV offset row for the loads and the later
+stages, which the core study must respect.
+
+Layout
+~~~~~~
+
+M1 and M2 sit in a two-by-two common centroid. The top row is ABBA and the bottom
+row BAAB, one gate finger per letter, with A for M1 and B for M2. Within a row the
+fingers share diffusion, drain and source in turn, so the strip between an A and a B
+is the common source and both ends of a row are drains. A dummy finger at each end
+of each row has its gate, source and drain on vss. Because the row ends on a drain,
+each dummy is drawn on its own diffusion island. The pair is enclosed by a P+
+substrate ring on vss, and that by an N-well guard ring on vdd.
+
+The gates of the top row are contacted above it and those of the bottom row below
+it. The inner poly end caps of the two rows face each other at the poly spacing rule
+(poly.2, 0.21 µm), which keeps the rows close for matching. The planted fault
+``tests/faults/poly_spacing_cut.patch`` moves one of those end caps.

@@ -1,0 +1,70 @@
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+# the view each patch must change, as built by python -m sizer.build
+VIEWS = {
+    "poly_spacing_cut.patch": ("gds", "gds/input_pair.gds"),
+}
+
+
+def _copy_project(target: Path) -> Path:
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        source = ROOT / name
+        if source.is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target / name)
+    return target
+
+
+def _build(project: Path, view: str) -> None:
+    subprocess.run([sys.executable, "-m", "sizer.build", "designs/comparator.py", "build", "--views", view],
+                   cwd=project, check=True, env={"PYTHONPATH": str(project), "PATH": "/usr/bin:/bin"})
+
+
+def _shapes(path: Path) -> set:
+    library = gdstk.read_gds(str(path))
+    shapes = set()
+    for cell in library.cells:
+        for polygon in cell.polygons:
+            points = tuple(tuple(round(value, 4) for value in point) for point in polygon.points)
+            shapes.add((cell.name, polygon.layer, polygon.datatype, points))
+    return shapes
+
+
+def test_every_patch_has_a_view():
+    assert {patch.name for patch in FAULTS} == set(VIEWS)
+
+
+def test_every_patch_is_in_the_configuration():
+    with open(ROOT / "signoff" / "comparator.toml", "rb") as handle:
+        configured = {Path(fault["patch"]).name for fault in tomllib.load(handle).get("fault", [])}
+    assert configured == {patch.name for patch in FAULTS}
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
+def test_patch_says_it_is_deliberate(patch):
+    head = "\n".join(patch.read_text().splitlines()[:3]).lower()
+    assert "deliberate test bug" in head
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
+def test_patched_build_differs(patch, tmp_path):
+    view, built = VIEWS[patch.name]
+    clean = _copy_project(tmp_path / "clean")
+    planted = _copy_project(tmp_path / "planted")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=planted, check=True)
+
+    _build(clean, view)
+    _build(planted, view)
+    assert _shapes(clean / "build" / built) != _shapes(planted / "build" / built)

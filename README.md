@@ -1,0 +1,61 @@
+# passive-sensor-sizer
+
+A Python 3.11 tool that sizes, draws and signs off the hysteretic comparator of the
+resistance-to-period oscillator in our gas-sensing SoC, on the SKY130 1.8 V devices
+(sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). One typed specification,
+designs/comparator.py, goes in. A SPICE subcircuit and a GDS drawn with gdstk from
+our own device primitives come out today. LEF, a Verilog-A model compiled by OpenVAF
+and a datasheet follow from the same sized object.
+
+The comparator is not complete yet. What is built is the specification, the hand
+sizing of the input pair, its netlist and its common-centroid layout, which pass
+the kit's DRC, LVS and extraction. Everything else is listed in signoff/pending.
+
+## Set-up on a fresh machine
+
+```
+make
+make test
+```
+
+`make` creates a virtual environment in .venv with the pinned packages of
+pyproject.toml and builds every view from designs/comparator.py into build/.
+`make test` runs the tests.
+
+## Tools the project needs
+
+These come with the machine, not from a package registry:
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the benches |
+| ngspice, Magic, netgen, KLayout | called by signoff, and by the benches and studies |
+| SKY130 in $PDK_ROOT | device models and rule decks |
+| python3.11 | the tool itself |
+
+Sign-off is `signoff run signoff/comparator.toml`, run from the top of the project
+after `make`. Its last line is the verdict, and only a last line of SIGNOFF PASS is
+signed off. While parts of the comparator are still missing the verdict is SIGNOFF
+OPEN, which means every failing item is on the list in signoff/pending.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| designs/comparator.py | the typed specification |
+| sizer/spec.py | dataclass types of a specification |
+| sizer/equations.py | hand equations that give the first sizes |
+| sizer/circuit.py | the sized object shared by the writers |
+| sizer/netlist.py | SPICE writer |
+| sizer/layout/ | rules, device primitives, the input pair cell |
+| sizer/build.py | builds the views into build/ |
+| signoff/ | comparator.toml, the copy of the locked limits, pending |
+| netlist/ | committed copies of generated netlists |
+| benches/ | ngspice decks and studies |
+| tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
+| doc/ | design document and design review table |
+
+## Continuous integration
+
+`.ci/run` installs what it uses, builds from source, runs `make test` and
+`signoff run signoff/comparator.toml`, then prints signoff/pending and its own time.
