@@ -55,7 +55,7 @@ def specification() -> ComparatorSpec:
         temp_max_c=125,
         load_ff=100,
         overdrive_mv=10,
-        hysteresis_target_mv=20,
+        hysteresis_target_mv=18.6,
         vcm_v=0.95,
         vcm_min_v=0.87,
         vcm_max_v=1.03,

@@ -57,8 +57,8 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        between 17.7 mV and 19.5 mV.
      - serious
      - Target 18.6 mV at tt, and correct alpha from schematic runs at ss_cold and
-       ff_hot before layout. Note that the typed specification still holds a
-       hysteresis target of 20 mV, which must change if core A is kept.
+       ff_hot before layout. The typed specification holds 18.6 mV as its
+       hysteresis target.
      - Planned: the trip bench at ss_cold and ff_hot on the first sizing, with the
        ratio printed, in the core study (``sizer:study:core``).
    * - 4

@@ -1,0 +1,30 @@
+"""GDS layer and datatype of each SKY130 layer drawn, from the kit's sky130A.map."""
+
+from __future__ import annotations
+
+from typing import NamedTuple
+
+
+class Layer(NamedTuple):
+    name: str
+    layer: int
+    datatype: int
+
+
+NWELL = Layer("nwell", 64, 20)
+DIFF = Layer("diff", 65, 20)
+TAP = Layer("tap", 65, 44)
+POLY = Layer("poly", 66, 20)
+LICON = Layer("licon1", 66, 44)
+LI = Layer("li1", 67, 20)
+MCON = Layer("mcon", 67, 44)
+MET1 = Layer("met1", 68, 20)
+VIA = Layer("via", 68, 44)
+MET2 = Layer("met2", 69, 20)
+NSDM = Layer("nsdm", 93, 44)
+PSDM = Layer("psdm", 94, 20)
+NPC = Layer("npc", 95, 20)
+
+# text and pin purposes of the metals that carry ports
+LABELS = {MET1: Layer("met1.label", 68, 5), MET2: Layer("met2.label", 69, 5)}
+PINS = {MET1: Layer("met1.pin", 68, 16), MET2: Layer("met2.pin", 69, 16)}
