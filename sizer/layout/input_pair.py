@@ -18,6 +18,7 @@ HALF_GAP = ROW_GAP // 2
 STRAP = R.VIA_SIZE + 2 * R.M2_ENCLOSE_VIA
 LINK = R.VIA_SIZE + 2 * R.M1_ENCLOSE_VIA
 VIA_REACH = R.VIA_SIZE // 2 + R.M1_ENCLOSE_VIA_END
+PIN = 200
 
 
 @dataclass
@@ -183,13 +184,12 @@ def layout(pair: InputPair) -> Shapes:
             shapes.add(LI, Box(bar.x1 - R.GRID, bar.y0, right_li.x1, bar.y1))
 
     # ports
-    pin = 2 * 100
 
     def port(name: str, metal: Box) -> None:
         x = _center((metal.x0, metal.x1))
         y = 0 if metal.y0 < 0 < metal.y1 else _center((metal.y0, metal.y1))
-        half_x = min(pin, metal.width) // 2
-        half_y = min(pin, metal.height) // 2
+        half_x = min(PIN, metal.width) // 2
+        half_y = min(PIN, metal.height) // 2
         shapes.label(name, MET1, Box(grid_down(x - half_x), grid_down(y - half_y),
                                      grid_down(x - half_x) + 2 * half_x, grid_down(y - half_y) + 2 * half_y))
 
