@@ -61,11 +61,18 @@ WELL_TAP = TapKind("well", NSDM, NWELL)
 def check_mos_size(kind: MosKind, width_um: float, length_um: float) -> None:
     check_size(kind.model, width_um, length_um)
     if width_um < kind.min_width_um - 1e-9 or length_um < kind.min_length_um - 1e-9:
-        raise SizeError(f"{kind.model}: W = {width_um} um, L = {length_um} um is below "
-                        f"{kind.min_width_um} um by {kind.min_length_um} um")
+        raise SizeError(f"{kind.model}: W = {width_um} um, L = {length_um} um is below the minimum of "
+                        f"W = {kind.min_width_um} um, L = {kind.min_length_um} um")
 
 
 # contacts
+
+def _with_area(box: Box, area: int, along_x: bool) -> Box:
+    """box, lengthened evenly along one axis until it has at least area."""
+    while box.width * box.height < area:
+        box = box.grow(R.GRID, 0) if along_x else box.grow(0, R.GRID)
+    return box
+
 
 def _well_around(box: Box, enclosure: int) -> Box:
     """A well rectangle around box, widened to the minimum well width."""
@@ -91,11 +98,10 @@ def stack(center_x: int, center_y: int, bottom: str, top: str, vertical: bool = 
     shapes = Shapes()
 
     def pad(layer: Layer, across: int, along: int, area: int = 0) -> None:
-        while across * along < area:
-            along += 2 * R.GRID
-        half_x, half_y = (across, along) if vertical else (along, across)
-        shapes.add(layer, Box(center_x - half_x // 2, center_y - half_y // 2,
-                              center_x + half_x - half_x // 2, center_y + half_y - half_y // 2))
+        size_x, size_y = (across, along) if vertical else (along, across)
+        box = Box(center_x - grid_down(size_x // 2), center_y - grid_down(size_y // 2),
+                  center_x - grid_down(size_x // 2) + size_x, center_y - grid_down(size_y // 2) + size_y)
+        shapes.add(layer, _with_area(box, area, along_x=not vertical))
 
     levels = LEVELS[low:high + 1]
     if "poly" in levels:
@@ -103,8 +109,7 @@ def stack(center_x: int, center_y: int, bottom: str, top: str, vertical: bool = 
         pad(POLY, R.LICON_SIZE + 2 * R.LICON_POLY_ENCLOSE, R.LICON_SIZE + 2 * R.LICON_POLY_ENCLOSE_END)
         pad(NPC, R.LICON_SIZE + 2 * R.NPC_ENCLOSE_POLY_LICON, R.LICON_SIZE + 2 * R.NPC_ENCLOSE_POLY_LICON)
     if "li" in levels:
-        across = R.LICON_SIZE + 2 * R.GRID * 2
-        pad(LI, across, R.LICON_SIZE + 2 * R.LI_ENCLOSE_LICON_END, R.LI_AREA)
+        pad(LI, R.LICON_SIZE, R.LICON_SIZE + 2 * R.LI_ENCLOSE_LICON_END, R.LI_AREA * 11 // 10)
     if "li" in levels and "met1" in levels:
         shapes.add(MCON, cut(center_x, center_y, R.MCON_SIZE))
     if "met1" in levels:
@@ -209,8 +214,9 @@ def mos(kind: MosKind, width_um: float, length_um: float, fingers: int = 1, *,
         half = max(R.MCON_SIZE + 2 * R.M1_ENCLOSE_MCON, R.VIA_SIZE + 2 * R.M1_ENCLOSE_VIA) // 2
         for place in places:
             shapes.add(MCON, Box(center - R.MCON_SIZE // 2, place, center + R.MCON_SIZE // 2, place + R.MCON_SIZE))
-        metals.append(shapes.add(MET1, Box(center - half, min(low, places[0] - R.M1_ENCLOSE_MCON_END), center + half,
-                                           max(high, places[-1] + R.MCON_SIZE + R.M1_ENCLOSE_MCON_END))))
+        column_metal = Box(center - half, min(low, places[0] - R.M1_ENCLOSE_MCON_END), center + half,
+                           max(high, places[-1] + R.MCON_SIZE + R.M1_ENCLOSE_MCON_END))
+        metals.append(shapes.add(MET1, _with_area(column_metal, R.M1_AREA, along_x=False)))
 
     # gates and their contact heads
     overhang = columns[0].y1 - width
@@ -244,9 +250,7 @@ def mos(kind: MosKind, width_um: float, length_um: float, fingers: int = 1, *,
         head_cuts.append(cuts)
         pad = Box(cuts[0].x0, cut_y0 - R.LI_ENCLOSE_LICON_END, cuts[-1].x1, cut_y0 + R.LICON_SIZE + R.LI_ENCLOSE_LICON_END)
         # A lone licon's pad would sit exactly at the li area limit, so it is widened by a grid step or two.
-        while pad.width * pad.height < R.LI_AREA * 11 // 10:
-            pad = pad.grow(R.GRID, 0)
-        heads.append(shapes.add(LI, pad))
+        heads.append(shapes.add(LI, _with_area(pad, R.LI_AREA * 11 // 10, along_x=True)))
 
     for side in ("top", "bottom"):
         cuts = [cut for place, cuts in zip(sides, head_cuts) if place == side for cut in cuts]
@@ -288,7 +292,8 @@ def tap(kind: TapKind, box: Box, metal: bool = True) -> Shapes:
         for y in ys:
             shapes.add(LICON, Box(x, y, x + R.LICON_SIZE, y + R.LICON_SIZE))
     grow_x, grow_y = (R.LI_ENCLOSE_LICON_END, 0) if along_x else (0, R.LI_ENCLOSE_LICON_END)
-    li = shapes.add(LI, Box(xs[0] - grow_x, ys[0] - grow_y, xs[-1] + R.LICON_SIZE + grow_x, ys[-1] + R.LICON_SIZE + grow_y))
+    li = shapes.add(LI, _with_area(Box(xs[0] - grow_x, ys[0] - grow_y, xs[-1] + R.LICON_SIZE + grow_x,
+                                       ys[-1] + R.LICON_SIZE + grow_y), R.LI_AREA * 11 // 10, along_x))
     if metal:
         mx = cuts_along(li.x0 + (R.M1_ENCLOSE_MCON_END if along_x else 0), li.x1 - (R.M1_ENCLOSE_MCON_END if along_x else 0),
                         R.MCON_SIZE, R.MCON_SPACE)
@@ -299,7 +304,7 @@ def tap(kind: TapKind, box: Box, metal: bool = True) -> Shapes:
                 shapes.add(MCON, Box(x, y, x + R.MCON_SIZE, y + R.MCON_SIZE))
         covered = Box(mx[0], my[0], mx[-1] + R.MCON_SIZE, my[-1] + R.MCON_SIZE)
         grow = (R.M1_ENCLOSE_MCON_END, R.M1_ENCLOSE_MCON) if along_x else (R.M1_ENCLOSE_MCON, R.M1_ENCLOSE_MCON_END)
-        shapes.add(MET1, covered.grow(*grow))
+        shapes.add(MET1, _with_area(covered.grow(*grow), R.M1_AREA, along_x))
     return shapes
 
 
