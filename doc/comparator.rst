@@ -116,6 +116,12 @@ drawn as four fingers, and the finger width is rounded up to the 5 nm grid.
 The 1.64 mV leaves about 2.2 mV of the 3 mV offset row for the loads and the later
 stages, which the core study must respect.
 
+Two ngspice runs in ``tests/test_against_ngspice.py`` check these equations at one
+point each. A DC sweep of M1's four fingers at tt gives 21.6 /V at 1 µA against the
+22 /V asked for. Eighty diode-connected copies of the pair in one run of the tt_mm
+section, with seed 7, give an offset sigma of 1.70 mV against the hand figure of
+1.64 mV.
+
 Layout
 ~~~~~~
 
@@ -130,4 +136,35 @@ substrate ring on vss, and that by an N-well guard ring on vdd.
 The gates of the top row are contacted above it and those of the bottom row below
 it. The inner poly end caps of the two rows face each other at the poly spacing rule
 (poly.2, 0.21 µm), which keeps the rows close for matching. The planted fault
-``tests/faults/poly_spacing_cut.patch`` moves one of those end caps.
+``tests/faults/poly_spacing_cut.patch`` lengthens one of those end caps by 0.1 µm.
+
+Each row carries a met2 track for each drain net over its diffusion. The tail
+columns of both rows are joined by a met1 bar across the gap between the rows. The
+inp strap runs on met1 right next to the gate contacts, and inn is reached on li1
+past it and has its own met1 strap further out. Vertical met1 links outside the rows
+(inp and dp on the left, dn and inn on the right) join the two rows and run over the
+dummies. Every port is a label on a met1 pin shape in the top cell.
+
+The figures below come from ``signoff run signoff/comparator.toml`` in CI on a clean
+clone (``build/signoff/comparator/report.json``), with drc, lvs and pex passing for
+input_pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - bounding box
+     - 15.03 µm x 8.50 µm
+   * - input_pair.area_um2
+     - 127.755
+   * - input_pair.wiring_fF
+     - 27.51
+   * - lvs
+     - 12 devices and 7 ports match
+
+The gate wiring is not yet symmetric. In the extracted netlist inn has 3.60 fF to
+vss against 2.03 fF on inp, because its route is longer. This is listed in
+``signoff/pending`` and must be balanced when the pair goes into the comparator
+layout, since a difference in input capacitance shows up in the delay and in the
+trip points under fast ramps.

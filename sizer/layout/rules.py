@@ -1,7 +1,7 @@
 """SKY130 periphery rules used by the layout primitives, in um.
 
-Values are those of the kit's KLayout deck (sky130A_mr.drc) and Magic's full
-rules (sky130A.tech). Rule names follow the SkyWater periphery rule tables.
+Each value is the one the kit's KLayout deck and Magic's full rules check, named
+as in the periphery rules of the SkyWater SKY130 PDK documentation.
 """
 
 # grid
