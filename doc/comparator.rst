@@ -139,11 +139,13 @@ it. The inner poly end caps of the two rows face each other at the poly spacing 
 ``tests/faults/poly_spacing_cut.patch`` lengthens one of those end caps by 0.1 µm.
 
 Each row carries a met2 track for each drain net over its diffusion. The tail
-columns of both rows are joined by a met1 bar across the gap between the rows. The
-inp strap runs on met1 right next to the gate contacts, and inn is reached on li1
-past it and has its own met1 strap further out. Vertical met1 links outside the rows
-(inp and dp on the left, dn and inn on the right) join the two rows and run over the
-dummies. Every port is a label on a met1 pin shape in the top cell.
+columns of both rows are joined by a met1 bar across the gap between the rows. In
+each row one gate net runs on a met1 strap right next to the gate contacts, and the
+other is carried on li1 past it to a second met1 strap further out. The top row has
+inp inside and the bottom row has inn inside, so both inputs see the same wiring.
+Vertical met1 links outside the rows (inp and dp on the left, dn and inn on the
+right) join the two rows and run over the dummies. Every port is a label on a met1
+pin shape in the top cell.
 
 The figures below come from ``signoff run signoff/comparator.toml`` in CI on a clean
 clone (``build/signoff/comparator/report.json``), with drc, lvs and pex passing for
@@ -159,12 +161,11 @@ input_pair.
    * - input_pair.area_um2
      - 127.755
    * - input_pair.wiring_fF
-     - 27.51
+     - 27.53
    * - lvs
      - 12 devices and 7 ports match
 
-The gate wiring is not yet symmetric. In the extracted netlist inn has 3.60 fF to
-vss against 2.03 fF on inp, because its route is longer. This is listed in
-``signoff/pending`` and must be balanced when the pair goes into the comparator
-layout, since a difference in input capacitance shows up in the delay and in the
-trip points under fast ramps.
+In the extracted netlist of that run the two inputs carry the same wiring
+capacitance: 2.76 fF to vss, 1.03 fF to their own drain, 0.25 fF to the other
+drain and 0.69 fF to tail, with 2.33 fF between inp and inn. A first version that
+kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.

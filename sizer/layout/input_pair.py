@@ -26,19 +26,18 @@ class Row:
     """One row in its own frame: diffusion from y = 0 on the side of the other row to y = W."""
 
     shapes: Shapes
-    near: Box
-    far: Box
+    gate_straps: dict[str, Box]
     tracks: dict[str, int]
     dummy_bars: list[Box]
     tail_columns: list[Box]
 
     def flipped(self) -> Row:
-        return Row(self.shapes.flipped(), self.near.flipped(), self.far.flipped(),
+        return Row(self.shapes.flipped(), {letter: strap.flipped() for letter, strap in self.gate_straps.items()},
                    {net: -y for net, y in self.tracks.items()},
                    [bar.flipped() for bar in self.dummy_bars], [column.flipped() for column in self.tail_columns])
 
     def moved(self, dy: int) -> Row:
-        return Row(self.shapes.moved(0, dy), self.near.moved(0, dy), self.far.moved(0, dy),
+        return Row(self.shapes.moved(0, dy), {letter: strap.moved(0, dy) for letter, strap in self.gate_straps.items()},
                    {net: y + dy for net, y in self.tracks.items()},
                    [bar.moved(0, dy) for bar in self.dummy_bars], [column.moved(0, dy) for column in self.tail_columns])
 
@@ -47,17 +46,17 @@ class Row:
 class Links:
     """x extents of the four vertical met1 links beside the rows."""
 
-    near: tuple[int, int]
+    left_gate: tuple[int, int]
     left_drain: tuple[int, int]
     right_drain: tuple[int, int]
-    far: tuple[int, int]
+    right_gate: tuple[int, int]
 
 
 def _center(span: tuple[int, int]) -> int:
     return grid_down((span[0] + span[1]) // 2)
 
 
-def _row(pair: InputPair, pattern: str, links: Links | None = None) -> tuple[Row, Links]:
+def _row(pair: InputPair, pattern: str, inner_letter: str, links: Links | None = None) -> tuple[Row, Links]:
     width_um, length_um = pair.finger_width_um, pair.length_um
     fingers = len(pattern)
     end, shared = mos_pitch(length_um)
@@ -88,10 +87,10 @@ def _row(pair: InputPair, pattern: str, links: Links | None = None) -> tuple[Row
     if links is None:
         first, last = main.metal[0], main.metal[-1]
         left_drain = (first.x0 - R.M1_SPACE - LINK, first.x0 - R.M1_SPACE)
-        near = (left_drain[0] - R.M1_SPACE - LINK, left_drain[0] - R.M1_SPACE)
+        left_gate = (left_drain[0] - R.M1_SPACE - LINK, left_drain[0] - R.M1_SPACE)
         right_drain = (last.x1 + R.M1_SPACE, last.x1 + R.M1_SPACE + LINK)
-        far = (right_drain[1] + R.M1_SPACE, right_drain[1] + R.M1_SPACE + LINK)
-        links = Links(near, left_drain, right_drain, far)
+        right_gate = (right_drain[1] + R.M1_SPACE, right_drain[1] + R.M1_SPACE + LINK)
+        links = Links(left_gate, left_drain, right_drain, right_gate)
 
     # dummies: every terminal on li, later joined to the substrate ring
     bars = []
@@ -120,31 +119,37 @@ def _row(pair: InputPair, pattern: str, links: Links | None = None) -> tuple[Row
             column = main.metal[index]
             tails.append(shapes.add(MET1, Box(column.x0, -HALF_GAP, column.x1, column.y1)))
 
-    # gates: the near net on met1 over its contacts, the far net carried on li past it
-    cut_y0 = main.head_cuts[0][0].y0
-    near_y = (cut_y0 - R.M1_ENCLOSE_MCON, cut_y0 + R.MCON_SIZE + R.M1_ENCLOSE_MCON)
-    far_cut = near_y[1] + R.M1_SPACE + R.M1_ENCLOSE_MCON
-    far_y = (far_cut - R.M1_ENCLOSE_MCON, far_cut + R.MCON_SIZE + R.M1_ENCLOSE_MCON)
-    near_cuts, far_cuts = [], []
+    # gates: the inner net on met1 over its contacts, the outer net carried on li past it.
+    # The two rows swap inner and outer, so inp and inn see the same wiring.
+    inner_cut = main.head_cuts[0][0].y0
+    outer_cut = inner_cut + R.MCON_SIZE + 2 * R.M1_ENCLOSE_MCON + R.M1_SPACE
+    cuts = {"A": [], "B": []}
     for letter, head in zip(pattern, main.heads):
         places = cuts_along(head.x0, head.x1, R.MCON_SIZE, R.MCON_SPACE)
-        if letter == "A":
-            near_cuts += [shapes.add(MCON, Box(x, cut_y0, x + R.MCON_SIZE, cut_y0 + R.MCON_SIZE)) for x in places]
-        else:
-            shapes.add(LI, Box(head.x0, head.y0, head.x1, far_cut + R.MCON_SIZE))
-            far_cuts += [shapes.add(MCON, Box(x, far_cut, x + R.MCON_SIZE, far_cut + R.MCON_SIZE)) for x in places]
-    near = shapes.add(MET1, Box(links.near[0], near_y[0], max(c.x1 for c in near_cuts) + R.M1_ENCLOSE_MCON_END, near_y[1]))
-    far = shapes.add(MET1, Box(min(c.x0 for c in far_cuts) - R.M1_ENCLOSE_MCON_END, far_y[0], links.far[1], far_y[1]))
+        y = inner_cut if letter == inner_letter else outer_cut
+        if letter != inner_letter:
+            shapes.add(LI, Box(head.x0, head.y0, head.x1, outer_cut + R.MCON_SIZE))
+        cuts[letter] += [shapes.add(MCON, Box(x, y, x + R.MCON_SIZE, y + R.MCON_SIZE)) for x in places]
 
-    return Row(shapes, near, far, tracks, bars, tails), links
+    # inp straps run out to the left link, inn straps to the right one
+    straps = {}
+    for letter, placed in cuts.items():
+        y0, y1 = placed[0].y0 - R.M1_ENCLOSE_MCON, placed[0].y1 + R.M1_ENCLOSE_MCON
+        if letter == "A":
+            box = Box(links.left_gate[0], y0, max(c.x1 for c in placed) + R.M1_ENCLOSE_MCON_END, y1)
+        else:
+            box = Box(min(c.x0 for c in placed) - R.M1_ENCLOSE_MCON_END, y0, links.right_gate[1], y1)
+        straps[letter] = shapes.add(MET1, box)
+
+    return Row(shapes, straps, tracks, bars, tails), links
 
 
 def layout(pair: InputPair) -> Shapes:
     """Every shape and label of the input pair, lower left corner at the origin."""
     if len(pair.rows) != 2 or len(pair.rows[0]) != len(pair.rows[1]):
         raise LayoutError(f"input_pair: rows {pair.rows} are not two rows of equal length")
-    upper, links = _row(pair, pair.rows[0])
-    lower, _ = _row(pair, pair.rows[1], links)
+    upper, links = _row(pair, pair.rows[0], "A")
+    lower, _ = _row(pair, pair.rows[1], "B", links)
     upper = upper.moved(HALF_GAP)
     lower = lower.flipped().moved(-HALF_GAP)
     shapes = Shapes()
@@ -153,8 +158,10 @@ def layout(pair: InputPair) -> Shapes:
 
     # vertical links beside the rows, and the tail bar across the gap
     left_net, right_net = pair.drains["A"], pair.drains["B"]
-    near = shapes.add(MET1, Box(links.near[0], lower.near.y0, links.near[1], upper.near.y1))
-    far = shapes.add(MET1, Box(links.far[0], lower.far.y0, links.far[1], upper.far.y1))
+    gates = {}
+    for letter, span in (("A", links.left_gate), ("B", links.right_gate)):
+        gates[letter] = shapes.add(MET1, Box(span[0], lower.gate_straps[letter].y0,
+                                             span[1], upper.gate_straps[letter].y1))
     drains = {}
     for net, span in ((left_net, links.left_drain), (right_net, links.right_drain)):
         drains[net] = shapes.add(MET1, Box(span[0], lower.tracks[net] - VIA_REACH, span[1], upper.tracks[net] + VIA_REACH))
@@ -193,8 +200,8 @@ def layout(pair: InputPair) -> Shapes:
         shapes.label(name, MET1, Box(grid_down(x - half_x), grid_down(y - half_y),
                                      grid_down(x - half_x) + 2 * half_x, grid_down(y - half_y) + 2 * half_y))
 
-    port(pair.gates["A"], near)
-    port(pair.gates["B"], far)
+    port(pair.gates["A"], gates["A"])
+    port(pair.gates["B"], gates["B"])
     port(left_net, drains[left_net])
     port(right_net, drains[right_net])
     port("tail", tail)
