@@ -57,9 +57,9 @@ def test_labels_are_the_ports_in_order(designed):
     order = subcircuit.split()[2:]
     assert tuple(order) == InputPair.ports
 
+    # labels are written in the subcircuit's order, which the LEF writer will follow
     texts = [label.text for cell in library.cells for label in cell.labels]
-    assert set(texts) == set(order) and len(texts) == len(order)
-    assert sorted(texts, key=order.index) == order
+    assert texts == order
 
 
 def test_every_label_sits_on_a_pin_over_metal(designed):
