@@ -1,6 +1,7 @@
 # Views of the comparator, built from designs/comparator.py into build/
 
 PYTHON ?= python3.11
+PYTEST_FLAGS ?=
 VENV ?= .venv
 PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY)
@@ -14,10 +15,14 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install -q -e ".[test]"
 	touch $@
 
-views: $(VENV)/installed
+# gm/ID tables of both devices at every corner, cached on the deck, the models and ngspice
+tables: $(VENV)/installed
+	$(RUN) -m sizer.gmid build/gmid --design $(DESIGN)
+
+views: tables
 	$(RUN) -m sizer.build $(DESIGN) build
 
-netlist: $(VENV)/installed
+netlist: tables
 	$(RUN) -m sizer.build $(DESIGN) build --views netlist
 
 gds: $(VENV)/installed
@@ -26,9 +31,10 @@ gds: $(VENV)/installed
 # committed copies of generated views
 committed: views
 	cp build/netlist/input_pair.spice netlist/input_pair.spice
+	cp build/netlist/comparator.spice netlist/comparator.spice
 
-test: $(VENV)/installed
-	$(RUN) -m pytest -q tests
+test: views
+	$(RUN) -m pytest -q $(PYTEST_FLAGS) tests
 
 signoff: views
 	signoff run signoff/comparator.toml
@@ -36,4 +42,5 @@ signoff: views
 clean:
 	rm -rf build
 
-.PHONY: all views netlist gds committed test signoff clean
+
+.PHONY: all tables views netlist gds committed test signoff clean

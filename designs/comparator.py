@@ -1,8 +1,10 @@
 """Specification of the hysteretic comparator of the resistance-to-period oscillator."""
 
-from sizer.spec import ComparatorSpec, Corner, DeviceGroup, Row
+from sizer.spec import (ComparatorSpec, CoreASpec, CoreBSpec, Corner, DeviceGroup, DriverSpec, Ratio, ReferenceSpec,
+                        Row, Size)
 
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 
 def _corners() -> tuple[Corner, ...]:
@@ -63,8 +65,45 @@ def specification() -> ComparatorSpec:
         corners=_corners(),
         rows=_rows(),
         groups=(
-            DeviceGroup("input_pair", NFET, gm_id=22, length_um=1.5, current_ua=1.0),
-            DeviceGroup("tail", NFET, gm_id=12, length_um=2.0, current_ua=2.0),
-            DeviceGroup("reference", NFET, gm_id=24, length_um=4.0, current_ua=0.5),
+            DeviceGroup("input_pair", NFET, gm_id=22, length_um=2.0, current_ua=1.0),
+            # unit devices of the reference, every tail and the inverter's current limit
+            DeviceGroup("bias_n", NFET, gm_id=20, length_um=2.0, current_ua=0.5),
+            DeviceGroup("bias_p", PFET, gm_id=14, length_um=2.0, current_ua=0.5),
+            DeviceGroup("second_pair", NFET, gm_id=18, length_um=1.0, current_ua=0.5),
+            DeviceGroup("mirror", PFET, gm_id=12, length_um=1.0, current_ua=0.5),
+            # core A's preamplifier loads, long because their mismatch reaches the input almost undivided
+            DeviceGroup("preamp_load", PFET, gm_id=14, length_um=4.0, current_ua=0.625),
+            DeviceGroup("decision", NFET, gm_id=20, length_um=4.0, current_ua=0.05),
+        ),
+        core="B",
+        reference=ReferenceSpec(
+            unit_current_ua=0.5,
+            ratio=8,
+            resistor_segments=8,
+            startup_pull_up=Size("startup_pull_up", 0.42, 20.0),
+            startup_switch=Size("startup_switch", 0.42, 1.0),
+            capacitor_unit=Size("filter_capacitor", 5.0, 5.0),
+            filter_capacitance_ff=200,
+        ),
+        driver=DriverSpec(
+            limit_current_ua=1.0,
+            first=(Size("first_nfet", 0.42, 0.15), Size("first_pfet", 0.84, 0.15)),
+            output=(Size("output_nfet", 1.0, 0.15), Size("output_pfet", 2.0, 0.15)),
+        ),
+        core_a=CoreASpec(
+            beta=Ratio(3, 1),
+            bleed_current_ua=1.5,
+            alpha=1.05,
+            decision_units=12,
+            decision_current_ua=1.25,
+            output_sink_ua=0.5,
+        ),
+        core_b=CoreBSpec(
+            load_drop_v=0.6,
+            load_segments=4,
+            second_stage_current_ua=1.0,
+            series_resistance_ohm=20e3,
+            source_resistance_max_ohm=2e3,
+            feedback_segments=12,
         ),
     )

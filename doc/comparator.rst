@@ -40,10 +40,199 @@ limits in ``signoff/comparator.limits.toml``. A test holds the two equal.
 Status
 ------
 
-The core that carries the gain and the hysteresis is chosen by a schematic study at
-the five corners, which has not run yet. Until then only the input pair is sized
-and drawn. It is signed off as the cell ``input_pair`` for DRC, LVS and extraction.
-Every other part of the comparator is listed in ``signoff/pending``.
+Both candidate cores of the plan exist as complete schematics, sized by the hand
+equations through the gm/ID tables. The core study below chose core B. Its netlist is
+the cell ``comparator`` in ``signoff/comparator.toml``, held to every row on the
+schematic until the layout exists. The input pair is signed off as the cell
+``input_pair`` for DRC, LVS and extraction. What is not built yet is listed in
+``signoff/pending``.
+
+Circuit
+-------
+
+The comparator is a reference, a core and a driver. The reference and the driver are
+the same for both cores. ``sizer/comparator.py`` holds the sized object and
+``sizer/netlist.py`` writes it as ``.subckt comparator inp inn out vdd vss``. Every
+device is a kit device by its full name, and a group of equal devices is written as
+repeated instances, never with m=. Each finger gets the drain and source area and
+perimeter of its drawn diffusion (an end strip of 0.265 µm, or a shared strip of at
+least 0.28 µm split between its two fingers), so the schematic carries the junction
+capacitance that extraction will add.
+
+Reference
+~~~~~~~~~
+
+A beta multiplier in weak inversion sets one unit current of 0.5 µA. MRN1 is a diode
+on nb and MRN2 is eight of the same units with its source lifted by the resistor RR,
+eight sky130_fd_pr__res_high_po_0p35 segments in series (151.6 kΩ at tt). MRP1 and
+MRP2 mirror the current between the branches, and na carries the PMOS bias. The
+start-up is an inverter on nb (MS1, a weak PMOS of 0.42 µm by 20 µm, and MS2) whose
+output ns drives MS3, which pulls na low while nb is still near vss. Two NMOS
+capacitors of 5 µm by 5 µm (MCAP, gate on nb, about 200 fF) filter the bias line that
+feeds every tail. Every tail, sink and source in the comparator is a count of the
+reference's units (bias_n, W = 2.26 µm, L = 2 µm, and bias_p, W = 2.69 µm, L = 2 µm).
+
+Driver
+~~~~~~
+
+The decision node o1 drives a current-starved inverter (MPI, MNI, 0.84 µm and 0.42 µm
+by 0.15 µm) whose current is held by two bias units on each side (MPS, MNS), so it
+draws at most about 1 µA while o1 sits at its threshold. Its output o2 drives the
+output inverter (MPO, MNO, 2 µm and 1 µm by 0.15 µm) into out.
+
+Core B (chosen)
+~~~~~~~~~~~~~~~
+
+The hysteresis comes from resistive positive feedback. RS (20.0 kΩ) runs from inp to
+the gate g of the input pair's M1, and RF (1.90 MΩ, twelve segments) from out back to
+g. Both are sky130_fd_pr__res_xhigh_po_0p35, so their ratio does not move with
+temperature or process. When out is low, g sits below inp by vdd·RS/RF/2 about the
+trip, and when out is high above it, so the hysteresis is about vdd·(RS + Rsource)/RF,
+where Rsource is the resistance of whatever drives inp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - sizes and bias
+   * - preamplifier
+     - input_pair (M1 on g, M2 on inn), tail MT (4 units, 2 µA)
+     - loads RL1 and RL2, 600 kΩ each of res_xhigh_po (four segments), 0.6 V drop
+   * - second stage
+     - M3 (gate dn) and M4 (gate dp), 0.775 µm by 1 µm, tail MT2 (2 units, 1 µA)
+     - PMOS mirror M5 (diode on m3) and M6 into o1, 0.76 µm by 1 µm
+   * - feedback
+     - RS from inp to g, RF from out to g
+     - 20.0 kΩ and 1.90 MΩ, res_xhigh_po
+   * - driver
+     - as above
+     - o1 rises when inp rises above inn, so out is high when inp is above inn
+
+The preamplifier nodes dp and dn swing by about 1.2 V between the two states, so only
+the small second-stage gates sit on them. The large matched devices (the pair and its
+tail) sit on nodes that stay within 0.1 V over the benches' ±100 mV.
+
+The feedback costs an input current of up to vdd/(RS + RF), about 1 µA, and makes the
+hysteresis depend on the source resistance at inp. We state a largest source
+resistance of 2 kΩ. RF is chosen so that the smallest hysteresis (1.62 V, no source
+resistance) and the largest (1.98 V, 2 kΩ) sit equally far inside the hysteresis row,
+17.1 mV and 22.9 mV by hand. The trip and delay benches run at both ends (``--at
+rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp.
+
+The hand equations give a preamplifier gain of 13.2 (gm/ID of 22 /V at 1 µA into
+600 kΩ) and an offset sigma of 1.60 mV: the pair's threshold term of 1.31 mV, the
+loads' mismatch of 4.64 %·µm referred through gm/ID, and the second stage divided by
+the gain.
+
+A hazard of the res_xhigh_po model: its voltage coefficient lets ngspice's DC
+operating point land in a state the circuit does not have (out at 3 V and g at
+hundreds of volts) in about one in eight mismatch samples, and a plain DC sweep across
+the hysteresis jumps between branches. Every bench therefore ramps vdd from 0 V in
+2 µs, runs a transient from that state (uic), and prints an error, which voids the
+run, when out is not at the rail it must start at.
+
+Core A
+~~~~~~
+
+Core A keeps the hysteresis inside the circuit. The preamplifier loads each side with
+a PMOS diode of three units and a cross-coupled PMOS of one unit (beta of 1/3, units
+of 7.11 µm by 4 µm). On its own such a load lets the off side's diode turn off once the
+pair's currents differ by a ratio of beta, about 25 mV at the input, and the node then
+rails. Bleed sinks MB1 and MB2 (1.5 µA each, three bias units) keep both diodes on up
+to ±100 mV. The bleed must exceed 2·beta·I/(1 − beta), 1 µA here, which the sizing
+checks. PMOS mirrors MMX and MMY (one load unit each) copy the diode currents into a
+current-mode decision stage on x and y, where each side has an NMOS diode and a
+cross-coupled NMOS 1.05 times as wide (alpha), six units of 0.46 µm by 4 µm each. MNM
+mirrors the diode on y against one PMOS bias unit (MPK) into o1, so o1 is high when
+the stage has flipped to x, that is when inp is above inn.
+
+Because of the bleed, the preamplifier's gain in current ratio is only about 1.6 per
+unit of the pair's current split. The measured hysteresis is much larger than the
+n·UT·ln(alpha) of an ideal latch, because the cross-coupled device on the low side
+runs in triode, and an alpha of 1.05 centres it in the row.
+
+Core study
+----------
+
+Both cores were sized by the hand equations through the tables and run on schematic
+with ``benches/studies/core_study.py``, which calls ``signoff sim`` for every run and
+writes the table below. Each figure names its run, and the list under the table gives
+each run's command. The trip, delay and supply benches are the signed-off ones. The
+nodes bench (``benches/studies/nodes.sp``) probes the reference current and the
+preamplifier nodes at vcm - 100 mV (low) and vcm + 100 mV (high). Offsets without
+mismatch are printed at every corner, so a centre moved by the circuit itself shows
+before any mismatch is added.
+
+.. include:: core_study.rst
+
+Choice
+~~~~~~
+
+We keep core B. It meets every row the benches can judge at all five corners with a
+common margin of 20 % (the hysteresis at ss_hot, 16.85 mV against 14 mV), and its
+hysteresis spreads by 1.22 over the corners, which is the supply ratio of 1.98 V to
+1.62 V and nothing more. Its reference current runs from 0.73 to 1.43 of tt, inside
+the planned 0.70 to 1.47. With 2 kΩ at inp the hysteresis runs from 18.3 mV to
+23.0 mV, still inside the row, and the delay grows by less than 1 ns.
+
+Core A meets the hysteresis and offset rows, with less margin (2.54 mV offset sigma at
+tt against 1.61 mV), but misses the delay by a factor of 12 (599 ns at ss_hot). The
+decision nodes x and y carry 36 devices of 0.46 µm by 4 µm and swing by about 0.6 V
+on a mirrored current near 1 µA. Shorter or fewer decision devices would be faster,
+but they are what holds the offset, because the preamplifier's bleed leaves it a
+current-ratio gain of only about 1.6, so their mismatch reaches the input almost
+undivided. Meeting 50 ns would take about ten times the decision current, which the
+supply row at ff_hot (20 µA with the reference's 1.43) does not allow. Its supply runs
+are void: the slow ramps of the trip bench read core A's trips after a lag of about
+9 mV (a settled staircase puts its rising trip near +1 mV at tt), so the bench's
+parked points have already crossed. Its trip figures above carry the same lag and are
+not its static trip points.
+
+Core B has two costs that go into the datasheet. inp draws up to vdd/(RS + RF), about
+1 µA, and the source resistance at inp adds about 1 mV of hysteresis per kΩ. Its
+offset without mismatch follows the supply, +2.0 mV at ss_cold and -0.5 mV at ff_hot,
+because out swings about vdd/2 and not about vcm, so the feedback centres the trip
+points at (2 vcm - vdd)/2 times RS/RF. The offset spread row counts it, and the 40
+mismatch samples at ss_cold with the 2 µm pair give a mean plus three sigma of
+8.10 mV against 9 mV. On the high side at ss_hot the on-side preamplifier node falls
+to 0.39 V at ±100 mV, 72 mV above the tail, so the conducting pair device is close
+to triode there. It recovers within the 28 ns measured at ss_hot.
+
+gm/ID tables
+------------
+
+``sizer/gmid.py`` sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at the
+five corners, one ngspice job per device and corner, each in its own folder with one
+thread. A deck holds one W = 2 µm instance of each of 36 lengths from 0.15 µm to
+8 µm, because a length changed by alterparam keeps its old model bin. Every bin edge
+(0.18, 0.25, 0.5, 1, 2, 4 and 8 µm) is in the list both as itself and 5 nm below,
+since away from tt the bins do not meet and an interpolation must not reach across an
+edge. VGS runs from 0 V to 1.98 V in 10 mV steps against eight VDS values and VSB of
+0 V, 0.2 V, 0.4 V and 0.6 V. The tables store id, gm, gds, cgg and cgd per µm of width,
+with vth and vdsat. They are cached in ``build/gmid`` under a key of the sweep deck,
+the kit's model files and the ngspice version. The ten sweeps take about 10 s on
+eight cores.
+
+A look-up interpolates in gm/ID at tt and in current density at the other corners,
+linearly in 1/L, sqrt(0.8 V + VSB) and log VDS. A point outside a table, or a value
+that a neighbouring grid curve reaches twice (the pfet's gm/ID has a shallow hump in
+moderate inversion), is an error that names the axis. Tests compare one look-up at
+L = 1.2 µm, VSB = 0.3 V and VDS = 0.6 V with a direct ngspice .op. Id and gm agree
+within 0.13 % for both devices at tt and at ss_cold.
+
+Hand sizing
+~~~~~~~~~~~
+
+The hand equations in ``sizer/equations.py`` now read every device constant from the
+tables at tt: widths from the current density at the group's gm/ID and length, the
+pair's source voltage by iterating VSB, the reference resistor from the VGS of the
+diode and of the ratio device with its source lifted, and the filter capacitor from
+cgg at the bias line's VGS. The EKV slope factor and specific current, where still
+needed, are fitted to the tables at the length in question. The offset estimate keeps
+the kit's Pelgrom coefficients (3.36 mV·µm for the nfet with a geometry factor of
+about 1.15, 5.86 mV·µm for the pfet), because the tables are swept without mismatch
+and cannot give them.
 
 Input pair
 ----------
@@ -71,33 +260,23 @@ both sources meet at tail. Bodies are on vss.
 Hand sizing
 ~~~~~~~~~~~
 
-Until the sizing engine exists, the pair is sized by hand equations in
-``sizer/equations.py``. We use the EKV interpolation of gm/ID against the inversion
-coefficient IC,
+The specification asks for gm/ID = 22 /V at 1 µA per device with L = 2 µm. The pair's
+common source sits at 0.315 V when the inputs are at 0.95 V, which the sizing finds by
+iterating VSB in the tt table, and there the table gives 0.116 µA per µm at
+VGS = 0.635 V. That is W = 8.66 µm, drawn as four fingers of 2.165 µm. Offset sets a
+floor on the area. With the kit's threshold mismatch of 3.36 mV·µm and its geometry
+factor of about 1.15, the pair has
 
 .. math::
 
-   \frac{g_m}{I_D} = \frac{2}{n U_T \left(1 + \sqrt{1 + 4\,IC}\right)},
-   \qquad
-   IC = \frac{I_D}{I_{spec} \, W/L}
+   \sigma_{V_{OS}} = \sqrt{2} \times \frac{3.36 \times 1.15}{\sqrt{W L}}
 
-with two constants fitted to the kit's nfet_01v8 at L = 1 µm. The slope factor
-n = 1.35 follows from the weak-inversion ceiling of 21.6 /V that the kit shows at
-125 °C (1 / (21.6 /V x 34.3 mV)). The kit gives 20.3 /V at 0.3 µA per square at
-27 °C, which is IC = 0.58 and so a specific current of 0.52 µA per square.
-
-The specification asks for gm/ID = 22 /V at 1 µA per device with L = 1.5 µm. That
-is IC = 0.39, so W/L = 1 µA / (0.39 x 0.52 µA) = 4.93 and W = 7.40 µm. Offset sets
-a floor on the area. With the kit's threshold mismatch of 3.36 mV·µm and its
-geometry factor of about 1.15, a pair of two W·L = 10 µm² devices has
-
-.. math::
-
-   \sigma_{V_{OS}} = \sqrt{2} \times \frac{3.36 \times 1.15}{\sqrt{W L}} = 1.73\ \text{mV}
-
-so the width is raised, if needed, until W·L reaches 10 µm². At L = 1.5 µm the
-gm/ID width already gives 11.1 µm², so the floor does not bind. Each device is
-drawn as four fingers, and the finger width is rounded up to the 5 nm grid.
+and the width is raised, if needed, until W·L reaches 10 µm². At 2 µm the gm/ID
+width gives 17.3 µm², so the floor does not bind. The length was 1.5 µm until the
+trip bench at ss_cold put the mean plus three sigma of the comparator's offset at
+9.07 mV, just past the 9 mV of the offset spread row. The longer pair brings it to
+8.10 mV (``signoff sim signoff/comparator.toml trip --schematic --samples 40
+--corner ss_cold``).
 
 .. list-table::
    :header-rows: 1
@@ -105,22 +284,19 @@ drawn as four fingers, and the finger width is rounded up to the 5 nm grid.
    * - quantity
      - value
    * - finger W x L
-     - 1.855 µm x 1.5 µm
+     - 2.165 µm x 2 µm
    * - fingers per device
      - 4
    * - W·L per device
-     - 11.13 µm²
+     - 17.32 µm²
    * - pair offset sigma, threshold term only
-     - 1.64 mV
-
-The 1.64 mV leaves about 2.2 mV of the 3 mV offset row for the loads and the later
-stages, which the core study must respect.
+     - 1.31 mV
 
 Two ngspice runs in ``tests/test_against_ngspice.py`` check these equations at one
-point each. A DC sweep of M1's four fingers at tt gives 21.6 /V at 1 µA against the
-22 /V asked for. Eighty diode-connected copies of the pair in one run of the tt_mm
-section, with seed 7, give an offset sigma of 1.70 mV against the hand figure of
-1.64 mV.
+point each. A DC sweep of M1's four fingers at tt, at the sized source voltage, gives
+22.06 /V at 1 µA against the 22 /V asked for, at VGS = 634.5 mV as the table says.
+Eighty diode-connected copies of the pair in one run of the tt_mm section, with seed
+7, give an offset sigma of 1.32 mV against the hand figure of 1.31 mV.
 
 Layout
 ~~~~~~

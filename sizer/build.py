@@ -7,8 +7,9 @@ import importlib.util
 from pathlib import Path
 
 from sizer import netlist
-from sizer.equations import size_input_pair
-from sizer.spec import ComparatorSpec, SpecError
+from sizer.equations import size
+from sizer.gmid import Tables
+from sizer.spec import CORES, ComparatorSpec, SpecError
 
 
 def load_spec(path: str | Path) -> ComparatorSpec:
@@ -32,12 +33,24 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 
 def build(design: Path, out: Path, views: set[str]) -> None:
     spec = load_spec(design)
-    pair = size_input_pair(spec)
+    tables = Tables.load(out / "gmid")
+    comparator = size(spec, tables)
+    pair = comparator.pair
 
     if "netlist" in views:
-        target = out / "netlist" / "input_pair.spice"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(netlist.input_pair(pair, design.as_posix()))
+        folder = out / "netlist"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "input_pair.spice").write_text(netlist.input_pair(pair, design.as_posix()))
+        (folder / "comparator.spice").write_text(netlist.comparator(comparator, design.as_posix()))
+
+        # both candidates of the core study, each a complete comparator
+        for core in CORES:
+            try:
+                candidate = size(spec, tables, core)
+            except ValueError as error:
+                print(f"core {core}: {error}")
+                continue
+            (folder / f"comparator_{core.lower()}.spice").write_text(netlist.comparator(candidate, design.as_posix()))
 
     if "gds" in views:
         from sizer.layout import input_pair as pair_layout

@@ -4,7 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from sizer.spec import GRID_UM, SpecError, on_grid
+from sizer.layout import rules
+from sizer.spec import GRID_UM, on_grid
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -28,9 +29,26 @@ def check_size(name: str, width_um: float, length_um: float) -> None:
             raise SizeError(f"{name}: {label} = {value} um is off the {GRID_UM} um grid")
 
 
+def strip_widths_um(length_um: float) -> tuple[float, float]:
+    """Widths of a contacted source/drain strip at the end of a row and of one shared by two gates."""
+    head = max(length_um, rules.LICON_SIZE + 2 * rules.LICON_POLY_ENCLOSE)
+    end = max(rules.DIFF_EXTEND_POLY, rules.LICON_GATE_SPACE + rules.LICON_SIZE + rules.LICON_DIFF_ENCLOSE)
+    # Narrow gates widen into contact heads, which set the pitch.
+    shared = max(2 * rules.LICON_GATE_SPACE + rules.LICON_SIZE, head + rules.POLY_SPACE - length_um)
+    return round(end, 6), round(shared, 6)
+
+
+STRIPS = ("end", "shared")
+
+
 @dataclass(frozen=True)
 class Finger:
-    """One drawn gate, written as one kit device."""
+    """One drawn gate, written as one kit device.
+
+    drain_strip and source_strip say whether each side is a strip at the end of
+    a row or one shared with the next gate, which sets the junction area and
+    perimeter that the netlist gives the device.
+    """
 
     name: str
     model: str
@@ -40,13 +58,123 @@ class Finger:
     body: str
     width_um: float
     length_um: float
+    drain_strip: str = "end"
+    source_strip: str = "end"
 
     def __post_init__(self):
         check_size(self.name, self.width_um, self.length_um)
+        for side in (self.drain_strip, self.source_strip):
+            if side not in STRIPS:
+                raise SizeError(f"{self.name}: strip {side!r} is neither end nor shared")
 
     @property
     def dummy(self) -> bool:
         return len({self.drain, self.gate, self.source, self.body}) == 1
+
+    def junction(self, side: str) -> tuple[float, float]:
+        """Area (um2) and perimeter (um) of the drain or source strip that this finger owns.
+
+        A shared strip is split evenly between its two gates, as Magic splits it.
+        """
+        end, shared = strip_widths_um(self.length_um)
+        strip = self.drain_strip if side == "drain" else self.source_strip
+        if strip == "end":
+            return self.width_um * end, 2 * (self.width_um + end)
+        return self.width_um * shared / 2, self.width_um + shared
+
+
+@dataclass(frozen=True)
+class Group:
+    """Repeated unit devices of one kind, each its own finger on its own diffusion."""
+
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width_um: float
+    length_um: float
+    units: int
+
+    def __post_init__(self):
+        check_size(self.name, self.width_um, self.length_um)
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise SizeError(f"{self.name}: {self.units!r} units")
+
+    def fingers(self) -> list[Finger]:
+        return [Finger(f"{self.name}_{index + 1}", self.model, self.drain, self.gate, self.source, self.body,
+                       self.width_um, self.length_um) for index in range(self.units)]
+
+    @property
+    def total_width_um(self) -> float:
+        return round(self.units * self.width_um, 6)
+
+
+# poly resistors of the kit, fixed width, sized by body length
+RES_HIGH = "sky130_fd_pr__res_high_po_0p35"
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR_WIDTH_UM = 0.35
+MIN_RESISTOR_LENGTH_UM = 0.5
+
+
+def resistor_ohms(model: str, length_um: float) -> float:
+    """Typical resistance at 27 C of one body of the given length, heads included, as the kit models it."""
+    if model == RES_HIGH:
+        width = RESISTOR_WIDTH_UM - 0.001 - 0.0672 * (0.69 - RESISTOR_WIDTH_UM)
+        return 325.0 * (length_um + 0.247) / width + 345.8312 / (width + 0.1558)
+    if model == RES_XHIGH:
+        width = RESISTOR_WIDTH_UM - 0.056
+        narrow = width - 0.0672 * (0.69 - RESISTOR_WIDTH_UM)
+        return 2000.0 * (length_um - 0.0592) / narrow + 2 * 188.2 / (narrow + 1.41)
+    raise SizeError(f"{model} is not a resistor this tool draws")
+
+
+def resistor_length_um(model: str, ohms: float) -> float:
+    """Body length, on the grid, whose typical resistance is nearest to ohms."""
+    low, high = resistor_ohms(model, 0.0), resistor_ohms(model, 1.0)
+    steps = round(((ohms - low) / (high - low)) / GRID_UM)
+    return round(max(steps * GRID_UM, MIN_RESISTOR_LENGTH_UM), 6)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One straight resistor body; its terminals are plus, minus and the body tie."""
+
+    name: str
+    model: str
+    plus: str
+    minus: str
+    body: str
+    length_um: float
+
+    def __post_init__(self):
+        resistor_ohms(self.model, self.length_um)
+        if self.length_um < MIN_RESISTOR_LENGTH_UM - 1e-9 or not on_grid(self.length_um):
+            raise SizeError(f"{self.name}: L = {self.length_um} um is off the grid or below "
+                            f"{MIN_RESISTOR_LENGTH_UM} um")
+
+    @property
+    def ohms(self) -> float:
+        return resistor_ohms(self.model, self.length_um)
+
+
+def chain(name: str, model: str, start: str, end: str, body: str, length_um: float, segments: int) -> list[Resistor]:
+    """Equal resistor bodies in series from start to end, joined at nets NAME_1, NAME_2 and so on."""
+    if segments < 1:
+        raise SizeError(f"{name}: {segments} segments")
+    nets = [start] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [end]
+    return [Resistor(f"{name}_{index + 1}" if segments > 1 else name, model, nets[index], nets[index + 1], body,
+                     length_um) for index in range(segments)]
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One of our own subcircuits placed in another."""
+
+    name: str
+    cell: str
+    nets: tuple[str, ...]
 
 
 @dataclass(frozen=True)
@@ -111,9 +239,11 @@ class InputPair:
                 device = "M1" if letter == "A" else "M2"
                 left, right = nets[index], nets[index + 1]
                 drain, source = (left, right) if left != "tail" else (right, left)
+                strips = ["end" if edge in (0, len(pattern)) else "shared" for edge in (index, index + 1)]
+                drain_strip, source_strip = strips if left != "tail" else strips[::-1]
                 result.append(Finger(f"{device}_{count[letter]}", self.model, drain,
                                      self.gates[letter], source, "vss",
-                                     self.finger_width_um, self.length_um))
+                                     self.finger_width_um, self.length_um, drain_strip, source_strip))
             result.append(self._dummy(f"MD{row_index + 1}R"))
         return result
 

@@ -118,6 +118,124 @@ class DeviceGroup:
 
 
 @dataclass(frozen=True)
+class Size:
+    """A device drawn at a fixed size, where gm/ID means nothing (switches, start-up, capacitors)."""
+
+    name: str
+    width_um: float
+    length_um: float
+
+    def __post_init__(self):
+        for label, value in (("width_um", self.width_um), ("length_um", self.length_um)):
+            _require_number(f"size {self.name}.{label}", value)
+            if not on_grid(value):
+                raise SpecError(f"size {self.name}.{label}", f"{value} is off the {GRID_UM} um grid")
+
+
+def _require_count(field: str, value) -> None:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SpecError(field, f"expected a count of 1 or more, got {value!r}")
+
+
+@dataclass(frozen=True)
+class ReferenceSpec:
+    """Beta multiplier: unit current, the ratio of its two NMOS, start-up and bias filter."""
+
+    unit_current_ua: float
+    ratio: int
+    resistor_segments: int
+    startup_pull_up: Size
+    startup_switch: Size
+    capacitor_unit: Size
+    filter_capacitance_ff: float
+
+    def __post_init__(self):
+        _require_number("reference.unit_current_ua", self.unit_current_ua)
+        _require_number("reference.filter_capacitance_ff", self.filter_capacitance_ff)
+        _require_count("reference.resistor_segments", self.resistor_segments)
+        _require_count("reference.ratio", self.ratio)
+        if self.ratio < 2:
+            raise SpecError("reference.ratio", "a beta multiplier needs a ratio of 2 or more")
+
+
+@dataclass(frozen=True)
+class DriverSpec:
+    """Current-starved first inverter and the output inverter."""
+
+    limit_current_ua: float
+    first: tuple[Size, Size]
+    output: tuple[Size, Size]
+
+    def __post_init__(self):
+        _require_number("driver.limit_current_ua", self.limit_current_ua)
+        for label, pair in (("first", self.first), ("output", self.output)):
+            if len(pair) != 2 or pair[0].length_um != pair[1].length_um:
+                raise SpecError(f"driver.{label}", "expected an nfet and a pfet of one length")
+
+
+@dataclass(frozen=True)
+class CoreBSpec:
+    """Resistor-loaded preamplifier and second stage, hysteresis from Rs and Rf."""
+
+    load_drop_v: float
+    load_segments: int
+    second_stage_current_ua: float
+    series_resistance_ohm: float
+    source_resistance_max_ohm: float
+    feedback_segments: int
+
+    def __post_init__(self):
+        for name in ("load_drop_v", "second_stage_current_ua", "series_resistance_ohm"):
+            _require_number(f"core_b.{name}", getattr(self, name))
+        _require_number("core_b.source_resistance_max_ohm", self.source_resistance_max_ohm, positive=False)
+        if self.source_resistance_max_ohm < 0:
+            raise SpecError("core_b.source_resistance_max_ohm", "must not be negative")
+        _require_count("core_b.load_segments", self.load_segments)
+        _require_count("core_b.feedback_segments", self.feedback_segments)
+
+
+@dataclass(frozen=True)
+class Ratio:
+    """A load of a diode and a cross-coupled device, as counts of one unit."""
+
+    diode_units: int
+    cross_units: int
+
+    def __post_init__(self):
+        _require_count("ratio.diode_units", self.diode_units)
+        _require_count("ratio.cross_units", self.cross_units)
+
+    @property
+    def value(self) -> float:
+        return self.cross_units / self.diode_units
+
+
+@dataclass(frozen=True)
+class CoreASpec:
+    """Preamplifier with a diode and cross-coupled load of ratio beta below 1, then a
+    current-mode decision stage whose cross-coupled devices are alpha times as wide as its diodes."""
+
+    beta: Ratio
+    bleed_current_ua: float
+    alpha: float
+    decision_units: int
+    decision_current_ua: float
+    output_sink_ua: float
+
+    def __post_init__(self):
+        for name in ("bleed_current_ua", "alpha", "decision_current_ua", "output_sink_ua"):
+            _require_number(f"core_a.{name}", getattr(self, name))
+        _require_count("core_a.decision_units", self.decision_units)
+        if self.beta.value >= 1:
+            raise SpecError("core_a.beta", f"must be below 1, got {self.beta.value:.3g}")
+        if self.alpha <= 1:
+            raise SpecError("core_a.alpha", f"must be above 1, got {self.alpha:.3g}")
+
+
+CORES = ("A", "B")
+
+
+@dataclass(frozen=True)
 class ComparatorSpec:
     kit: str
     supply_min_v: float
@@ -135,6 +253,11 @@ class ComparatorSpec:
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
     groups: tuple[DeviceGroup, ...]
+    core: str
+    reference: ReferenceSpec
+    driver: DriverSpec
+    core_a: CoreASpec
+    core_b: CoreBSpec
 
     def __post_init__(self):
         _require_filled(self)
@@ -160,7 +283,9 @@ class ComparatorSpec:
         for corner in self.corners:
             if not self.supply_min_v <= corner.vdd <= self.supply_max_v:
                 raise SpecError(f"corner {corner.name}.vdd", "outside the supply range")
-        for name in ("input_pair", "tail", "reference"):
+        if self.core not in CORES:
+            raise SpecError("core", f"unknown core {self.core!r}; the candidates are {', '.join(CORES)}")
+        for name in ("input_pair", "bias_n", "bias_p", "second_pair", "mirror", "preamp_load", "decision"):
             self.group(name)
 
     def group(self, name: str) -> DeviceGroup:

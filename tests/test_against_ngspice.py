@@ -11,7 +11,7 @@ import pytest
 
 from sizer import netlist
 from sizer.build import load_spec
-from sizer.equations import pair_offset_sigma_mv, size_input_pair
+from sizer.equations import operating_point, pair_offset_sigma_mv, pair_source_voltage, size_input_pair
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -24,8 +24,8 @@ def spec():
 
 
 @pytest.fixture(scope="module")
-def pair(spec):
-    return size_input_pair(spec)
+def pair(spec, tables):
+    return size_input_pair(spec, tables)
 
 
 def run_ngspice(folder: Path, deck: str) -> str:
@@ -37,17 +37,20 @@ def run_ngspice(folder: Path, deck: str) -> str:
     return result.stdout
 
 
-def test_pair_gm_id(spec, pair, tmp_path):
-    # hand gm/ID at the specified current against a DC sweep of M1's four fingers
+def test_pair_gm_id(spec, pair, tables, tmp_path):
+    # hand gm/ID at the specified current against a DC sweep of M1's four fingers, at the
+    # source voltage and VDS of 0.8 V at which the tables sized it
     group = spec.group("input_pair")
-    fingers = [replace(finger, drain="d", gate="g", source="0", body="0")
+    vsb = pair_source_voltage(tables, spec)
+    fingers = [replace(finger, drain="d", gate="g", source="0", body="b")
                for finger in pair.fingers() if finger.name.startswith("M1_")]
     devices = "\n".join(netlist.device_line(finger) for finger in fingers)
     run_ngspice(tmp_path, f"""gm/ID of M1 of the input pair against its drain current
 .lib "{KIT / 'sky130.lib.spice'}" tt
 .temp 27
 Vg g 0 0.5
-Vd d 0 0.5
+Vd d 0 0.8
+Vb b 0 {-vsb:.4f}
 {devices}
 .control
 set num_threads=1
@@ -64,7 +67,14 @@ wrdata sweep.txt -i(Vd)
     assert current[0] < target < current[-1]
     gm_id = np.gradient(np.log(current), gate)
     measured = float(np.interp(np.log(target), np.log(current), gm_id))
+    print(f"gm/ID {measured:.2f} /V at {group.current_ua} uA")
     assert measured == pytest.approx(group.gm_id, rel=0.10)
+
+    # the VGS that sets the pair's source voltage, within 10 mV of the table's
+    vgs = float(np.interp(np.log(target), np.log(current), gate))
+    expected = operating_point(tables, group, vsb, vds=0.8).vgs
+    print(f"VGS {vgs * 1e3:.1f} mV, table {expected * 1e3:.1f} mV")
+    assert vgs == pytest.approx(expected, abs=0.010)
 
 
 def test_pair_offset_sigma(spec, pair, tmp_path):
@@ -92,5 +102,6 @@ op
     offsets = [float(value) * 1e3 for value in re.findall(r"v\(a\d+\)-v\(b\d+\) = (\S+)", output)]
     assert len(offsets) == SAMPLES
     predicted = pair_offset_sigma_mv(pair.device_width_um, pair.length_um)
+    print(f"offset sigma {statistics.stdev(offsets):.2f} mV of {SAMPLES} copies, hand {predicted:.2f} mV")
     assert statistics.stdev(offsets) == pytest.approx(predicted, rel=0.25)
     assert abs(statistics.mean(offsets)) < 3 * predicted / SAMPLES ** 0.5

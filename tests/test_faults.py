@@ -16,7 +16,7 @@ VIEWS = {
 }
 
 
-def _copy_project(target: Path) -> Path:
+def _copy_project(target: Path, tables) -> Path:
     listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.split()
     for name in listed:
@@ -24,6 +24,12 @@ def _copy_project(target: Path) -> Path:
         if source.is_file():
             (target / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target / name)
+
+    # every view is sized from the tables, which git ignores under build/
+    folder = target / "build" / "gmid"
+    folder.mkdir(parents=True)
+    for table in tables.folder.glob("*.npz"):
+        shutil.copy2(table, folder / table.name)
     return target
 
 
@@ -59,10 +65,10 @@ def test_patch_says_it_is_deliberate(patch):
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
-def test_patched_build_differs(patch, tmp_path):
+def test_patched_build_differs(patch, tables, tmp_path):
     view, built = VIEWS[patch.name]
-    clean = _copy_project(tmp_path / "clean")
-    planted = _copy_project(tmp_path / "planted")
+    clean = _copy_project(tmp_path / "clean", tables)
+    planted = _copy_project(tmp_path / "planted", tables)
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=planted, check=True)
 
     _build(clean, view)

@@ -5,12 +5,13 @@ import klayout.db as db
 import pytest
 
 from sizer.build import load_spec
-from sizer.circuit import InputPair, SizeError
+from sizer.circuit import InputPair, SizeError, strip_widths_um
 from sizer.equations import size_input_pair
 from sizer.layout import input_pair, rules
 from sizer.layout.geometry import Box, LayoutError, nm
 from sizer.layout.layers import LI, MET1, TAP
-from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, mos, stack, tap, tap_ring
+from sizer.layout.primitives import (NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, mos, mos_pitch, stack, tap,
+                                     tap_ring)
 from sizer.netlist import input_pair as pair_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,8 +20,8 @@ METALS = {68: "met1", 69: "met2"}
 
 
 @pytest.fixture(scope="module")
-def designed():
-    return size_input_pair(load_spec(ROOT / "designs" / "comparator.py"))
+def designed(tables):
+    return size_input_pair(load_spec(ROOT / "designs" / "comparator.py"), tables)
 
 
 def _top(pair):
@@ -123,6 +124,28 @@ def test_shapes_refuse_off_grid_coordinates():
         Box(0, 0, 102, 100)
     with pytest.raises(LayoutError):
         nm(0.1234)
+
+
+# junctions the netlist gives against the drawn diffusion
+
+@pytest.mark.parametrize("length", [0.15, 0.5, 1.5])
+def test_pitch_is_the_strip_widths(length):
+    end, shared = strip_widths_um(length)
+    assert mos_pitch(length) == (nm(end), nm(shared))
+
+
+@pytest.mark.parametrize("sizes", [None, (0.42, 0.15), (4.0, 0.5)], ids=["design", "minimum", "wide"])
+def test_junction_areas_add_up_to_the_diffusion(designed, sizes):
+    # every finger's drain and source area plus its gate covers the drawn diffusion exactly once
+    pair = designed if sizes is None else InputPair(*sizes)
+    _, top = _top(pair)
+    drawn = gdstk.boolean([polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (65, 20)],
+                          [], "or")
+    area = sum(polygon.area() for polygon in drawn)
+    fingers = pair.fingers()
+    owned = sum(finger.junction("drain")[0] + finger.junction("source")[0] + finger.width_um * finger.length_um
+                for finger in fingers)
+    assert area == pytest.approx(owned, abs=1e-6)
 
 
 # the other primitives

@@ -5,15 +5,32 @@ import pytest
 
 from sizer import netlist
 from sizer.build import load_spec
-from sizer.circuit import NFET, InputPair, SizeError, check_size
-from sizer.equations import size_input_pair
+from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, SizeError, check_size
+from sizer.comparator import PORTS
+from sizer.equations import size, size_input_pair
+from sizer.spec import on_grid
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def pair():
-    return size_input_pair(load_spec(ROOT / "designs" / "comparator.py"))
+def spec():
+    return load_spec(ROOT / "designs" / "comparator.py")
+
+
+@pytest.fixture(scope="module")
+def pair(spec, tables):
+    return size_input_pair(spec, tables)
+
+
+@pytest.fixture(scope="module")
+def sized(spec, tables):
+    return size(spec, tables)
+
+
+@pytest.fixture(scope="module")
+def whole(sized):
+    return netlist.comparator(sized)
 
 
 @pytest.fixture(scope="module")
@@ -92,5 +109,84 @@ def test_smallest_legal_size():
     check_size("probe", 0.42, 0.15)
 
 
-def test_committed_netlist_is_current(text):
-    assert (ROOT / "netlist" / "input_pair.spice").read_text() == text
+# the whole comparator
+
+MOS = (NFET, PFET)
+RESISTORS = (RES_HIGH, RES_XHIGH)
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+
+
+def _block(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    end = lines.index(f".ends {name}", start)
+    return lines[start:end + 1]
+
+
+def _elements(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def _parameters(fields):
+    return dict(PARAMETER.match(field).groups() for field in fields if "=" in field)
+
+
+def test_no_multiplier_anywhere(whole):
+    assert not re.search(r"\bm\s*=", whole, re.IGNORECASE)
+
+
+def test_comparator_ports_in_order(whole):
+    (header,) = [line for line in whole.splitlines() if line.startswith(".subckt comparator")]
+    assert header == ".subckt comparator inp inn out vdd vss"
+    assert tuple(header.split()[2:]) == PORTS
+
+
+def test_comparator_holds_the_pair(whole, pair):
+    block = _block(whole, "input_pair")
+    assert block == netlist.input_pair(pair).splitlines()[1:]
+    instances = [fields for fields in _elements("\n".join(_block(whole, "comparator"))) if fields[-1] == "input_pair"]
+    assert len(instances) == 1 and len(instances[0]) == 2 + len(InputPair.ports)
+
+
+def test_every_device_by_full_kit_name(whole):
+    for fields in _elements(whole):
+        if fields[-1] != "input_pair":
+            assert fields[5] in MOS or fields[4] in RESISTORS, " ".join(fields)
+
+
+def test_every_mos_has_junctions(whole):
+    mos = [fields for fields in _elements(whole) if len(fields) > 5 and fields[5] in MOS]
+    assert len(mos) > 12
+    for fields in mos:
+        parameters = _parameters(fields[6:])
+        assert set(parameters) == {"W", "L", "ad", "as", "pd", "ps"}, fields[0]
+        assert all(float(value) > 0 for value in parameters.values()), fields[0]
+
+
+def test_junctions_match_the_fingers(whole, sized):
+    lines = {fields[0][1:]: _parameters(fields[6:]) for fields in _elements(whole)
+             if len(fields) > 5 and fields[5] in MOS}
+    fingers = sized.fingers()
+    assert {finger.name for finger in fingers} == set(lines)
+    for finger in fingers:
+        written = lines[finger.name]
+        for side, area, perimeter in (("drain", "ad", "pd"), ("source", "as", "ps")):
+            expected = finger.junction(side)
+            assert float(written[area]) == pytest.approx(expected[0], abs=1e-4), f"{finger.name} {area}"
+            assert float(written[perimeter]) == pytest.approx(expected[1], abs=1e-4), f"{finger.name} {perimeter}"
+
+
+def test_every_size_on_the_grid(whole):
+    checked = 0
+    for fields in _elements(whole):
+        for name, value in _parameters(fields).items():
+            if name in ("W", "L"):
+                assert on_grid(float(value)), f"{fields[0]} {name}={value}"
+                checked += 1
+    assert checked > 50
+
+
+def test_built_comparator_is_current(whole):
+    # the headroom run includes the built file
+    built = (ROOT / "build" / "netlist" / "comparator.spice").read_text()
+    assert built.splitlines()[1:] == whole.splitlines()[1:]

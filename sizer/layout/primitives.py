@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import Sequence
 
-from sizer.circuit import MIN_LENGTH_UM, MIN_WIDTH_UM, NFET, PFET, SizeError, check_size
+from sizer.circuit import MIN_LENGTH_UM, MIN_WIDTH_UM, NFET, PFET, SizeError, check_size, strip_widths_um
 from sizer.layout import rules
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, cuts_along, grid_down, nm
 from sizer.layout.layers import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA,
@@ -150,12 +150,8 @@ class Mos:
 
 def mos_pitch(length_um: float) -> tuple[int, int]:
     """Widths of an end source/drain strip and of a shared one, in nm, for gates of this length."""
-    length = nm(length_um)
-    head = max(length, R.LICON_SIZE + 2 * R.LICON_POLY_ENCLOSE)
-    end = max(R.DIFF_EXTEND_POLY, R.LICON_GATE_SPACE + R.LICON_SIZE + R.LICON_DIFF_ENCLOSE)
-    # Narrow gates widen into contact heads, which set the pitch.
-    shared = max(2 * R.LICON_GATE_SPACE + R.LICON_SIZE, head + R.POLY_SPACE - length)
-    return end, shared
+    end, shared = strip_widths_um(length_um)
+    return nm(end), nm(shared)
 
 
 def mos(kind: MosKind, width_um: float, length_um: float, fingers: int = 1, *,
