@@ -70,7 +70,7 @@ def specification() -> ComparatorSpec:
             DeviceGroup("bias_n", NFET, gm_id=20, length_um=2.0, current_ua=0.5),
             DeviceGroup("bias_p", PFET, gm_id=14, length_um=2.0, current_ua=0.5),
             DeviceGroup("second_pair", NFET, gm_id=18, length_um=1.0, current_ua=0.5),
-            DeviceGroup("mirror", PFET, gm_id=12, length_um=1.0, current_ua=0.5),
+            DeviceGroup("mirror", PFET, gm_id=16, length_um=1.0, current_ua=0.5),
             # core A's preamplifier loads, long because their mismatch reaches the input almost undivided
             DeviceGroup("preamp_load", PFET, gm_id=14, length_um=4.0, current_ua=0.625),
             DeviceGroup("decision", NFET, gm_id=20, length_um=4.0, current_ua=0.05),

@@ -86,7 +86,9 @@ Core B (chosen)
 The hysteresis comes from resistive positive feedback. RS (20.0 kΩ) runs from inp to
 the gate g of the input pair's M1, and RF (1.90 MΩ, twelve segments) from out back to
 g. Both are sky130_fd_pr__res_xhigh_po_0p35, so their ratio does not move with
-temperature or process. When out is low, g sits below inp by vdd·RS/RF/2 about the
+temperature or process. A second RS (RSN) runs from inn to the gate gn of M2, so both
+gates see the same RC from the rails, and supply bounce coupled through the gate
+capacitance stays common to the pair. When out is low, g sits below inp by vdd·RS/RF/2 about the
 trip, and when out is high above it, so the hysteresis is about vdd·(RS + Rsource)/RF,
 where Rsource is the resistance of whatever drives inp.
 
@@ -101,10 +103,10 @@ where Rsource is the resistance of whatever drives inp.
      - loads RL1 and RL2, 600 kΩ each of res_xhigh_po (four segments), 0.6 V drop
    * - second stage
      - M3 (gate dn) and M4 (gate dp), 0.775 µm by 1 µm, tail MT2 (2 units, 1 µA)
-     - PMOS mirror M5 (diode on m3) and M6 into o1, 0.76 µm by 1 µm
+     - PMOS mirror M5 (diode on m3) and M6 into o1, 2.705 µm by 1 µm
    * - feedback
-     - RS from inp to g, RF from out to g
-     - 20.0 kΩ and 1.90 MΩ, res_xhigh_po
+     - RS from inp to g, RSN from inn to gn, RF from out to g
+     - 20.0 kΩ, 20.0 kΩ and 1.90 MΩ, res_xhigh_po
    * - driver
      - as above
      - o1 rises when inp rises above inn, so out is high when inp is above inn
@@ -113,7 +115,14 @@ The preamplifier nodes dp and dn swing by about 1.2 V between the two states, so
 the small second-stage gates sit on them. The large matched devices (the pair and its
 tail) sit on nodes that stay within 0.1 V over the benches' ±100 mV.
 
-The feedback costs an input current of up to vdd/(RS + RF), about 1 µA, and makes the
+The mirror runs at gm/ID = 16 /V, near the top of what the pfet reaches at L = 1 µm.
+At 12 /V its VSG of 1.16 V at ss_cold and 1.62 V left M3 only 30 mV above saturation
+at the trip, which the headroom test (``tests/test_headroom.py``) caught. At 16 /V the
+margin there is 57 mV.
+
+The feedback draws a DC current at inp of (vdd − vcm)/(RS + RF) when out is high and
+vcm/(RS + RF) when out is low, 0.26 µA to 0.64 µA over the corners, and the current
+steps by vdd/(RS + RF), 0.74 µA to 1.22 µA, at each output edge. It also makes the
 hysteresis depend on the source resistance at inp. We state a largest source
 resistance of 2 kΩ. RF is chosen so that the smallest hysteresis (1.62 V, no source
 resistance) and the largest (1.98 V, 2 kΩ) sit equally far inside the hysteresis row,
@@ -121,9 +130,16 @@ resistance) and the largest (1.98 V, 2 kΩ) sit equally far inside the hysteresi
 rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp.
 
 The hand equations give a preamplifier gain of 13.2 (gm/ID of 22 /V at 1 µA into
-600 kΩ) and an offset sigma of 1.60 mV: the pair's threshold term of 1.31 mV, the
+600 kΩ) and an offset sigma of 1.56 mV: the pair's threshold term of 1.31 mV, the
 loads' mismatch of 4.64 %·µm referred through gm/ID, and the second stage divided by
 the gain.
+
+The kit's res_xhigh_po model reads the same resistance at every temperature. The
+ratio RS/RF does not care, but the loads set the preamplifier's gain and speed, so the
+study also runs core B with every res_xhigh_po segment scaled as a coefficient of
+about −2.5e-3 /K would scale it, by 1.18 at ss_cold and 0.77 at ss_hot (``b_tccold_*``
+and ``b_tchot_*``). The delay grows to 35.3 ns at ss_cold and the offset sigma to
+1.73 mV at ss_hot, and every row still holds.
 
 A hazard of the res_xhigh_po model: its voltage coefficient lets ngspice's DC
 operating point land in a state the circuit does not have (out at 3 V and g at
@@ -162,7 +178,10 @@ each run's command. The trip, delay and supply benches are the signed-off ones. 
 nodes bench (``benches/studies/nodes.sp``) probes the reference current and the
 preamplifier nodes at vcm - 100 mV (low) and vcm + 100 mV (high). Offsets without
 mismatch are printed at every corner, so a centre moved by the circuit itself shows
-before any mismatch is added.
+before any mismatch is added. For core B the study adds 40 mismatch samples at both
+ends of the input range at ss_cold and ff_hot, the trip and delay benches with 2 kΩ
+at inp, and the runs with the res_xhigh_po segments scaled for temperature. The
+table is of the circuit as it stands, with RSN and the mirror at 16 /V.
 
 .. include:: core_study.rst
 
@@ -170,14 +189,14 @@ Choice
 ~~~~~~
 
 We keep core B. It meets every row the benches can judge at all five corners with a
-common margin of 20 % (the hysteresis at ss_hot, 16.85 mV against 14 mV), and its
+common margin of 20 % (the hysteresis at ss_hot, 16.87 mV against 14 mV), and its
 hysteresis spreads by 1.22 over the corners, which is the supply ratio of 1.98 V to
 1.62 V and nothing more. Its reference current runs from 0.73 to 1.43 of tt, inside
-the planned 0.70 to 1.47. With 2 kΩ at inp the hysteresis runs from 18.3 mV to
-23.0 mV, still inside the row, and the delay grows by less than 1 ns.
+the planned 0.70 to 1.47. With 2 kΩ at inp the hysteresis runs from 18.4 mV to
+23.0 mV, still inside the row, and the delay grows by less than 0.5 ns.
 
 Core A meets the hysteresis and offset rows, with less margin (2.54 mV offset sigma at
-tt against 1.61 mV), but misses the delay by a factor of 12 (599 ns at ss_hot). The
+tt against 1.45 mV), but misses the delay by a factor of 12 (599 ns at ss_hot). The
 decision nodes x and y carry 36 devices of 0.46 µm by 4 µm and swing by about 0.6 V
 on a mirrored current near 1 µA. Shorter or fewer decision devices would be faster,
 but they are what holds the offset, because the preamplifier's bleed leaves it a
@@ -191,13 +210,14 @@ not its static trip points.
 
 Core B has two costs that go into the datasheet. inp draws up to vdd/(RS + RF), about
 1 µA, and the source resistance at inp adds about 1 mV of hysteresis per kΩ. Its
-offset without mismatch follows the supply, +2.0 mV at ss_cold and -0.5 mV at ff_hot,
+offset without mismatch follows the supply, +1.9 mV at ss_cold and -0.6 mV at ff_hot,
 because out swings about vdd/2 and not about vcm, so the feedback centres the trip
 points at (2 vcm - vdd)/2 times RS/RF. The offset spread row counts it, and the 40
 mismatch samples at ss_cold with the 2 µm pair give a mean plus three sigma of
-8.10 mV against 9 mV. On the high side at ss_hot the on-side preamplifier node falls
-to 0.39 V at ±100 mV, 72 mV above the tail, so the conducting pair device is close
-to triode there. It recovers within the 28 ns measured at ss_hot.
+7.23 mV against 9 mV in the sign-off run. At ss_hot the on-side preamplifier node
+falls to 0.39 V at ±100 mV, 58 mV to 72 mV above the tail, so the conducting pair
+device is in triode there. The benches never drive the input that far past a trip
+point, and the oscillator does not either, so this costs nothing measured.
 
 gm/ID tables
 ------------

@@ -10,11 +10,15 @@ more in the same way, with single-device ngspice runs. The findings, each with i
 failing case, are given in full in Design review of the comparator plan. The table
 below keeps them with the fix taken and the part that covers each.
 
-Most of that cover is still to be built. What exists is the typed specification with
-a test against the locked limits, the hand-sized input pair with its netlist and its
-layout (in progress), the signoff runs of DRC, LVS and extraction on the input pair,
-and the first planted fault, a poly spacing cut, which DRC catches. Every other part
-is a row of ``signoff/pending``, and a cover marked planned names such a part.
+Part of that cover is built. What exists is the typed specification with a test
+against the locked limits, the gm/ID tables, both candidate cores as schematics sized
+through them, the trip, delay and supply benches that signoff runs on the chosen
+core's schematic at the five corners, the core study, the input pair's layout with
+its DRC, LVS and extraction, and the first planted fault, a poly spacing cut, which
+DRC catches. Every other part is a row of ``signoff/pending``, and a cover marked
+planned names such a part. The study's runs are listed by name (``b_trip`` and so on)
+in the core study section of the comparator's design document, and the tests named
+here are in ``tests/``.
 
 Plan review
 -----------
@@ -39,8 +43,11 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        level. The core is chosen by a schematic study between candidates A and B, and
        the engine's delay model takes each node's capacitance from the tables and its
        real swing.
-     - Planned: the delay bench at ss_cold with the core study, against the engine's
-       delay within a factor of 2 (``sizer:study:core``, ``sizer:bench:delay``).
+     - The delay bench on both cores in the core study (runs ``a_delay`` and
+       ``b_delay``). Core A, whose decision nodes swing 0.6 V on large devices, takes
+       438 ns to 599 ns. Core B, whose large devices sit on quiet nodes, takes at most
+       32.9 ns, at ss_cold. Planned: the engine's delay against the bench within a factor
+       of 2 (``sizer:engine:sizing``).
    * - 2
      - A trip model that stops where the current ratio reaches alpha leaves out the
        output conductance on the moving node. That adds 4 mV to 8 mV per trip point,
@@ -49,8 +56,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - The term is modelled from the tables' gds and the node swing, mirrors on
        switching nodes get a longer L, and one correction pass adjusts alpha from
        schematic trip runs.
-     - Planned: the trip bench at tt with the core study, and the prediction check
-       (``sizer:bench:trip``, ``sizer:check:prediction``).
+     - Core B sets its hysteresis by a resistor ratio, not a current ratio, so the
+       term does not arise in its trip model. The trip bench at five corners
+       (``b_trip``) reads 16.8 mV to 20.6 mV against 17.1 mV to 20.9 mV by hand.
+       Planned: the prediction check (``sizer:check:prediction``).
    * - 3
      - Relative to tt the trip points scale by 0.79 at ss_cold and 1.34 at ff_hot, a
        spread of 1.69 against the window's 1.86, so the hysteresis at tt must lie
@@ -59,8 +68,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - Target 18.6 mV at tt, and correct alpha from schematic runs at ss_cold and
        ff_hot before layout. The typed specification holds 18.6 mV as its
        hysteresis target.
-     - Planned: the trip bench at ss_cold and ff_hot on the first sizing, with the
-       ratio printed, in the core study (``sizer:study:core``).
+     - The trip bench at the five corners on the first sizing of both cores, with the
+       spread printed (``a_trip``, ``b_trip``). Core B spreads by 1.22 and sits 20 %
+       inside the row at its worst corner without correction. The correction pass
+       comes with the engine (``sizer:engine:sizing``).
    * - 4
      - A ramp of 2 mV/µs reads each trip 1 mV to 3 mV late, so the hysteresis reads
        2 mV to 6 mV high and the delay bench's overdrive grows to 11 mV to 13 mV. A
@@ -68,8 +79,14 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - serious
      - A fast ramp locates each trip, slow ramps at rates s and 4s over ±2 mV follow,
        and the trip is taken as 2·t(s) − t(4s). The delay bench steps from that trip.
-     - Planned: the trip bench at tt at rates s, s/4 and s/16, whose readings must
-       move by ε/2 and then ε/4 (``sizer:bench:trip``).
+     - ``tests/test_benches.py`` runs the trip bench at tt at rates s, s/4 and s/16.
+       The readings move toward the trip each time, by 29.1 µV and then 10.2 µV on
+       the rising side (ratio 2.85) and 42.2 µV and 12.5 µV on the falling side
+       (ratio 3.38), against the 1.5 to 2.5 that the test holds. The lag grows
+       faster than the square root of the rate, so 2·t(s) − t(4s) leaves tens of
+       microvolts of it, a few thousandths of the hysteresis. Both sides are listed misses
+       (``sizer:miss:trip_lag_exponent``). The rising ratio read 2.28 on a sizing
+       a few percent away, so that case may pass.
    * - 5
      - A pending row named ``comparator:prediction:NAME`` names no check of the
        configuration, so signoff stops with SIGNOFF ERROR before any check runs.
@@ -160,8 +177,12 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - serious
      - That core is rejected. Any candidate must keep its matched nodes within about
        0.1 V over the benches' ±100 mV.
-     - Planned: the core study, with the delay bench at ss_cold and tt printing the
-       preamplifier nodes and a DC sweep of inp over ±100 mV (``sizer:study:core``).
+     - The nodes bench on both cores at the five corners (``a_nodes``, ``b_nodes``)
+       prints dp, dn and tail at inp of ±100 mV. Core B's tail moves by at most
+       90 mV. Its dp and dn swing about 1 V, but carry only the second stage's small
+       gates, and its delay is at most 32.9 ns. The DC sweep is a listed miss, because a
+       plain sweep lands on the feedback resistor's false state
+       (``sizer:miss:trip_dc_sweep``).
    * - 14
      - When the hysteresis is set by one minus a ratio of currents from different
        mirrors, a few percent of mirror error over the corners becomes a hysteresis
@@ -170,8 +191,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - serious
      - The core is chosen by a schematic study between A (like-device ratios, spread
        about 1.69) and B (a ratio of like resistors times vdd, spread about 1.22).
-     - Planned: the core study, with the trip bench at all five corners before any
-       correction and the spread printed (``sizer:study:core``).
+     - The trip bench at all five corners before any correction (``a_trip``,
+       ``b_trip``): core A spreads by 1.33 and core B by 1.22. Core B was
+       kept.
    * - 15
      - Even with bounded swing, about 70 fF on the preamplifier output and 60 fF to
        70 fF on a decision node with its buffer gate give 45 ns to 65 ns at ss_cold
@@ -180,9 +202,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - The delay model takes every node's capacitance from the tables, and the delay
        at ss_cold and the current at ff_hot are proved on one schematic sizing before
        layout.
-     - Planned: the delay bench with the core study against the engine's ss_cold
-       delay, then on the extracted netlist (``sizer:engine:sizing``,
-       ``sizer:bench:delay``).
+     - The delay bench on core B's schematic, with diffusion areas on every finger,
+       gives at most 32.9 ns at ss_cold (``b_delay``, and signoff's
+       ``delay_fall/schematic``). Planned: the engine's ss_cold delay against it, then
+       the extracted netlist (``sizer:engine:sizing``, ``sizer:layout:comparator``).
    * - 16
      - A decision stage with no tail draws a multiple of the on-side diode current,
        which at ff_hot reaches about 16 µA at ±50 mV, 19 µA at ±100 mV and 21 µA at
@@ -190,7 +213,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - serious
      - Every stage whose current can grow with the input gets a limiting tail, and
        the supply bench also runs at ±100 mV, the largest input the benches apply.
-     - Planned: the supply bench at ff_hot at ±100 mV (``sizer:bench:supply``).
+     - The supply bench holds inp at ±50 mV, ±100 mV and beside each trip point, at
+       every corner. Core B draws at most 10.35 µA, at ff_hot with inp parked beside
+       a trip (``b_supply``, signoff's ``supply_current/schematic``).
    * -
      - The body effect narrows the input window, whose lower end at ss_cold was
        estimated at about 0.85 V.
@@ -205,35 +230,42 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - minor
      - out is high when inp is above inn, and a test fixes which decision node drives
        which buffer input.
-     - Planned: a test of the comparator netlist (``sizer:netlist:comparator``).
+     - ``tests/test_benches.py`` (test_output_sense) runs the comparator at tt with
+       inp 100 mV above and below inn and holds out high and low.
    * -
      - A branch with a PMOS and an NMOS gate-source drop in series needs 1.77 V at
        ss_cold, and no operating point shows a reference stuck at zero.
      - minor
      - Every branch is checked for headroom, and a power-up run ramps vdd at ss_cold
        and ff_hot.
-     - Planned: the headroom check in the core study and the power-up crossing runs
-       (``sizer:study:core``, ``sizer:crossings``).
+     - ``tests/test_headroom.py`` powers core B up at ss_cold and 1.62 V with a 2 µs
+       vdd ramp, checks that the reference starts, and holds every device to its
+       designed state at inp of ±100 mV and to saturation with 50 mV to spare at the
+       instant o1 crosses vdd/2 on a slow ramp. Planned: the power-up crossing runs at
+       ff_hot (``sizer:crossings``).
    * -
      - The supply budget left out the decision stage's mirrored current.
      - minor
      - The budget was redone for all three stages.
-     - Planned: the supply bench (``sizer:bench:supply``).
+     - The supply bench measures the whole comparator, reference and driver
+       included (``b_supply``).
    * -
      - The kit scales NMOS mismatch by a geometry factor of about 1.15 for fingers
        near 2 µm by 1 µm, and its oxide mismatch term is commented out.
      - minor
      - Both are in the offset model.
      - The hand equations use the factor and the threshold term alone, and a test
-       holds the pair's sigma to a hand figure (1.73 mV for 10 µm²). The mismatch
-       runs are planned (``sizer:bench:trip``).
+       holds the pair's sigma to a hand figure (1.73 mV for 10 µm²). The trip bench
+       with 40 mismatch samples gives 1.55 mV at tt against 1.56 mV by hand
+       (``b_mismatch``).
    * -
      - gm/ID at the hot corners tops out near 21.6 /V, so a look-up in gm/ID fails
        there.
      - minor
      - Look-ups away from tt go by current density, and the table cache is keyed on
        the kit's model files and the ngspice version as well.
-     - Planned: the gm/ID tables (``sizer:gmid:tables``).
+     - ``sizer/gmid.py`` looks up by current density away from tt, and
+       ``tests/test_gmid.py`` refuses a point past each edge of a table.
    * -
      - Exact equality of a rebuilt view needs the same package versions.
      - minor
@@ -244,16 +276,17 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - signoff fails a figure that meets a lone maximum only by being negative.
      - minor
      - Currents and shifts are printed as magnitudes.
-     - Planned: the supply and bounce benches (``sizer:bench:supply``,
-       ``sizer:bench:bounce``).
+     - The supply bench prints the current as a magnitude. Planned: the bounce bench
+       (``sizer:bench:bounce``).
    * -
      - With the planned loads the hysteresis sigma is 2 mV to 2.4 mV, so the lowest
        of 40 samples at ss_cold is near 10 mV and the stretch row
        hysteresis_mismatch will fail.
      - minor
      - None. The row is a stretch row that gates nothing, and its figure is printed.
-     - Planned: the trip bench with 40 mismatch samples
-       (``sizer:stretch:hysteresis_mismatch``).
+     - Core B's resistor ratio keeps it much tighter. Over 200 samples at the five
+       corners the least is 15.24 mV, at ss_hot (signoff's stretch row on the
+       schematic). It gates nothing until the layout exists.
    * -
      - The loads sized for offset take about 440 µm², which puts the area near
        2400 µm² of 2500 µm².
@@ -265,14 +298,16 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        leaves the tail of an NMOS buffer pair in triode.
      - minor
      - The buffer must be much wider or use a PMOS pair, chosen in the core study.
-     - Planned: the core study (``sizer:study:core``).
+     - Core B has no NMOS buffer pair. Its second stage's tail keeps 300 mV or more at
+       the trip at ss_cold (``tests/test_headroom.py``).
    * -
      - A mirror ratio made by a wider device is not the width ratio at these current
        densities (W = 10 µm against a 2 µm diode gave 2.45 times the current at
        ss_cold, not 5).
      - minor
      - Ratios use repeated unit devices.
-     - Planned: the comparator netlist (``sizer:netlist:comparator``).
+     - Every tail, sink and source is a count of repeated unit devices of the
+       reference, and ``tests/test_netlist.py`` refuses m= in the netlist.
    * -
      - The tail-resistor fault's shift depends on the core.
      - minor
@@ -285,15 +320,16 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - minor
      - That core is rejected, and the offset budget is redone for the core that is
        kept.
-     - Planned: the core study and the offset rows (``sizer:study:core``,
-       ``comparator:spec:offset_sigma``).
+     - Core B has no such sources. Its offset rows hold on the schematic at the five
+       corners with 40 samples: sigma at most 1.70 mV, mean plus three sigma at most
+       7.23 mV, both at signoff's ``/schematic`` items.
 
 Later reading of the plan
 -------------------------
 
-A later reading of the plan, by reading and arithmetic only, found three more cases.
-Nothing was simulated in that reading. The window study below was run afterwards for
-the first case.
+A later reading of the plan, by reading and arithmetic only, found three more cases,
+numbered on from the plan review. Nothing was simulated in that reading. The window
+study below was run afterwards for the first case.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +340,7 @@ the first case.
      - Severity
      - Fix or rule
      - Status
-   * - 1
+   * - 17
      - Bounce and offset are measured only at 0.95 V, never at the levels where the
        oscillator trips. At ss_cold with beta = 0.09 and out low, inp sits at
        0.95 − 0.09 × 0.95 = 0.865 V and inn trips about 7 mV lower, below the 0.87 V
@@ -313,10 +349,14 @@ the first case.
      - Bounce and mismatch trips also run at vcm of 0.87 V and 1.03 V at ss_cold and
        ff_hot, in the core study and after extraction. The oscillator's beta is at
        most 0.065.
-     - The window study below was run and confirms the case for our pair at
-       beta = 0.09. The trip runs at the range ends are not built yet, listed in
-       signoff/pending (``sizer:review:trip_levels``).
-   * - 2
+     - The window study below confirms the case for the pair at beta = 0.09. The core
+       study runs the trip bench at vcm of 0.87 V and 1.03 V at ss_cold and ff_hot on
+       both cores (``a_vcm_*``, ``b_vcm_*``), and 40 mismatch samples there on core B
+       (``b_mismatch_vcm_*``). Core B's hysteresis at the range ends stays within
+       0.1 mV of its value at 0.95 V. Its worst mean plus three sigma there is 7.22 mV, at ss_cold and 1.03 V.
+       The bounce runs and the runs after extraction are not built yet
+       (``sizer:review:trip_levels``).
+   * - 18
      - Core B draws about ±0.5 µA at inp, so each kilohm of source resistance adds
        about 1 mV of hysteresis. The oscillator's divider (10 kΩ and 100 kΩ, 9.1 kΩ
        seen from inp) takes 22 mV to about 31 mV, above the 26 mV limit.
@@ -324,9 +364,13 @@ the first case.
      - If core B is kept, a maximum source resistance at inp is specified, the core
        is sized to hold 14 mV to 26 mV from zero up to it, the trip and delay benches
        run at both ends, and the divider stays below it.
-     - Not built yet, listed in signoff/pending (``sizer:review:source_resistance``,
-       with ``sizer:study:core``).
-   * - 3
+     - Core B states 2 kΩ, and RF is set so that both ends sit inside the row. The
+       trip and delay benches run with 2 kΩ at inp at the five corners
+       (``b_trip_rsource``, ``b_delay_rsource``): hysteresis 18.4 mV to 23.0 mV
+       against 16.9 mV to 20.6 mV without it, and the delay grows by under 0.5 ns. The
+       oscillator bench, which must keep its divider below 2 kΩ, is not built yet
+       (``sizer:review:source_resistance``).
+   * - 19
      - The own layout check as planned passes a layout whose driver sources are routed
        to the analog straps while the driver straps feed nothing, and a closed N-well
        ring with taps and metal but no connection to vdd.
@@ -438,3 +482,158 @@ Note that a systematic offset moves both trips the same way and so adds to one s
 of inn's swing. A comparator at the specification's ±9 mV offset limit would need
 beta of at most (0.08 − 0.013 − 0.009) / 1.03 = 0.056. The 0.065 bound holds for a
 centred comparator, so the oscillator bench must print the extremes of both inputs.
+
+Trial of core B on schematic
+----------------------------
+
+A hand-sized core B, run once on schematic with an ideal bias current, gave four more
+cases. We ran each on our own circuit with the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - With inp held a fraction of a millivolt before a trip point, the first
+       inverter sits at its threshold and conducts through both devices. The trial
+       drew 7 µA at ±100 mV but 48 µA at ff_hot parked near a trip.
+     - serious
+     - The supply bench finds both trip points as the trip bench does, then parks inp
+       1 mV, 0.5 mV and 0.25 mV inside each and prints every point. The first inverter
+       is limited by two bias units on each side (MPS, MNS).
+     - Fixed. At ff_hot core B draws 6.3 µA at ±50 mV and ±100 mV and rises to
+       9.08 µA, 9.64 µA and 10.35 µA as inp is parked closer to the rising trip
+       (``b_supply``). The worst, 10.35 µA, is what signoff holds to 20 µA.
+   * - 21
+     - The kit's devices default to no drain and source area, so a schematic of W and
+       L alone leaves out the junction capacitance and reads fast.
+     - serious
+     - The netlist writer gives each finger the area and perimeter of its drawn
+       diffusion, with a shared strip split between its two fingers.
+     - Fixed. ``tests/test_netlist.py`` holds every MOS to junctions and holds them
+       equal to the finger geometry. Planned: delay at ss_cold on the schematic
+       against the extracted netlist (``sizer:layout:comparator``).
+   * - 22
+     - With megohm res_xhigh_po resistors the solver can converge to a state the
+       circuit does not have, because the resistor model's resistance turns negative
+       at the hundreds of volts it tries on the way.
+     - serious
+     - Every bench ramps vdd up with inp held far below inn and reads out low before
+       it measures. A bench prints an error line, which voids the run, when out is
+       not at the expected rail before any ramp or leaves the rails. A run that
+       leaves the rails is first repeated with a shorter time step, up to three tries.
+     - Fixed. The false state showed in 3 of 200 mismatch runs of the trip bench
+       (g near −7 kV), and each was mended by the second try. The plain DC sweep,
+       which has no such guard, still lands on it (``sizer:miss:trip_dc_sweep``).
+   * - 23
+     - A current limit that is not symmetric moves the trip centre. The trial's put it
+       4.6 mV above vcm at ff_hot, which with a pair sigma of 1.7 mV breaks the
+       ±9 mV offset spread. Core B also has a systematic term of
+       (vcm − vdd/2)·RS/RF.
+     - serious
+     - The first inverter is limited equally on both sides. The trip bench prints the
+       offset without mismatch at every corner, and the offset spread row is judged
+       as mean plus and minus three sigma, so the systematic part is counted.
+     - Handled. Core B's offset without mismatch is 0.75 mV, 1.90 mV, 1.61 mV,
+       −0.08 mV and −0.55 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (``b_trip``),
+       against 1.5 mV at ss_cold by hand from the systematic term. Planned: the
+       engine's offset model adds that term (``sizer:engine:sizing``).
+
+Review of the chosen core
+-------------------------
+
+Choosing core B changed the architecture, so the chosen circuit was reviewed once
+more, given only the requirements, the plan and the circuit section of the
+comparator's design document with its netlist and the study table. The review worked
+cases by hand and with its own ngspice runs at the five corners, with the kit's
+resistor corners, twelve bounce transients and 40 mismatch samples at ss_cold at each
+of two common-mode levels. It did not run delay, slow supply ramps, the planted tail
+fault or the oscillator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Supply bounce of 110 mVpp at 20 MHz moved the falling trip by 4.66 mV at
+       ss_hot in antiphase, 93 % of the 5 mV bounce row, and by 3.5 mV to 4.0 mV at
+       ss_cold. g sits behind RS while inn went straight to M2, so bounce coupled
+       through the gate capacitance became a differential signal.
+     - serious
+     - A second RS (RSN) from inn to M2's gate gives both gates the same RC.
+     - Fixed in the netlist. In the review's runs the shifts fell to at most 0.72 mV
+       at ss_cold and 0.15 mV at ss_hot, with the quiet trip points unchanged. The
+       case with 2 kΩ at inp was not run. Planned: the bounce bench at ss_hot in
+       antiphase and at ss_cold with 2 kΩ at inp (``sizer:bench:bounce``).
+   * - 25
+     - At ss_cold and vcm of 1.03 V the systematic offset grows to about 2.3 mV, and
+       40 samples gave a mean plus three sigma of 8.56 mV against 9 mV. With 40
+       samples that figure is known only to about ±0.6 mV.
+     - minor
+     - The study now runs 40 mismatch samples at both ends of the input range at
+       ss_cold and ff_hot. The pair is not enlarged before the engine weighs its area
+       and delay against this margin.
+     - ``b_mismatch_vcm_ss_cold`` and ``b_mismatch_vcm_ff_hot``: with the study's
+       seeds the worst is 7.22 mV at ss_cold and 1.03 V, against 8.56 mV in the
+       review's own draw, so the margin is thin either way. Listed with the offset
+       rows' layout item until the extracted runs are in
+       (``sizer:review:trip_levels``).
+   * - 26
+     - The kit's res_xhigh_po holds its resistance flat over temperature in ngspice
+       (one RF segment reads 158.22 kΩ at −40 °C, 27 °C and 125 °C), while
+       res_high_po follows its coefficient. A real coefficient near −2.5e-3 /K would
+       make the loads about 18 % higher at −40 °C and 23 % lower at 125 °C, which
+       moves the preamplifier's gain and the delay at ss_cold. The ratio RS/RF, and so
+       the hysteresis, is not affected.
+     - minor
+     - The kit's model is used as it stands, and the study also runs core B with every
+       res_xhigh_po segment lengthened by 1.18 at ss_cold and shortened to 0.77 at
+       ss_hot.
+     - ``b_tccold_*`` and ``b_tchot_*`` in the core study: delay at most 35.3 ns
+       (ss_cold), offset sigma at most 1.73 mV and mean plus three sigma at most
+       7.24 mV (ss_hot), hysteresis 16.8 mV to 17.0 mV. Every row still holds.
+   * - 27
+     - The review drew 9.3 µA at ff_hot with inp parked 1 mV before the rising trip,
+       against the study's 10.35 µA.
+     - minor
+     - None. The supply bench also parks at 0.5 mV and 0.25 mV, and reads 9.08 µA at
+       1 mV, so both agree.
+     - ``b_supply`` at ff_hot, each point printed.
+   * - 28
+     - Some devices are not where the document or a region check would assume: at
+       ss_hot the conducting pair device is in triode at ±100 mV, in the decided
+       states M3 or MT2 is in triode, and at the trip at ss_cold M3 had 0.106 V
+       across it, with M5's VSG of 1.15 V on top.
+     - minor
+     - The document now says triode. The decided states are designed, and the
+       headroom test holds each device to its designed state. The mirror moved from
+       gm/ID = 12 /V to 16 /V, which lowers M5's VSG and gives M3 57 mV over
+       saturation at the trip.
+     - ``tests/test_headroom.py``, at ss_cold and 1.62 V. Planned: the prediction
+       check predicts regions in both states (``sizer:check:prediction``).
+   * - 29
+     - The document gave the input current as vdd/(RS + RF). The DC current is
+       (vdd − vcm) or vcm over RS + RF, 0.26 µA to 0.64 µA, and it steps by 0.74 µA
+       to 1.22 µA at each output edge.
+     - minor
+     - The design document gives both figures, and the datasheet will.
+     - Planned: the datasheet (``sizer:datasheet``).
+   * - 30
+     - The benches guard only out, so a false operating point with out at a rail but
+       g far from inp would pass, and an operating point taken with .op has no guard
+       at all.
+     - minor
+     - The benches start by transient from a defined state, where every false state
+       seen so far also put out off the rails. The prediction check's .op will set
+       nodesets on g and out and refuse a g more than 50 mV from inp.
+     - Planned: the prediction check (``sizer:check:prediction``).

@@ -152,7 +152,8 @@ class CoreB:
     """Resistor-loaded preamplifier, a second stage with a mirror load, and resistive positive feedback.
 
     Rs runs from inp to the pair's gate g and Rf from out back to g, so the
-    hysteresis is about vdd Rs / Rf. o1 rises when inp is above inn.
+    hysteresis is about vdd Rs / Rf. A matching Rs runs from inn to gn. o1 rises
+    when inp is above inn.
     """
 
     pair: InputPair
@@ -182,12 +183,14 @@ class CoreB:
             Group("M6", PFET, "o1", "m3", "vdd", "vdd", mirror.width_um, mirror.length_um, self.mirror_units),
         ]
         resistors = (
-            [Resistor("RS", RES_XHIGH, "inp", "g", "vss", self.series_length_um)]
+            [Resistor("RS", RES_XHIGH, "inp", "g", "vss", self.series_length_um),
+             # the same resistor ahead of M2, so supply bounce reaches both gates through equal RC
+             Resistor("RSN", RES_XHIGH, "inn", "gn", "vss", self.series_length_um)]
             + chain("RF", RES_XHIGH, "out", "g", "vss", self.feedback_length_um, self.feedback_segments)
             + chain("RL1", RES_XHIGH, "vdd", "dp", "vss", self.load_length_um, self.load_segments)
             + chain("RL2", RES_XHIGH, "vdd", "dn", "vss", self.load_length_um, self.load_segments)
         )
-        return [Instance("PAIR", "input_pair", ("g", "inn", "dp", "dn", "tail", "vdd", "vss"))] \
+        return [Instance("PAIR", "input_pair", ("g", "gn", "dp", "dn", "tail", "vdd", "vss"))] \
             + _fingers(groups) + resistors
 
     @property

@@ -40,10 +40,12 @@ def delay_run(tmp_path_factory):
 # Lag of the slow-ramp readings
 
 @pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 25.1 and 8.8 uV, ratio 2.85 at tt: the lag grows faster than the square root of the rate"))),
+    # the rising ratio sits near the band's top and has read 2.28 and 2.85 on sizings a few
+    # percent apart, so it is a listed miss that may pass
+    pytest.param("rise", marks=pytest.mark.xfail(strict=False, raises=LimitMiss, reason=(
+        "lag steps 29.1 and 10.2 uV, ratio 2.85 at tt: the lag grows faster than the square root of the rate"))),
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 40.1 and 12.9 uV, ratio 3.11 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 42.2 and 12.5 uV, ratio 3.38 at tt: the lag grows faster than the square root of the rate"))),
 ])
 def test_trip_lag_halves(trip_runs, edge):
     # The band 1.5 to 2.5 keeps out a 2/3-power lag (ratio 2.52) and a linear one (4). Each reading

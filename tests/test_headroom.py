@@ -37,30 +37,30 @@ TROUBLE = re.compile(r"error|warning|fail|abort|cannot|can't|not found|no such|u
 # start-up, filter capacitors and dummies are outside the check
 OUTSIDE = re.compile(r"^(MS[123]_|MCAP_|MD)")
 
-# o1 follows inp, so below inn the first inverter's nfet and the output pfet are off
-OFF_BY_DESIGN = {0.85: ("MNI_1", "MPO_1"), 1.05: ("MPI_1", "MNO_1")}
-
-# measured at ss, -40 C, 1.62 V, 20 us after the start of the ramp
-MISSES = {
-    (0.85, "MT2_1"): "vds 34 mV, vdsat 53 mV: M4 switched on pulls t2 down with o1",
-    (0.85, "MT2_2"): "vds 34 mV, vdsat 53 mV: M4 switched on pulls t2 down with o1",
-    (0.85, "M4_1"): "vds 1 mV, vdsat 549 mV: triode switch, o1 held low",
-    (0.85, "MPS_1"): "vds 0 mV, vdsat 88 mV: no current while o2 is high",
-    (0.85, "MPS_2"): "vds 0 mV, vdsat 88 mV: no current while o2 is high",
-    (0.85, "MPI_1"): "vds 0 mV, vdsat 517 mV: on switch with no current",
-    (0.85, "MNS_1"): "vds 0 mV, vdsat 53 mV: no current while MNI is off",
-    (0.85, "MNS_2"): "vds 0 mV, vdsat 53 mV: no current while MNI is off",
-    (0.85, "MNO_1"): "vds 0 mV, vdsat 276 mV: on switch holding out low",
-    (1.05, "M3_1"): "vds 9 mV, vdsat 317 mV: triode, all of t2's current in M3",
-    (1.05, "M6_1"): "vds 0 mV, vdsat 156 mV: o1 at vdd, no current",
-    (1.05, "MPS_1"): "vds 0 mV, vdsat 88 mV: no current while MPI is off",
-    (1.05, "MPS_2"): "vds 0 mV, vdsat 88 mV: no current while MPI is off",
-    (1.05, "MNS_1"): "vds 0 mV, vdsat 53 mV: no current while o2 is low",
-    (1.05, "MNS_2"): "vds 0 mV, vdsat 53 mV: no current while o2 is low",
-    (1.05, "MNI_1"): "vds 0 mV, vdsat 300 mV: on switch with no current",
-    (1.05, "MPO_1"): "vds 1 mV, vdsat 496 mV: on switch holding out high",
+# designed state of each device that is not saturated when the comparator has decided;
+# anything left out must be saturated with margin
+DECIDED = {
+    0.85: {
+        "MNI_1": "off", "MPO_1": "off",
+        "MT2_1": "triode", "MT2_2": "triode", "M4_1": "triode", "MNO_1": "triode",
+        "MPI_1": "idle", "MPS_1": "idle", "MPS_2": "idle", "MNS_1": "idle", "MNS_2": "idle",
+    },
+    1.05: {
+        "MPI_1": "off", "MNO_1": "off", "M4_1": "off",
+        "M3_1": "triode", "MPO_1": "triode",
+        "M6_1": "idle", "MNI_1": "idle", "MPS_1": "idle", "MPS_2": "idle", "MNS_1": "idle", "MNS_2": "idle",
+    },
 }
 
+# at the instant o1 crosses vdd/2 on a slow ramp every stage ahead of the driver amplifies
+DRIVER = re.compile(r"^M(PI|NI|PS|NS|PO|NO)_")
+RAMP_FROM_V = 0.93
+RAMP_TO_V = 0.97
+RAMP_START_S = 10e-6
+RAMP_STOP_S = 50e-6
+
+# a device with no more than this current is idle
+IDLE_A = 1e-9
 
 class HeadroomError(RuntimeError):
     pass
@@ -136,6 +136,19 @@ def off(point):
     return abs(point["vgs"]) < abs(point["vth"])
 
 
+def state(point):
+    """off, idle, triode or saturated; a point in none of them is undecided and raises"""
+    # a steered pair's far side runs below threshold and still carries current
+    if abs(point["id"]) <= IDLE_A:
+        return "off" if off(point) else "idle"
+    if margin_v(point) < 0:
+        return "triode"
+    if saturated(point):
+        return "saturated"
+    raise HeadroomError(f"undecided: vds {abs(point['vds']) * 1e3:.0f} mV within {MARGIN_V * 1e3:.0f} mV "
+                        f"of vdsat {abs(point['vdsat']) * 1e3:.0f} mV")
+
+
 def drift_v(columns, name):
     time = columns["time"]
     if time[-1] < STOP_S * (1 - 1e-6):
@@ -145,34 +158,44 @@ def drift_v(columns, name):
     return float(values.max() - values.min())
 
 
-# one power-up run
+def crossing_s(time, wave, level, after_s):
+    """first time after after_s that wave crosses level, either way"""
+    above = wave > level
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        if time[index] > after_s:
+            t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise HeadroomError(f"the wave never crosses {level:.3g} V after {after_s:.3g} s")
 
-def deck(inp_v, found):
+
+# power-up runs: held at a decided input, or ramped slowly through the rising trip
+
+def deck(inp, found, stop_s):
     probes = " ".join(probe(model, path, figure) for _, model, path in found for figure in FIGURES)
-    return f"""power-up at ss, -40 C, {SUPPLY_V} V with inp at {inp_v} V
+    return f"""power-up at ss, -40 C, {SUPPLY_V} V with inp {inp}
 .lib "{KIT / 'sky130.lib.spice'}" ss
 .temp -40
 .include "{NETLIST}"
 Vdd vdd 0 pwl(0 0 {RAMP_S:g} {SUPPLY_V})
 Vinn inn 0 {INN_V}
-Vinp inp 0 {inp_v}
+Vinp inp 0 {inp}
 Xdut inp inn out vdd 0 comparator
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {probes}
-tran {STEP_S:g} {STOP_S:g} uic
-wrdata points.txt {probes}
+save v(xdut.o1) {probes}
+tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g} uic
+wrdata points.txt v(xdut.o1) {probes}
 .endc
 .end
 """
 
 
-def power_up(folder, inp_v, found):
+def simulate(folder, inp, found, stop_s):
     assert shutil.which("ngspice"), "ngspice is not on this machine"
     shutil.copy(KIT / "spinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(inp_v, found))
+    (folder / "deck.sp").write_text(deck(inp, found, stop_s))
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -183,8 +206,12 @@ def power_up(folder, inp_v, found):
     if result.returncode != 0:
         raise HeadroomError(f"ngspice returned {result.returncode}: {log[-2000:]}")
     check_log(log)
-    wanted = [probe(model, path, figure) for _, model, path in found for figure in FIGURES]
-    columns = read_columns(folder / "points.txt", wanted)
+    wanted = ["v(xdut.o1)"] + [probe(model, path, figure) for _, model, path in found for figure in FIGURES]
+    return read_columns(folder / "points.txt", wanted)
+
+
+def power_up(folder, inp_v, found):
+    columns = simulate(folder, f"{inp_v}", found, STOP_S)
     points, drifts = {}, {}
     for name, model, path in found:
         points[name] = {figure: float(columns[probe(model, path, figure)][-1]) for figure in FIGURES}
@@ -192,42 +219,60 @@ def power_up(folder, inp_v, found):
     return points, drifts
 
 
+def at_trip(folder, found):
+    ramp = f"pwl(0 {RAMP_FROM_V} {RAMP_START_S:g} {RAMP_FROM_V} {RAMP_STOP_S:g} {RAMP_TO_V})"
+    columns = simulate(folder, ramp, found, RAMP_STOP_S)
+    time = columns["time"]
+    if time[-1] < RAMP_STOP_S * (1 - 1e-6):
+        raise HeadroomError(f"the run stopped at {time[-1]:.3g} s")
+    when = crossing_s(time, columns["v(xdut.o1)"], SUPPLY_V / 2, RAMP_START_S)
+    inp_v = RAMP_FROM_V + (RAMP_TO_V - RAMP_FROM_V) * (when - RAMP_START_S) / (RAMP_STOP_S - RAMP_START_S)
+    points = {name: {figure: float(np.interp(when, time, columns[probe(model, path, figure)]))
+                     for figure in FIGURES} for name, model, path in found}
+    return inp_v, points
+
+
 FOUND = devices(NETLIST.read_text())
 CHECKED = [name for name, _, _ in FOUND if not OUTSIDE.match(name)]
+AMPLIFYING = [name for name in CHECKED if not DRIVER.match(name)]
 
 
 @pytest.fixture(scope="module")
-def runs(tables, tmp_path_factory):
-    # the run includes the built file, so it must be the current sizing
+def built(tables):
+    # the runs include the built file, so it must be the current sizing
     sized = size(load_spec(ROOT / "designs" / "comparator.py"), tables)
     assert NETLIST.read_text().splitlines()[1:] == netlist.comparator(sized).splitlines()[1:], \
         f"{NETLIST} is not the current sizing; rebuild it with make netlist"
+
+
+@pytest.fixture(scope="module")
+def runs(built, tmp_path_factory):
     return {inp_v: power_up(tmp_path_factory.mktemp(f"inp_{inp_v}"), inp_v, FOUND) for inp_v in INPUTS_V}
 
 
-def _cases():
-    cases = []
-    for inp_v in INPUTS_V:
-        for name in CHECKED:
-            if name in OFF_BY_DESIGN[inp_v]:
-                continue
-            marks = ()
-            if (inp_v, name) in MISSES:
-                marks = pytest.mark.xfail(strict=True, reason=MISSES[inp_v, name])
-            cases.append(pytest.param(inp_v, name, marks=marks, id=f"inp{inp_v}-{name}"))
-    return cases
+@pytest.fixture(scope="module")
+def trip(built, tmp_path_factory):
+    return at_trip(tmp_path_factory.mktemp("trip"), FOUND)
 
 
-@pytest.mark.parametrize("inp_v, name", _cases())
-def test_saturation(runs, inp_v, name):
+@pytest.mark.parametrize("inp_v, name", [(inp_v, name) for inp_v in INPUTS_V for name in CHECKED])
+def test_decided_state(runs, inp_v, name):
     point = runs[inp_v][0][name]
+    designed = DECIDED[inp_v].get(name, "saturated")
+    assert state(point) == designed, (f"{designed} by design, vgs {point['vgs'] * 1e3:.0f} mV, "
+                                      f"vth {point['vth'] * 1e3:.0f} mV, vds {point['vds'] * 1e3:.0f} mV, "
+                                      f"vdsat {point['vdsat'] * 1e3:.0f} mV, id {point['id'] * 1e9:.2f} nA")
+
+
+@pytest.mark.parametrize("name", AMPLIFYING)
+def test_amplifying_at_trip(trip, name):
+    point = trip[1][name]
     assert saturated(point), f"vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
 
 
-@pytest.mark.parametrize("inp_v, name", [(inp_v, name) for inp_v in INPUTS_V for name in OFF_BY_DESIGN[inp_v]])
-def test_off_by_design(runs, inp_v, name):
-    point = runs[inp_v][0][name]
-    assert off(point), f"vgs {point['vgs'] * 1e3:.0f} mV, vth {point['vth'] * 1e3:.0f} mV"
+def test_trip_inside_the_ramp(trip):
+    # the rising trip at ss_cold lies between vcm and vcm + 20 mV
+    assert INN_V < trip[0] < RAMP_TO_V, f"o1 crossed at inp {trip[0]:.4f} V"
 
 
 @pytest.mark.parametrize("inp_v", INPUTS_V)
@@ -248,24 +293,30 @@ def unit_current_a():
     return load_spec(ROOT / "designs" / "comparator.py").reference.unit_current_ua * 1e-6
 
 
-def test_margin_table(runs):
-    lines = [f"{'':8s}" + "".join(f" {f'inp {inp_v} V':25s}" for inp_v in INPUTS_V),
-             f"{'device':8s}" + f" {'vds':>6s} {'vdsat':>6s} {'margin':>6s} {'':4s}" * len(INPUTS_V)]
+def test_margin_table(runs, trip):
+    columns = [(f"inp {inp_v} V", runs[inp_v][0]) for inp_v in INPUTS_V] + [(f"trip {trip[0]:.4f} V", trip[1])]
+    lines = [f"{'':8s}" + "".join(f" {title:25s}" for title, _ in columns),
+             f"{'device':8s}" + f" {'vds':>6s} {'vdsat':>6s} {'margin':>6s} {'':4s}" * len(columns)]
     for name in CHECKED:
         cells = []
-        for inp_v in INPUTS_V:
-            point = runs[inp_v][0][name]
+        for _, points in columns:
+            point = points[name]
             assert all(math.isfinite(value) for value in point.values()), name
-            state = "off" if name in OFF_BY_DESIGN[inp_v] else ("" if saturated(point) else "miss")
+            try:
+                found = state(point)
+            except HeadroomError:
+                found = "?"
             cells.append(f" {abs(point['vds']) * 1e3:6.0f} {abs(point['vdsat']) * 1e3:6.0f} "
-                         f"{margin_v(point) * 1e3:6.0f} {state:4s}")
+                         f"{margin_v(point) * 1e3:6.0f} {found[:4]:4s}")
         lines.append(f"{name:8s}" + "".join(cells))
-    print("\nheadroom at ss, -40 C, 1.62 V in mV, passing above 50 mV\n" + "\n".join(lines))
+    print("\nheadroom at ss, -40 C, 1.62 V in mV, saturated above 50 mV\n" + "\n".join(lines))
 
 
-def test_misses_name_checked_devices():
-    assert {name for _, name in MISSES} <= set(CHECKED)
-    assert all(inp_v in INPUTS_V for inp_v, _ in MISSES)
+def test_designed_states_name_checked_devices():
+    for inp_v, states in DECIDED.items():
+        assert inp_v in INPUTS_V
+        assert set(states) <= set(CHECKED)
+        assert set(states.values()) <= {"off", "idle", "triode"}
 
 
 # the check's own pieces
@@ -282,6 +333,39 @@ def test_off_in_both_orders():
     assert off({"vgs": 0.30, "vth": 0.60})
     assert not off({"vgs": 0.60, "vth": 0.30})
     assert off({"vgs": -0.30, "vth": -0.60})
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["nfet", "pfet"])
+def test_states_just_past_each_limit(sign):
+    on = {"vgs": sign * 0.8, "vth": sign * 0.5, "vdsat": sign * 0.1}
+    assert state({**on, "vds": sign * 0.0999, "id": sign * 1e-6}) == "triode"
+    assert state({**on, "vds": sign * (0.1 + MARGIN_V + 1e-4), "id": sign * 1e-6}) == "saturated"
+    assert state({**on, "vds": sign * 0.0, "id": sign * 0.99e-9}) == "idle"
+    assert state({**on, "vds": sign * 0.0, "id": sign * 1.01e-9}) == "triode"
+    assert state({**on, "vgs": sign * 0.49, "vds": sign * 0.5, "id": sign * 0.99e-9}) == "off"
+    assert state({**on, "vgs": sign * 0.49, "vds": sign * 0.5, "id": sign * 1.01e-9}) == "saturated"
+
+
+def test_state_between_triode_and_saturation_is_undecided():
+    with pytest.raises(HeadroomError, match="undecided"):
+        state({"vgs": 0.8, "vth": 0.5, "vdsat": 0.1, "vds": 0.12, "id": 1e-6})
+
+
+def test_crossing_in_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert crossing_s(time, np.array([0.0, 0.0, 1.0, 1.0]), 0.5, 0.5) == pytest.approx(1.5)
+    assert crossing_s(time, np.array([1.0, 1.0, 0.0, 0.0]), 0.5, 0.5) == pytest.approx(1.5)
+
+
+def test_no_crossing_is_refused():
+    with pytest.raises(HeadroomError, match="never crosses"):
+        crossing_s(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.2, 0.4]), 0.5, 0.0)
+
+
+def test_crossing_before_the_ramp_is_left_out():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.0, 0.0, 0.0, 1.0])
+    assert crossing_s(time, wave, 0.5, 2.0) == pytest.approx(3.5)
 
 
 def test_drift_in_both_orders():

@@ -7,9 +7,13 @@ designs/comparator.py, goes in. A SPICE subcircuit and a GDS drawn with gdstk fr
 our own device primitives come out today. LEF, a Verilog-A model compiled by OpenVAF
 and a datasheet follow from the same sized object.
 
-The comparator is not complete yet. What is built is the specification, the hand
-sizing of the input pair, its netlist and its common-centroid layout, which pass
-the kit's DRC, LVS and extraction. Everything else is listed in signoff/pending.
+The comparator is not complete yet. What is built is the specification, gm/ID tables
+of both devices at the five corners, the hand sizing of both candidate cores through
+those tables, the comparator's schematic (core B, chosen by the core study in
+doc/comparator.rst), its trip, delay and supply benches, and the input pair's
+common-centroid layout, which passes the kit's DRC, LVS and extraction. signoff holds
+the comparator's schematic to every row of the specification until its layout
+exists. Everything else is listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -19,8 +23,19 @@ make test
 ```
 
 `make` creates a virtual environment in .venv with the pinned packages of
-pyproject.toml and builds every view from designs/comparator.py into build/.
-`make test` runs the tests.
+pyproject.toml, builds the gm/ID tables into build/gmid (about 15 s on eight cores,
+cached on the sweep deck, the kit's model files and the ngspice version) and builds
+every view from designs/comparator.py into build/. `make test` runs the tests, about
+four minutes on eight cores, most of it in ngspice.
+
+The core study is run by hand, after `make`:
+
+```
+python3 benches/studies/core_study.py --jobs 6 --out build/study
+```
+
+It calls `signoff sim` for each run and rewrites doc/core_study.rst and
+doc/core_study.csv.
 
 ## Tools the project needs
 
@@ -44,14 +59,16 @@ OPEN, which means every failing item is on the list in signoff/pending.
 |---|---|
 | designs/comparator.py | the typed specification |
 | sizer/spec.py | dataclass types of a specification |
-| sizer/equations.py | hand equations that give the first sizes |
-| sizer/circuit.py | the sized object shared by the writers |
+| sizer/gmid.py | gm/ID tables: ngspice sweeps, cache and look-up |
+| sizer/equations.py | hand equations that give the first sizes, through the tables |
+| sizer/circuit.py | device groups of the sized object |
+| sizer/comparator.py | the sized comparator: reference, driver, core A and core B |
 | sizer/netlist.py | SPICE writer |
 | sizer/layout/ | rules, device primitives, the input pair cell |
 | sizer/build.py | builds the views into build/ |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
-| benches/ | ngspice decks and studies |
+| benches/ | trip, delay and supply decks run by signoff, and benches/studies |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | design document and design review table |
 
