@@ -213,8 +213,8 @@ Core B has two costs that go into the datasheet. inp draws up to vdd/(RS + RF), 
 offset without mismatch follows the supply, +1.9 mV at ss_cold and -0.6 mV at ff_hot,
 because out swings about vdd/2 and not about vcm, so the feedback centres the trip
 points at (2 vcm - vdd)/2 times RS/RF. The offset spread row counts it, and the 40
-mismatch samples at ss_cold with the 2 µm pair give a mean plus three sigma of
-7.23 mV against 9 mV in the sign-off run. At ss_hot the on-side preamplifier node
+mismatch samples give a mean plus three sigma of 6.42 mV at ss_cold and 6.56 mV at
+ss_hot against 9 mV in the sign-off run. At ss_hot the on-side preamplifier node
 falls to 0.39 V at ±100 mV, 58 mV to 72 mV above the tail, so the conducting pair
 device is in triode there. The benches never drive the input that far past a trip
 point, and the oscillator does not either, so this costs nothing measured.
@@ -343,9 +343,10 @@ Vertical met1 links outside the rows (inp and dp on the left, dn and inn on the
 right) join the two rows and run over the dummies. Every port is a label on a met1
 pin shape in the top cell.
 
-The figures below come from ``signoff run signoff/comparator.toml`` in CI on a clean
-clone (``build/signoff/comparator/report.json``), with drc, lvs and pex passing for
-input_pair.
+The figures below come from ``signoff run signoff/comparator.toml`` on the working
+tree of the commit that added RSN (``build/signoff/comparator/report.json``), with
+drc, lvs and pex passing for input_pair. The bounding box was read from the built
+GDS.
 
 .. list-table::
    :header-rows: 1
@@ -353,15 +354,15 @@ input_pair.
    * - figure
      - value
    * - bounding box
-     - 15.03 µm x 8.50 µm
+     - 18.03 µm x 9.12 µm
    * - input_pair.area_um2
-     - 127.755
+     - 164.43
    * - input_pair.wiring_fF
-     - 27.53
+     - 33.19
    * - lvs
      - 12 devices and 7 ports match
 
 In the extracted netlist of that run the two inputs carry the same wiring
-capacitance: 2.76 fF to vss, 1.03 fF to their own drain, 0.25 fF to the other
-drain and 0.69 fF to tail, with 2.33 fF between inp and inn. A first version that
+capacitance: 3.43 fF to vss, 1.27 fF to their own drain, 0.32 fF to the other
+drain and 0.88 fF to tail, with 3.10 fF between inp and inn. A first version that
 kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
