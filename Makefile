@@ -19,14 +19,26 @@ $(VENV)/installed: pyproject.toml
 tables: $(VENV)/installed
 	$(RUN) -m sizer.gmid build/gmid --design $(DESIGN)
 
-views: tables
+# the engine: a SciPy search through the tables, then two schematic trip runs that centre the hysteresis
+SIZING_SOURCES := $(DESIGN) $(wildcard sizer/*.py)
+
+build/sizing/choice.json: $(SIZING_SOURCES) | tables
+	$(RUN) -m sizer.sizing $(DESIGN) build
+
+sizing: build/sizing/choice.json
+
+views: build/sizing/choice.json
 	$(RUN) -m sizer.build $(DESIGN) build
 
-netlist: tables
+netlist: build/sizing/choice.json
 	$(RUN) -m sizer.build $(DESIGN) build --views netlist
 
-gds: $(VENV)/installed
+gds: build/sizing/choice.json
 	$(RUN) -m sizer.build $(DESIGN) build --views gds
+
+# time and ngspice runs of the engine, tables cached
+benchmark: tables
+	$(RUN) -m sizer.sizing $(DESIGN) build --benchmark
 
 # committed copies of generated views
 committed: views
@@ -39,8 +51,13 @@ test: views
 signoff: views
 	signoff run signoff/comparator.toml
 
+# predictions against the schematic, after signoff has left its runs in build/signoff
+prediction: views
+	$(RUN) -m sizer.checks.prediction build/predictions/comparator.json --signoff build/signoff/comparator \
+		--pending signoff/pending --out build/prediction
+
 clean:
 	rm -rf build
 
 
-.PHONY: all tables views netlist gds committed test signoff clean
+.PHONY: all tables sizing views netlist gds benchmark committed test signoff prediction clean

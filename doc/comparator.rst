@@ -41,9 +41,10 @@ Status
 ------
 
 Both candidate cores of the plan exist as complete schematics, sized by the hand
-equations through the gm/ID tables. The core study below chose core B. Its netlist is
-the cell ``comparator`` in ``signoff/comparator.toml``, held to every row on the
-schematic until the layout exists. The input pair is signed off as the cell
+equations through the gm/ID tables. The core study below chose core B, and the
+sizing engine now sizes it. The engine's netlist is the cell ``comparator`` in
+``signoff/comparator.toml``, held to every row on the schematic until the layout
+exists, and its predictions are held to ngspice by the prediction check. The input pair is signed off as the cell
 ``input_pair`` for DRC, LVS and extraction. What is not built yet is listed in
 ``signoff/pending``.
 
@@ -82,6 +83,9 @@ output inverter (MPO, MNO, 2 µm and 1 µm by 0.15 µm) into out.
 
 Core B (chosen)
 ~~~~~~~~~~~~~~~
+
+The sizes in this section are the hand sizing that the core study ran. The sizing
+that is built and signed off comes from the engine, described under Sizing engine.
 
 The hysteresis comes from resistive positive feedback. RS (20.0 kΩ) runs from inp to
 the gate g of the input pair's M1, and RF (1.90 MΩ, twelve segments) from out back to
@@ -254,6 +258,198 @@ the kit's Pelgrom coefficients (3.36 mV·µm for the nfet with a geometry factor
 about 1.15, 5.86 mV·µm for the pfet), because the tables are swept without mismatch
 and cannot give them.
 
+Sizing engine
+-------------
+
+``sizer/sizing.py`` sizes core B. It does not compute widths itself. It chooses the
+values that the hand equations take from the specification (the pair's gm/ID and
+length, the tail and second-stage currents in reference units, the load drop, the
+second stage's and the mirror's gm/ID, the reference ratio and RS), writes them into
+a copy of the specification, and sizes that copy with the hand equations. The engine
+and the hand sizing therefore never disagree on a width, and every size is on the grid
+and a legal finger before any figure is predicted.
+
+Its models read the gm/ID tables and a second set of kit measurements that
+``make tables`` takes beside them (``sizer/passives.py``): the resistance of
+res_high_po and res_xhigh_po bodies at each corner, the capacitance of a resistor body
+to the substrate, and the junction capacitance of a drain per µm² and per µm of edge,
+each from one .op and one .ac point per corner with the kit's own resistor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+   * - reference current
+     - I solves VGS(I) − VGS(I/K, VSB = I·R) = I·R at each corner, with the tables and
+       R scaled by res_high_po's measured corner factor; its spread s is I over I at tt
+   * - trip points
+     - Vrise − inn = inn·(RS + Rsource)/RF with out low, Vfall − inn = (inn − vdd)·(RS +
+       Rsource)/RF with out high, RS and RF at the corner's res_xhigh_po factor
+   * - hysteresis
+     - vdd·(RS + Rsource)/RF, from 1.62 V without source resistance to 1.98 V with 2 kΩ
+   * - offset sigma
+     - the pair's threshold term, the loads' 4.64 %·µm over gm/ID, and the second stage
+       and mirror (their gm ratio from the tables) over the gain (gm/ID)·I·RL, at every
+       corner with the reference's current there
+   * - offset spread
+     - the trip points' centre, (inn − vdd/2)·RS/RF, plus three sigma
+   * - delay at ss_cold
+     - RL·C(dp)·ln(1/(1 − x)), where x is the second stage's full-steering input of
+       4/(gm/ID) over the preamplifier's output gain·10 mV, then C(o1)·vdd/2 over the
+       second stage's current, C(o2)·vdd/2 over the limited inverter current and
+       100 fF·vdd/2 over the output nfet's on current; each C sums the gates (cgg and
+       cgd from the tables), junctions and half of each resistor body on the node
+   * - supply at ff_hot
+     - s·Iunit·(2 + tail units + second-stage units), plus (vdd − vcm − 0.1 V)/(RS + RF)
+       with out high; the supply row also reserves the limited inverter's current
+   * - area
+     - each finger (W + 0.6 µm)(L + 1.2 µm) and each resistor body 1.1 µm·(L + 2.4 µm),
+       times 1.6 for routing, plus 120 µm² of rings
+   * - headroom
+     - at ss_cold and 1.62 V at the trip: M3 above saturation under M5's VSG, MT2 under
+       t2, and the tail at vcm of 0.87 V, each with 50 mV to spare
+
+Each row's margin is taken with its figure at the far end of its model's tolerance
+(hysteresis 3 %, offset 15 %, delay 25 %, supply 10 %, area 15 %), as a fraction of
+the limit, and the common margin is the least of them, headroom included at 0.1 V per
+unit. SciPy's differential evolution maximises it, with area and supply current as
+small tie-breakers, from the hand point, with seed 7, 12 generations and a population
+of six per variable. RF is not searched: it centres the hysteresis ends in the row as
+in the hand sizing. One correction pass then runs the trip bench on the schematic at
+ss_cold and ff_hot through ``signoff sim`` and scales RF so that the measured ends,
+with the 2 kΩ end taken from ff_hot, sit equally far inside the row.
+
+Worked example. The engine chose RS = 25.9 kΩ (3.54 µm) and, after the correction,
+RF of twelve 28.765 µm segments, 2.543 MΩ at tt. At tt, vdd·RS/RF =
+1.8 V × 25.9 kΩ / 2.543 MΩ = 18.3 mV, and the trip points are 0.95 V × 1.018 % =
+9.67 mV and (0.95 V − 1.8 V) × 1.018 % = −8.65 mV. The trip bench reads 9.84 mV and
+−8.33 mV. The records are in
+``build/sizing/choice.json`` and ``build/predictions/comparator.json``. ``make
+benchmark`` prints the engine's time from the specification to a sized schematic with
+the tables cached, and its count of ngspice runs.
+
+Engine's sizing
+~~~~~~~~~~~~~~~
+
+The engine's choice for designs/comparator.py, from the run of ``make`` before the
+sign-off run below (``build/sizing/choice.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - hand sizing
+     - engine
+   * - pair gm/ID, length
+     - 22 /V, 2 µm
+     - 21.8 /V, 2.32 µm (four fingers of 2.91 µm a side)
+   * - tail, second stage
+     - 4 units (2 µA), 2 units (1 µA)
+     - 5 units (2.5 µA), 3 units (1.5 µA)
+   * - load drop
+     - 0.6 V
+     - 0.647 V
+   * - second pair, mirror gm/ID
+     - 18 /V, 16 /V
+     - 16.1 /V, 12.9 /V
+   * - reference ratio
+     - 8
+     - 4
+   * - RS, RF
+     - 20.0 kΩ, 1.90 MΩ
+     - 25.9 kΩ, 2.54 MΩ
+
+Its common margin by its own models is 7.6 %, set by the area model, which has no
+layout to check it against yet. The sign-off run on the schematic
+(``signoff run signoff/comparator.toml`` on the working tree of the commit that
+brought the engine, ``build/signoff/comparator/spec/table.md``) gives these worst
+figures over the five corners against the hand sizing's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - hand sizing
+     - engine
+   * - offset sigma
+     - at most 3 mV
+     - 1.57 mV (ff_cold)
+     - 1.42 mV (ff_hot)
+   * - offset spread
+     - ±9 mV
+     - 6.56 mV (ss_hot)
+     - 6.28 mV (ss_cold)
+   * - hysteresis
+     - 14 mV to 26 mV
+     - 16.87 mV (ss_hot)
+     - 16.33 mV (ss_hot)
+   * - delay
+     - at most 50 ns
+     - 32.93 ns (ss_cold)
+     - 35.05 ns (ss_hot)
+   * - supply current
+     - at most 20 µA
+     - 10.35 µA (ff_hot)
+     - 11.36 µA (ff_hot)
+
+The engine traded delay, supply and a little hysteresis for offset and for the 2 kΩ
+end of the hysteresis, which its correction pass centres from measurement. The
+reference ratio of 4 gives a ΔVGS of about 47 mV, which the engine does not yet weigh
+against the reference's own mismatch.
+
+Predictions
+~~~~~~~~~~~
+
+The prediction check (``sizer/checks/prediction.py``, run by CI after signoff as
+``make prediction``) compares 135 predictions with ngspice: .op of the schematic at
+tt with inp at vcm ± 50 mV for every device's region and gm, and signoff's own trip,
+delay and supply runs and 40 tt samples. In the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - comparisons
+     - median error
+     - worst error
+   * - gm
+     - 50
+     - 2.0 %
+     - 4.6 % (MT2 in the low state)
+   * - region
+     - 70
+     - every one as predicted
+     -
+   * - trip points
+     - 10
+     - 3.1 %
+     - 7.6 % (falling, ss_cold)
+   * - offset sigma at tt
+     - 1
+     - 5.4 %
+     - 5.4 % (1.38 mV against 1.31 mV)
+   * - delay at ss_cold
+     - 2
+     - 22.3 %
+     - 22.8 % (25.0 ns against 32.4 ns)
+   * - supply at ff_hot
+     - 2
+     - 4.0 %
+     - 6.3 % (7.62 µA against 8.14 µA, out high)
+
+No prediction is off by more than 25 %, so no ``sizer:prediction:`` row stands in
+``signoff/pending``.
+
+Two more specifications test the engine. ``tests/cases/unmeetable.py`` asks for at
+most 4 µA and 10 ns, and the engine refuses it, naming the supply and delay rows and
+by how much they miss, without writing a sizing (``tests/test_sizing.py``).
+``tests/cases/second.py`` asks for at most 14 µA and 40 ns. The engine sizes it
+differently, and its schematic meets those limits at tt, ss_cold and ff_hot
+(``benches/studies/second_design.py``, which writes ``doc/second_design.rst``). The delay model reads low on every sizing run so far, and the
+engine takes its delay margin with the model 35 % slow for that reason.
+
 Input pair
 ----------
 
@@ -279,6 +475,9 @@ both sources meet at tail. Bodies are on vss.
 
 Hand sizing
 ~~~~~~~~~~~
+
+This is the hand sizing that seeds the engine. The pair that is built and drawn is
+the engine's (four fingers of 2.91 µm by 2.32 µm a side, see Engine's sizing).
 
 The specification asks for gm/ID = 22 /V at 1 µA per device with L = 2 µm. The pair's
 common source sits at 0.315 V when the inputs are at 0.95 V, which the sizing finds by
@@ -344,7 +543,8 @@ right) join the two rows and run over the dummies. Every port is a label on a me
 pin shape in the top cell.
 
 The figures below come from ``signoff run signoff/comparator.toml`` on the working
-tree of the commit that added RSN (``build/signoff/comparator/report.json``), with
+tree of the commit that brought the engine, whose pair has four fingers of
+2.91 µm by 2.32 µm a side (``build/signoff/comparator/report.json``), with
 drc, lvs and pex passing for input_pair. The bounding box was read from the built
 GDS.
 
@@ -354,15 +554,15 @@ GDS.
    * - figure
      - value
    * - bounding box
-     - 18.03 µm x 9.12 µm
+     - 19.95 µm x 10.61 µm
    * - input_pair.area_um2
-     - 164.43
+     - 211.67
    * - input_pair.wiring_fF
-     - 33.19
+     - 38.57
    * - lvs
      - 12 devices and 7 ports match
 
 In the extracted netlist of that run the two inputs carry the same wiring
-capacitance: 3.43 fF to vss, 1.27 fF to their own drain, 0.32 fF to the other
-drain and 0.88 fF to tail, with 3.10 fF between inp and inn. A first version that
+capacitance: 3.93 fF to vss, 1.64 fF to their own drain, 0.39 fF to the other
+drain and 1.14 fF to tail, with 3.55 fF between inp and inn. A first version that
 kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.

@@ -46,8 +46,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - The delay bench on both cores in the core study (runs ``a_delay`` and
        ``b_delay``). Core A, whose decision nodes swing 0.6 V on large devices, takes
        438 ns to 599 ns. Core B, whose large devices sit on quiet nodes, takes at most
-       32.9 ns, at ss_cold. Planned: the engine's delay against the bench within a factor
-       of 2 (``sizer:engine:sizing``).
+       32.9 ns, at ss_cold. The engine's delay model (node capacitance from the tables
+       and the kit's junctions and resistor bodies, the real swing, the current at
+       ss_cold) is held to the delay bench at ss_cold by the prediction check, within
+       25 % (``make prediction`` in CI).
    * - 2
      - A trip model that stops where the current ratio reaches alpha leaves out the
        output conductance on the moving node. That adds 4 mV to 8 mV per trip point,
@@ -58,8 +60,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        schematic trip runs.
      - Core B sets its hysteresis by a resistor ratio, not a current ratio, so the
        term does not arise in its trip model. The trip bench at five corners
-       (``b_trip``) reads 16.8 mV to 20.6 mV against 17.1 mV to 20.9 mV by hand.
-       Planned: the prediction check (``sizer:check:prediction``).
+       (``b_trip``) reads 16.8 mV to 20.6 mV against 17.1 mV to 20.9 mV by hand. The
+       prediction check holds the engine's trip points at all five corners to the
+       trip bench within 25 %.
    * - 3
      - Relative to tt the trip points scale by 0.79 at ss_cold and 1.34 at ff_hot, a
        spread of 1.69 against the window's 1.86, so the hysteresis at tt must lie
@@ -70,8 +73,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        hysteresis target.
      - The trip bench at the five corners on the first sizing of both cores, with the
        spread printed (``a_trip``, ``b_trip``). Core B spreads by 1.22 and sits 20 %
-       inside the row at its worst corner without correction. The correction pass
-       comes with the engine (``sizer:engine:sizing``).
+       inside the row at its worst corner without correction. The engine's correction
+       pass runs the trip bench at ss_cold and ff_hot on every sizing and rescales RF
+       from what they measure (``build/sizing/choice.json`` records both).
    * - 4
      - A ramp of 2 mV/µs reads each trip 1 mV to 3 mV late, so the hysteresis reads
        2 mV to 6 mV high and the delay bench's overdrive grows to 11 mV to 13 mV. A
@@ -94,8 +98,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - Prediction misses are keyed ``sizer:prediction:NAME``.
      - ``signoff run --only lock`` on a scratch copy of the project accepted a
        ``sizer:prediction`` row and stopped with SIGNOFF ERROR on a
-       ``comparator:prediction`` row. The lasting cover comes with the prediction
-       check (``sizer:check:prediction``).
+       ``comparator:prediction`` row. The prediction check writes and reads its misses
+       as ``sizer:prediction:NAME`` rows, and ``tests/test_prediction.py`` holds that an
+       unlisted miss and a listed non-miss both fail.
    * - 6
      - At inp = inn the operating point may land in either latched state or at the
        metastable point, and off devices, dummies and the capacitor have zero gm, so
@@ -104,8 +109,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - Prediction and .op are taken in the two static states (inp at vcm ± 50 mV).
        Devices predicted off are checked for region, and dummies and the capacitor are
        left out.
-     - Planned: the prediction check, with cases for an off device and a zero-gm
-       device that must give region results, not NaN (``sizer:check:prediction``).
+     - The engine predicts regions and gm at inp of vcm ± 50 mV, and the prediction
+       check runs .op there with nodesets on g and out. A device predicted triode or
+       off is compared on region alone, and ``tests/test_prediction.py`` holds that an
+       off device and a zero-gm device give a region result and never NaN.
    * - 7
      - The specification holds one gm/ID and length per group, so a width patch there
        changes both input devices. Sigma grows only to about 2.3 mV, mean ± 3 sigma
@@ -203,9 +210,10 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        at ss_cold and the current at ff_hot are proved on one schematic sizing before
        layout.
      - The delay bench on core B's schematic, with diffusion areas on every finger,
-       gives at most 32.9 ns at ss_cold (``b_delay``, and signoff's
-       ``delay_fall/schematic``). Planned: the engine's ss_cold delay against it, then
-       the extracted netlist (``sizer:engine:sizing``, ``sizer:layout:comparator``).
+       gives at most 32.9 ns at ss_cold (``b_delay``). The engine's delay model read
+       18 % low on the hand sizing and up to 25 % low on its own, so it takes its
+       delay margin with the model 35 % slow. Planned: the extracted netlist
+       (``sizer:layout:comparator``).
    * - 16
      - A decision stage with no tail draws a multiple of the on-side diode current,
        which at ff_hot reaches about 16 µA at ±50 mV, 19 µA at ±100 mV and 21 µA at
@@ -215,7 +223,9 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
        the supply bench also runs at ±100 mV, the largest input the benches apply.
      - The supply bench holds inp at ±50 mV, ±100 mV and beside each trip point, at
        every corner. Core B draws at most 10.35 µA, at ff_hot with inp parked beside
-       a trip (``b_supply``, signoff's ``supply_current/schematic``).
+       a trip (``b_supply``). The engine predicts the current at ff_hot at ±100 mV,
+       which the prediction check holds to the bench, and reserves the limited
+       inverter's current for the parked points.
    * -
      - The body effect narrows the input window, whose lower end at ss_cold was
        estimated at about 0.85 V.
@@ -541,8 +551,8 @@ cases. We ran each on our own circuit with the shortest bench that shows it.
        as mean plus and minus three sigma, so the systematic part is counted.
      - Handled. Core B's offset without mismatch is 0.75 mV, 1.90 mV, 1.61 mV,
        −0.08 mV and −0.55 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (``b_trip``),
-       against 1.5 mV at ss_cold by hand from the systematic term. Planned: the
-       engine's offset model adds that term (``sizer:engine:sizing``).
+       against 1.5 mV at ss_cold by hand from the systematic term. The engine's
+       offset spread adds that term at every corner to the sampled three sigma.
 
 Review of the chosen core
 -------------------------
@@ -619,8 +629,9 @@ fault or the oscillator.
        headroom test holds each device to its designed state. The mirror moved from
        gm/ID = 12 /V to 16 /V, which lowers M5's VSG and gives M3 57 mV over
        saturation at the trip.
-     - ``tests/test_headroom.py``, at ss_cold and 1.62 V. Planned: the prediction
-       check predicts regions in both states (``sizer:check:prediction``).
+     - ``tests/test_headroom.py``, at ss_cold and 1.62 V. The engine predicts every
+       device's region at tt in both states, and the prediction check holds each to
+       .op.
    * - 29
      - The document gave the input current as vdd/(RS + RF). The DC current is
        (vdd − vcm) or vcm over RS + RF, 0.26 µA to 0.64 µA, and it steps by 0.74 µA
@@ -634,6 +645,9 @@ fault or the oscillator.
        at all.
      - minor
      - The benches start by transient from a defined state, where every false state
-       seen so far also put out off the rails. The prediction check's .op will set
-       nodesets on g and out and refuse a g more than 50 mV from inp.
-     - Planned: the prediction check (``sizer:check:prediction``).
+       seen so far also put out off the rails. The prediction check's .op sets
+       nodesets on g, gn and out and refuses a g more than 50 mV from inp or an out
+       off its rail.
+     - ``sizer/checks/prediction.py`` and its tests. Without the nodesets its .op at
+       tt in the high state landed at g = 1.8 kV with out at 3.09 V, which the guard
+       refuses.

@@ -6,7 +6,7 @@ import argparse
 import importlib.util
 from pathlib import Path
 
-from sizer import netlist
+from sizer import netlist, sizing
 from sizer.equations import size
 from sizer.gmid import Tables
 from sizer.spec import CORES, ComparatorSpec, SpecError
@@ -34,7 +34,9 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 def build(design: Path, out: Path, views: set[str]) -> None:
     spec = load_spec(design)
     tables = Tables.load(out / "gmid")
-    comparator = size(spec, tables)
+
+    # the engine's choice, written by python -m sizer.sizing
+    comparator = sizing.sized(spec, tables, sizing.load_choice(out / "sizing" / "choice.json"))
     pair = comparator.pair
 
     if "netlist" in views:
@@ -43,7 +45,7 @@ def build(design: Path, out: Path, views: set[str]) -> None:
         (folder / "input_pair.spice").write_text(netlist.input_pair(pair, design.as_posix()))
         (folder / "comparator.spice").write_text(netlist.comparator(comparator, design.as_posix()))
 
-        # both candidates of the core study, each a complete comparator
+        # both candidates of the core study, each a complete comparator sized by the hand equations
         for core in CORES:
             try:
                 candidate = size(spec, tables, core)

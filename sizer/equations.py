@@ -161,7 +161,7 @@ def size_core_b(spec: ComparatorSpec, tables: Tables) -> CoreB:
 
     series = resistor_length_um(RES_XHIGH, core.series_resistance_ohm)
     series_ohm = resistor_ohms(RES_XHIGH, series)
-    feedback = feedback_resistance_ohm(spec, series_ohm) / core.feedback_segments
+    feedback = feedback_resistance_ohm(spec, series_ohm) * core.hysteresis_correction / core.feedback_segments
     load = core.load_drop_v / (pair_group.current_ua * 1e-6) / core.load_segments
 
     # second stage: one finger a side

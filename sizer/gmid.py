@@ -695,6 +695,11 @@ def main() -> None:
     for record in build(arguments.folder, arguments.jobs, corners):
         state = "built" if record.built else "cached"
         print(f"{record.device} {record.corner:8s} {state:6s} {record.seconds:6.2f} s")
+
+    # the passives go with the tables, and the engine needs both
+    from sizer import passives
+    for corner, built in passives.build(arguments.folder, corners):
+        print(f"passives {corner:8s} {'built' if built else 'cached'}")
     print(f"tables in {arguments.folder}, {time.monotonic() - start:.1f} s")
 
 

@@ -183,9 +183,11 @@ class CoreBSpec:
     series_resistance_ohm: float
     source_resistance_max_ohm: float
     feedback_segments: int
+    # Rf over the value that centres the hand figures in the row, set by the engine's correction pass
+    hysteresis_correction: float = 1.0
 
     def __post_init__(self):
-        for name in ("load_drop_v", "second_stage_current_ua", "series_resistance_ohm"):
+        for name in ("load_drop_v", "second_stage_current_ua", "series_resistance_ohm", "hysteresis_correction"):
             _require_number(f"core_b.{name}", getattr(self, name))
         _require_number("core_b.source_resistance_max_ohm", self.source_resistance_max_ohm, positive=False)
         if self.source_resistance_max_ohm < 0:

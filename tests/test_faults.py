@@ -25,11 +25,14 @@ def _copy_project(target: Path, tables) -> Path:
             (target / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target / name)
 
-    # every view is sized from the tables, which git ignores under build/
+    # every view is sized from the tables and the engine's choice, which git ignores under build/
     folder = target / "build" / "gmid"
     folder.mkdir(parents=True)
     for table in tables.folder.glob("*.npz"):
         shutil.copy2(table, folder / table.name)
+    shutil.copy2(tables.folder / "passives.json", folder / "passives.json")
+    (target / "build" / "sizing").mkdir(parents=True)
+    shutil.copy2(ROOT / "build" / "sizing" / "choice.json", target / "build" / "sizing" / "choice.json")
     return target
 
 

@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizer import netlist
+from sizer import netlist, sizing
 from sizer.build import load_spec
 from sizer.circuit import NFET, PFET
-from sizer.equations import size
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -41,16 +40,21 @@ OUTSIDE = re.compile(r"^(MS[123]_|MCAP_|MD)")
 # anything left out must be saturated with margin
 DECIDED = {
     0.85: {
-        "MNI_1": "off", "MPO_1": "off",
-        "MT2_1": "triode", "MT2_2": "triode", "M4_1": "triode", "MNO_1": "triode",
-        "MPI_1": "idle", "MPS_1": "idle", "MPS_2": "idle", "MNS_1": "idle", "MNS_2": "idle",
+        "MNI": "off", "MPO": "off",
+        "MT2": "triode", "M4": "triode", "MNO": "triode",
+        "MPI": "idle", "MPS": "idle", "MNS": "idle",
     },
     1.05: {
-        "MPI_1": "off", "MNO_1": "off", "M4_1": "off",
-        "M3_1": "triode", "MPO_1": "triode",
-        "M6_1": "idle", "MNI_1": "idle", "MPS_1": "idle", "MPS_2": "idle", "MNS_1": "idle", "MNS_2": "idle",
+        "MPI": "off", "MNO": "off", "M4": "off",
+        "M3": "triode", "MPO": "triode",
+        "M6": "idle", "MNI": "idle", "MPS": "idle", "MNS": "idle",
     },
 }
+
+
+def designed(inp_v, name):
+    """The designed state of a finger, from its group's name."""
+    return DECIDED[inp_v].get(name.rsplit("_", 1)[0], "saturated")
 
 # at the instant o1 crosses vdd/2 on a slow ramp every stage ahead of the driver amplifies
 DRIVER = re.compile(r"^M(PI|NI|PS|NS|PO|NO)_")
@@ -240,7 +244,8 @@ AMPLIFYING = [name for name in CHECKED if not DRIVER.match(name)]
 @pytest.fixture(scope="module")
 def built(tables):
     # the runs include the built file, so it must be the current sizing
-    sized = size(load_spec(ROOT / "designs" / "comparator.py"), tables)
+    sized = sizing.sized(load_spec(ROOT / "designs" / "comparator.py"), tables,
+                         sizing.load_choice(ROOT / "build" / "sizing" / "choice.json"))
     assert NETLIST.read_text().splitlines()[1:] == netlist.comparator(sized).splitlines()[1:], \
         f"{NETLIST} is not the current sizing; rebuild it with make netlist"
 
@@ -258,8 +263,8 @@ def trip(built, tmp_path_factory):
 @pytest.mark.parametrize("inp_v, name", [(inp_v, name) for inp_v in INPUTS_V for name in CHECKED])
 def test_decided_state(runs, inp_v, name):
     point = runs[inp_v][0][name]
-    designed = DECIDED[inp_v].get(name, "saturated")
-    assert state(point) == designed, (f"{designed} by design, vgs {point['vgs'] * 1e3:.0f} mV, "
+    expected = designed(inp_v, name)
+    assert state(point) == expected, (f"{expected} by design, vgs {point['vgs'] * 1e3:.0f} mV, "
                                       f"vth {point['vth'] * 1e3:.0f} mV, vds {point['vds'] * 1e3:.0f} mV, "
                                       f"vdsat {point['vdsat'] * 1e3:.0f} mV, id {point['id'] * 1e9:.2f} nA")
 
@@ -312,10 +317,11 @@ def test_margin_table(runs, trip):
     print("\nheadroom at ss, -40 C, 1.62 V in mV, saturated above 50 mV\n" + "\n".join(lines))
 
 
-def test_designed_states_name_checked_devices():
+def test_designed_states_name_checked_groups():
+    groups = {name.rsplit("_", 1)[0] for name in CHECKED}
     for inp_v, states in DECIDED.items():
         assert inp_v in INPUTS_V
-        assert set(states) <= set(CHECKED)
+        assert set(states) <= groups
         assert set(states.values()) <= {"off", "idle", "triode"}
 
 

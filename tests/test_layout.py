@@ -4,9 +4,9 @@ import gdstk
 import klayout.db as db
 import pytest
 
+from sizer import sizing
 from sizer.build import load_spec
 from sizer.circuit import InputPair, SizeError, strip_widths_um
-from sizer.equations import size_input_pair
 from sizer.layout import input_pair, rules
 from sizer.layout.geometry import Box, LayoutError, nm
 from sizer.layout.layers import LI, MET1, TAP
@@ -21,7 +21,9 @@ METALS = {68: "met1", 69: "met2"}
 
 @pytest.fixture(scope="module")
 def designed(tables):
-    return size_input_pair(load_spec(ROOT / "designs" / "comparator.py"), tables)
+    # the pair that make gds draws, from the engine's choice
+    return sizing.sized(load_spec(ROOT / "designs" / "comparator.py"), tables,
+                        sizing.load_choice(ROOT / "build" / "sizing" / "choice.json")).pair
 
 
 def _top(pair):

@@ -3,11 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from sizer import netlist
+from sizer import netlist, sizing
 from sizer.build import load_spec
 from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, SizeError, check_size
 from sizer.comparator import PORTS
-from sizer.equations import size, size_input_pair
 from sizer.spec import on_grid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,13 +18,14 @@ def spec():
 
 
 @pytest.fixture(scope="module")
-def pair(spec, tables):
-    return size_input_pair(spec, tables)
+def sized(spec, tables):
+    # the engine's choice, as make netlist built it
+    return sizing.sized(spec, tables, sizing.load_choice(ROOT / "build" / "sizing" / "choice.json"))
 
 
 @pytest.fixture(scope="module")
-def sized(spec, tables):
-    return size(spec, tables)
+def pair(sized):
+    return sized.pair
 
 
 @pytest.fixture(scope="module")

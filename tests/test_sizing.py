@@ -1,0 +1,159 @@
+import json
+import math
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from sizer import sizing
+from sizer.build import load_spec
+from sizer.passives import Passives
+from sizer.sizing import Choice, Models, Result, Unmeetable
+from sizer.spec import on_grid
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "comparator.py"
+UNMEETABLE = ROOT / "tests" / "cases" / "unmeetable.py"
+
+MODELLED = {"hysteresis", "offset_sigma", "offset_spread", "delay", "supply", "area",
+            "headroom_pair_drain", "headroom_second_pair", "headroom_second_tail", "headroom_pair_tail"}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def passives(spec):
+    return Passives.load(ROOT / "build" / "gmid", tuple(corner.name for corner in spec.corners))
+
+
+# a specification that can't be met
+
+def test_unmeetable_names_the_binding_rows(tables, passives):
+    with pytest.raises(Unmeetable) as raised:
+        sizing.search(load_spec(UNMEETABLE), tables, passives)
+    error = raised.value
+    for row in ("supply", "delay"):
+        assert error.margins[row] < 0
+        assert re.search(rf"^  {row}: {error.margins[row] * 100:+.1f} % of its limit$", str(error), re.MULTILINE)
+
+
+def test_unmeetable_run_writes_nothing(tables, tmp_path):
+    with pytest.raises(Unmeetable):
+        sizing.run(UNMEETABLE, Path("build"), ROOT, correction=False, out=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unmeetable_command_fails_and_clears_the_records(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "gmid").symlink_to(ROOT / "build" / "gmid")
+
+    # records of an earlier sizing must not outlive a failed one
+    for stale in (build / "sizing" / "choice.json", build / "predictions" / "comparator.json"):
+        stale.parent.mkdir()
+        stale.write_text("{}\n")
+
+    finished = subprocess.run([sys.executable, "-m", "sizer.sizing", str(UNMEETABLE), str(build), "--no-correction"],
+                              cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode != 0
+    assert "can't be met" in finished.stdout
+    assert list((build / "sizing").iterdir()) == []
+    assert list((build / "predictions").iterdir()) == []
+
+
+# the search
+
+def test_search_is_deterministic(spec, tables, passives):
+    first = sizing.search(spec, tables, passives)
+    second = sizing.search(spec, tables, passives)
+    assert first.choice == second.choice
+    assert first.margins == second.margins
+
+
+# the choice and its record
+
+def test_choice_snaps_length_and_rounds_counts():
+    choice = Choice.from_vector([18.12345, 2.0012, 4.6, 0.61234, 1.4, 12.0, 14.0, 7.5, 22.2222])
+    assert choice.pair_length_um == pytest.approx(2.005)
+    assert on_grid(choice.pair_length_um)
+    assert (choice.tail_units, choice.second_units, choice.ratio) == (5, 1, 8)
+    assert all(isinstance(value, int) for value in (choice.tail_units, choice.second_units, choice.ratio))
+    assert choice.pair_gm_id == 18.123
+    assert Choice.from_vector(choice.vector()) == choice
+
+
+def test_tuned_writes_the_choice(spec):
+    choice = replace(sizing.seed_choice(spec), pair_gm_id=19.0, pair_length_um=2.5, tail_units=6, load_drop_v=0.7,
+                     second_units=3, second_gm_id=15.0, mirror_gm_id=12.0, ratio=6, series_kohm=30.0,
+                     hysteresis_correction=1.02)
+    tuned = sizing.tuned(spec, choice)
+    unit = spec.reference.unit_current_ua
+    pair = tuned.group("input_pair")
+    assert (pair.gm_id, pair.length_um, pair.current_ua) == (19.0, 2.5, 3 * unit)
+    assert tuned.group("second_pair").gm_id == 15.0
+    assert tuned.group("mirror").gm_id == 12.0
+    assert tuned.group("bias_n") == spec.group("bias_n")
+    assert tuned.core_b.load_drop_v == 0.7
+    assert tuned.core_b.second_stage_current_ua == 3 * unit
+    assert tuned.core_b.series_resistance_ohm == pytest.approx(30e3)
+    assert tuned.core_b.hysteresis_correction == 1.02
+    assert tuned.reference.ratio == 6
+    assert tuned.rows == spec.rows
+
+
+def test_load_choice_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no sizing"):
+        sizing.load_choice(tmp_path / "choice.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"choice": {"pair_gm_id": 18')
+    with pytest.raises(ValueError, match="not a sizing record"):
+        sizing.load_choice(garbled)
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"choice": {"pair_gm_id": 18.0}}))
+    with pytest.raises(ValueError, match="not a sizing record"):
+        sizing.load_choice(partial)
+
+
+def test_choice_record_round_trips(spec, tmp_path):
+    choice = replace(sizing.seed_choice(spec), pair_length_um=2.955, hysteresis_correction=1.0454068252169326)
+    result = Result(choice, spec, None, {"hysteresis": 0.1, "supply": 0.5}, {})
+    path = tmp_path / "choice.json"
+    path.write_text(json.dumps(sizing.choice_record(result), indent=1))
+    assert sizing.load_choice(path) == choice
+
+
+# the models' margins
+
+@pytest.fixture(scope="module")
+def evaluated(spec, tables, passives):
+    choice = sizing.seed_choice(spec)
+    comparator = sizing.sized(spec, tables, choice)
+    margins, figures = Models(spec, tables, passives).evaluate(comparator, choice.ratio)
+    return comparator, margins, figures
+
+
+def test_every_modelled_row_has_a_margin(evaluated):
+    _, margins, _ = evaluated
+    assert set(margins) == MODELLED
+    assert all(math.isfinite(value) for value in margins.values())
+
+
+def test_hysteresis_at_tt_is_vdd_rs_over_rf(spec, evaluated):
+    comparator, _, figures = evaluated
+    vdd = spec.corner("tt").vdd
+    expected = vdd * comparator.core.series_ohms / comparator.core.feedback_ohms * 1e3
+    assert figures["hysteresis_mv"]["tt"] == pytest.approx(expected, rel=0.005)
+
+
+def test_low_supply_at_ff_hot_counts_reference_units(spec, evaluated):
+    comparator, _, figures = evaluated
+    core = comparator.core
+    units = 2 + core.tail_units + core.second_tail_units
+    expected = units * spec.reference.unit_current_ua * figures["reference_spread"]["ff_hot"]
+    assert figures["supply_ua"]["low"] == pytest.approx(expected, rel=1e-9)

@@ -8,10 +8,12 @@ our own device primitives come out today. LEF, a Verilog-A model compiled by Ope
 and a datasheet follow from the same sized object.
 
 The comparator is not complete yet. What is built is the specification, gm/ID tables
-of both devices at the five corners, the hand sizing of both candidate cores through
-those tables, the comparator's schematic (core B, chosen by the core study in
-doc/comparator.rst), its trip, delay and supply benches, and the input pair's
-common-centroid layout, which passes the kit's DRC, LVS and extraction. signoff holds
+of both devices at the five corners with the kit's resistors and junctions beside
+them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
+by the core study in doc/comparator.rst) with its predictions and the check that
+holds them against ngspice, the comparator's schematic, its trip, delay and supply
+benches, and the input pair's common-centroid layout, which passes the kit's DRC,
+LVS and extraction. signoff holds
 the comparator's schematic to every row of the specification until its layout
 exists. Everything else is listed in signoff/pending.
 
@@ -24,9 +26,18 @@ make test
 
 `make` creates a virtual environment in .venv with the pinned packages of
 pyproject.toml, builds the gm/ID tables into build/gmid (about 15 s on eight cores,
-cached on the sweep deck, the kit's model files and the ngspice version) and builds
-every view from designs/comparator.py into build/. `make test` runs the tests, about
+cached on the sweep deck, the kit's model files and the ngspice version), sizes the
+comparator with the engine (build/sizing, build/predictions) and builds every view
+from designs/comparator.py into build/. `make test` runs the tests, about
 four minutes on eight cores, most of it in ngspice.
+
+`make benchmark` times the engine from the specification to a sized schematic with
+the tables cached. On this machine it took 26.4 s on six cores and 27.3 s on two
+(taskset -c 0,1), with 2 ngspice runs (the two trip runs of its correction pass),
+against the plan's aim of 30 s and 10 runs. About 15 s of that is the SciPy search.
+
+`make prediction`, after `signoff run`, holds the engine's predictions against
+ngspice and against the `sizer:prediction:` rows of signoff/pending.
 
 The core study is run by hand, after `make`:
 
@@ -60,6 +71,9 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | designs/comparator.py | the typed specification |
 | sizer/spec.py | dataclass types of a specification |
 | sizer/gmid.py | gm/ID tables: ngspice sweeps, cache and look-up |
+| sizer/passives.py | resistor values, resistor bodies and junctions per corner, beside the tables |
+| sizer/sizing.py | the SciPy engine for core B, its correction pass and predictions |
+| sizer/checks/prediction.py | the prediction check |
 | sizer/equations.py | hand equations that give the first sizes, through the tables |
 | sizer/circuit.py | device groups of the sized object |
 | sizer/comparator.py | the sized comparator: reference, driver, core A and core B |
@@ -74,5 +88,6 @@ OPEN, which means every failing item is on the list in signoff/pending.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds from source, runs `make test` and
-`signoff run signoff/comparator.toml`, then prints signoff/pending and its own time.
+`.ci/run` installs what it uses, builds from source, runs `make test`,
+`signoff run signoff/comparator.toml` and the prediction check, then prints its
+count of ngspice runs, signoff/pending and its own time.
