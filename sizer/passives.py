@@ -1,10 +1,4 @@
-"""Poly resistors and diffusion junctions of the kit at each corner, measured in ngspice beside the gm/ID tables.
-
-The gm/ID tables hold the gate capacitances. A node also carries the junctions of the
-diffusions on it and the body of any resistor on it, and these are measured here, with
-the resistors' value: one .op and one .ac point per corner, with the device's other
-terminals at ac ground.
-"""
+"""Poly resistors and diffusion junctions of the kit at each corner, measured in ngspice beside the gm/ID tables."""
 
 from __future__ import annotations
 
@@ -47,7 +41,7 @@ PROBES = [f"body {model}" for model in MODELS] + [f"{kind} {device}" for device 
 
 
 def deck(corner: Corner, kit: Path) -> str:
-    lines = [f"resistors at {corner.name}, resistor corner {corner.res or 'nominal'}, {corner.temp:g} C",
+    lines = [f"passives at {corner.name}, resistor corner {corner.res or 'nominal'}, {corner.temp:g} C",
              f'.lib "{kit / "sky130.lib.spice"}" {SECTIONS[corner.res]}',
              f".temp {corner.temp:g}"]
     index = 0
@@ -83,7 +77,7 @@ def _key(corner: Corner, kit: Path) -> str:
 
 
 def measure(corner: Corner, kit: Path, folder: Path) -> dict[str, list[float]]:
-    """Ohms of each model at each of LENGTHS_UM, from one .op in its own run folder."""
+    """Ohms of each resistor at each of LENGTHS_UM and the capacitance probes, from one run in its own folder."""
     run = folder / "runs" / f"passives__{corner.name}"
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)

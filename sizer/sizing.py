@@ -1,11 +1,4 @@
-"""Sizing engine for core B: SciPy over the specification's free choices, models from the gm/ID tables.
-
-The engine chooses the pair's gm/ID and length, the tail and second-stage currents, the
-load drop, the second stage's and mirror's gm/ID and the reference ratio, so that every
-row holds at every corner with the largest common margin. The sizes themselves come from
-the hand equations applied to the tuned specification, so the engine and the hand sizing
-can never disagree on a width.
-"""
+"""SciPy sizing engine for core B, its correction pass and its predictions."""
 
 from __future__ import annotations
 
@@ -22,7 +15,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from sizer import equations, netlist
-from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, resistor_ohms
+from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, resistor_length_um, resistor_ohms
 from sizer.comparator import Comparator
 from sizer.gmid import OutsideTable, TableError, Tables
 from sizer.passives import Passives
@@ -142,7 +135,11 @@ def seed_choice(spec: ComparatorSpec) -> Choice:
 
 
 def tuned(spec: ComparatorSpec, choice: Choice) -> ComparatorSpec:
-    """The specification with the engine's choice written into its groups, core and reference."""
+    """The specification with the engine's choice written into its groups, core and reference.
+
+    The hand equations size the tuned copy, so the engine and the hand sizing never
+    disagree on a width.
+    """
     unit = spec.reference.unit_current_ua
     groups = []
     for group in spec.groups:
@@ -189,7 +186,7 @@ class Models:
             spec = replace(self.spec, reference=replace(self.spec.reference, ratio=ratio))
             ohms_tt = equations.reference_resistance_ohm(self.tables, spec)
             segment = ohms_tt / spec.reference.resistor_segments
-            length = _segment_length(RES_HIGH, segment)
+            length = resistor_length_um(RES_HIGH, segment)
             unit = equations.unit(self.tables, spec.group("bias_n"))
             currents = {}
             for name in self.corners:
@@ -426,11 +423,6 @@ def _on_current(tables: Tables, device: str, corner: str, length_um: float, vdd:
     """Drain current per um with the gate at the rail, from the top of the table's VGS range."""
     curve = tables.table(device, corner).curve(length_um, 0.0, 0.8)
     return float(np.interp(min(vdd, float(curve["vgs"][-1])), curve["vgs"], curve["id"]))
-
-
-def _segment_length(model: str, ohms: float) -> float:
-    from sizer.circuit import resistor_length_um
-    return resistor_length_um(model, ohms)
 
 
 # the search
