@@ -15,7 +15,8 @@ from sizer.checks.prediction import (Comparison, PredictionError, compare_figure
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "prediction"
 PREDICTIONS = CASES / "predictions.json"
-SIGNOFF = CASES / "signoff"
+# signoff's run folders, with each run.log kept as run.txt because the project ignores .log files
+SIGNOFF_CASE = CASES / "signoff"
 NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
 
 ON = {"gm": 10e-6, "id": 1e-6, "vds": 0.5, "vdsat": 0.1}
@@ -31,9 +32,16 @@ def figures(*pairs):
     return [Comparison(name, "trip", "mV", predicted, measured) for name, predicted, measured in pairs]
 
 
+def signoff_folders(target):
+    shutil.copytree(SIGNOFF_CASE, target)
+    for text in target.rglob("run.txt"):
+        text.rename(text.with_name("run.log"))
+    return target
+
+
 @pytest.fixture
 def signoff(tmp_path):
-    return shutil.copytree(SIGNOFF, tmp_path / "signoff")
+    return signoff_folders(tmp_path / "signoff")
 
 
 # error and miss
@@ -178,8 +186,8 @@ def test_device_outside_the_netlist_fails():
 
 # signoff logs
 
-def test_fixture_signoff_reads():
-    measured, problems = measure_signoff(SIGNOFF)
+def test_fixture_signoff_reads(signoff):
+    measured, problems = measure_signoff(signoff)
     assert problems == []
     assert measured["trip_rise_tt"] == 10.13
     assert measured["trip_fall_ss_cold"] == -6.56
@@ -293,7 +301,8 @@ def test_operating_points_of_every_device(tmp_path, monkeypatch):
     pending.write_text(PENDING)
 
     monkeypatch.chdir(ROOT)
-    status = prediction.main([str(path), "--signoff", str(SIGNOFF), "--pending", str(pending),
+    status = prediction.main([str(path), "--signoff", str(signoff_folders(tmp_path / "signoff")),
+                              "--pending", str(pending),
                               "--out", str(tmp_path / "out"), "--write-pending"])
     assert status == 0, (tmp_path / "out" / "report.txt").read_text()
     measured = {row["name"]: row["measured"] for row in json.loads((tmp_path / "out" / "comparisons.json").read_text())}
