@@ -184,8 +184,10 @@ preamplifier nodes at vcm - 100 mV (low) and vcm + 100 mV (high). Offsets withou
 mismatch are printed at every corner, so a centre moved by the circuit itself shows
 before any mismatch is added. For core B the study adds 40 mismatch samples at both
 ends of the input range at ss_cold and ff_hot, the trip and delay benches with 2 kΩ
-at inp, and the runs with the res_xhigh_po segments scaled for temperature. The
-table is of the circuit as it stands, with RSN and the mirror at 16 /V.
+at inp, and the runs with the res_xhigh_po segments scaled for temperature. Rows
+marked A and B are the hand-sized candidates, B with RSN and the mirror at 16 /V.
+Rows marked E are core B as the sizing engine sized it, the comparator that is built
+and signed off, put through the same runs.
 
 .. include:: core_study.rst
 
@@ -395,7 +397,12 @@ figures over the five corners against the hand sizing's:
      - 11.36 µA (ff_hot)
 
 The engine traded delay, supply and a little hysteresis for offset and for the 2 kΩ
-end of the hysteresis, which its correction pass centres from measurement. The
+end of the hysteresis, which its correction pass centres from measurement. The core
+study puts the engine's sizing (rows E) through the same extra runs as core B. With
+2 kΩ at inp its hysteresis runs from 17.4 mV to 21.8 mV and its delay reaches
+35.6 ns. At the ends of the input range its worst mean plus three sigma is 6.92 mV
+(ss_cold, vcm 1.03 V). With the res_xhigh_po segments scaled for temperature its
+delay reaches 36.3 ns at ss_cold and its offset sigma 1.54 mV at ss_hot. The
 reference ratio of 4 gives a ΔVGS of about 47 mV, which the engine does not yet weigh
 against the reference's own mismatch.
 
