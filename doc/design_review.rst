@@ -84,13 +84,14 @@ Findings 1 to 16 are serious. The minor findings follow them without a number.
      - A fast ramp locates each trip, slow ramps at rates s and 4s over ±2 mV follow,
        and the trip is taken as 2·t(s) − t(4s). The delay bench steps from that trip.
      - ``tests/test_benches.py`` runs the trip bench at tt at rates s, s/4 and s/16.
-       The readings move toward the trip each time, by 29.1 µV and then 10.2 µV on
-       the rising side (ratio 2.85) and 42.2 µV and 12.5 µV on the falling side
-       (ratio 3.38), against the 1.5 to 2.5 that the test holds. The lag grows
+       The readings move toward the trip each time, by 25.0 µV and then 9.2 µV on
+       the rising side (ratio 2.72) and 40.1 µV and 11.7 µV on the falling side
+       (ratio 3.43) on the engine's sizing, against the 1.5 to 2.5 that the test
+       holds. The lag grows
        faster than the square root of the rate, so 2·t(s) − t(4s) leaves tens of
        microvolts of it, a few thousandths of the hysteresis. Both sides are listed misses
-       (``sizer:miss:trip_lag_exponent``). The rising ratio read 2.28 on a sizing
-       a few percent away, so that case may pass.
+       (``sizer:miss:trip_lag_exponent``). The rising ratio read 2.28 and 2.85 on
+       the hand sizings, so that case may pass.
    * - 5
      - A pending row named ``comparator:prediction:NAME`` names no check of the
        configuration, so signoff stops with SIGNOFF ERROR before any check runs.

@@ -40,12 +40,12 @@ def delay_run(tmp_path_factory):
 # Lag of the slow-ramp readings
 
 @pytest.mark.parametrize("edge", [
-    # the rising ratio sits near the band's top and has read 2.28 and 2.85 on sizings a few
+    # the rising ratio sits near the band's top and has read 2.28, 2.85 and 2.72 on sizings a few
     # percent apart, so it is a listed miss that may pass
     pytest.param("rise", marks=pytest.mark.xfail(strict=False, raises=LimitMiss, reason=(
-        "lag steps 29.1 and 10.2 uV, ratio 2.85 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 25.0 and 9.2 uV, ratio 2.72 at tt: the lag grows faster than the square root of the rate"))),
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 42.2 and 12.5 uV, ratio 3.38 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 40.1 and 11.7 uV, ratio 3.43 at tt: the lag grows faster than the square root of the rate"))),
 ])
 def test_trip_lag_halves(trip_runs, edge):
     # The band 1.5 to 2.5 keeps out a 2/3-power lag (ratio 2.52) and a linear one (4). Each reading
@@ -60,7 +60,7 @@ def test_trip_lag_halves(trip_runs, edge):
 # Trip point against a second simulation
 
 @pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-    "plain dc sweep jumps to out = 3.09 V at -9.4 mV, against +10.18 mV from the trip bench"))
+    "plain dc sweep jumps to out = 3.07 V at -17.2 mV, against +9.84 mV from the trip bench"))
 def test_trip_against_dc_sweep(trip_runs, tmp_path):
     # Kept as a listed miss. ngspice's own operating point lands in the false state of the
     # res_xhigh_po voltage coefficient partway up the sweep, so a plain dc sweep is not a reference.
