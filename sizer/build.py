@@ -31,6 +31,15 @@ def load_spec(path: str | Path) -> ComparatorSpec:
     return spec
 
 
+def blocks() -> dict:
+    """Sub-blocks of the comparator drawn and signed off as cells of their own: (drawing, schematic)."""
+    from sizer.layout import reference_blocks
+    return {
+        "bias_filter": (reference_blocks.draw_bias_filter, reference_blocks.bias_filter_netlist),
+        "pmos_mirror": (reference_blocks.draw_pmos_mirror, reference_blocks.pmos_mirror_netlist),
+    }
+
+
 def build(design: Path, out: Path, views: set[str]) -> None:
     spec = load_spec(design)
     tables = Tables.load(out / "gmid")
@@ -54,11 +63,16 @@ def build(design: Path, out: Path, views: set[str]) -> None:
                 continue
             (folder / f"comparator_{core.lower()}.spice").write_text(netlist.comparator(candidate, design.as_posix()))
 
+        for cell, (_, schematic) in blocks().items():
+            (folder / f"{cell}.spice").write_text(schematic(comparator, design.as_posix()))
+
     if "gds" in views:
         from sizer.layout import input_pair as pair_layout
         target = out / "gds" / "input_pair.gds"
         target.parent.mkdir(parents=True, exist_ok=True)
         pair_layout.draw(pair).write_gds(str(target))
+        for cell, (drawing, _) in blocks().items():
+            drawing(comparator).write_gds(str(out / "gds" / f"{cell}.gds"))
 
 
 def main() -> None:
