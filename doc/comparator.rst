@@ -44,9 +44,11 @@ Both candidate cores of the plan exist as complete schematics, sized by the hand
 equations through the gm/ID tables. The core study below chose core B, and the
 sizing engine now sizes it. The engine's netlist is the cell ``comparator`` in
 ``signoff/comparator.toml``, held to every row on the schematic until the layout
-exists, and its predictions are held to ngspice by the prediction check. The input pair is signed off as the cell
-``input_pair`` for DRC, LVS and extraction. What is not built yet is listed in
-``signoff/pending``.
+exists, and its predictions are held to ngspice by the prediction check. The input
+pair and four sub-blocks (the reference resistor, the load resistors, the bias filter
+and the PMOS mirror) are drawn and signed off as cells of their own for DRC, LVS and
+extraction. The comparator cell itself is not laid out yet. What is not built yet is
+listed in ``signoff/pending``.
 
 Circuit
 -------
@@ -573,3 +575,54 @@ In the extracted netlist of that run the two inputs carry the same wiring
 capacitance: 3.93 fF to vss, 1.64 fF to their own drain, 0.39 fF to the other
 drain and 1.14 fF to tail, with 3.55 fF between inp and inn. A first version that
 kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
+
+Sub-block layouts
+-----------------
+
+Four sub-blocks of the comparator are drawn from the sized object as cells of their
+own and signed off for DRC, LVS and extraction beside the input pair. They prove the
+remaining primitives before the whole comparator is laid out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - ports
+     - area
+     - wiring
+   * - reference_resistor
+     - RR, eight res_high_po_0p35 segments in series, joined in met1 over their heads,
+       inside a substrate ring
+     - nr vss
+     - 142.78 µm²
+     - 6.21 fF
+   * - load_resistors
+     - RL1 and RL2, four res_xhigh_po_0p35 segments each, interleaved ABBAABBA for
+       matching
+     - vdd dp dn vss
+     - 190.32 µm²
+     - 8.66 fF
+   * - bias_filter
+     - the MCAP units, nfet capacitors with drain, source and body on vss and the gate
+       plate on nb
+     - nb vss
+     - 88.90 µm²
+     - 6.22 fF
+   * - pmos_mirror
+     - MRP1 (diode) and MRP2, pfet units in an n-well tap ring on vdd, inside a
+       substrate ring on vss
+     - na nb vdd vss
+     - 50.09 µm²
+     - 9.56 fF
+
+The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
+working tree of the commit that added the resistor cells, where every cell passed.
+The resistor primitives are in ``sizer/layout/resistors.py`` and the capacitor and
+mirror in ``sizer/layout/reference_blocks.py``. Magic reads a res_xhigh_po body's
+length as its marker less 0.08 µm at each head and holds that to the 0.35 µm width
+rule, so the shortest body it passes is 0.51 µm. The sizer's shortest resistor is set
+to match. LVS merges each chain into one resistor before matching, so it checks the
+total length and the connections, not each segment. In bias_filter Magic gives one
+capacitor all of the shared vss diffusion and the other none, which changes nothing
+electrically, because both plates of that diffusion are vss.

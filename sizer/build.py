@@ -33,8 +33,10 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 
 def blocks() -> dict:
     """Sub-blocks of the comparator drawn and signed off as cells of their own: (drawing, schematic)."""
-    from sizer.layout import reference_blocks
+    from sizer.layout import reference_blocks, resistors
     return {
+        "reference_resistor": (resistors.draw_reference_resistor, resistors.reference_resistor_netlist),
+        "load_resistors": (resistors.draw_load_resistors, resistors.load_resistors_netlist),
         "bias_filter": (reference_blocks.draw_bias_filter, reference_blocks.bias_filter_netlist),
         "pmos_mirror": (reference_blocks.draw_pmos_mirror, reference_blocks.pmos_mirror_netlist),
     }

@@ -115,7 +115,8 @@ class Group:
 RES_HIGH = "sky130_fd_pr__res_high_po_0p35"
 RES_XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 RESISTOR_WIDTH_UM = 0.35
-MIN_RESISTOR_LENGTH_UM = 0.5
+# the kit allows 0.5 um, but Magic's width check on the body between the heads passes 0.51 um at the least
+MIN_RESISTOR_LENGTH_UM = 0.51
 
 
 def resistor_ohms(model: str, length_um: float) -> float:

@@ -236,7 +236,8 @@ def test_length_round_trip(model):
 
 
 def test_shortest_resistor():
-    assert resistor_length_um(RES_XHIGH, 1.0) == 0.5
+    # the shortest body that Magic's width check passes
+    assert resistor_length_um(RES_XHIGH, 1.0) == 0.51
 
 
 # series chains
@@ -266,10 +267,14 @@ def test_chain_without_segments_is_refused(segments):
         chain("RF", RES_XHIGH, "out", "g", "vss", 21.48, segments)
 
 
-@pytest.mark.parametrize("length", [0.495, 1.0025])
+@pytest.mark.parametrize("length", [0.505, 1.0025])
 def test_chain_refuses_a_bad_length(length):
     with pytest.raises(SizeError):
         chain("RF", RES_XHIGH, "out", "g", "vss", length, 2)
+
+
+def test_chain_takes_the_shortest_length():
+    assert len(chain("RF", RES_XHIGH, "out", "g", "vss", 0.51, 2)) == 2
 
 
 # unit groups

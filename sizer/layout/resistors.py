@@ -1,0 +1,330 @@
+"""Precision poly resistors of 0.35 um width, series chains of them, and the comparator's two resistor cells."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import gdstk
+
+from sizer import netlist
+from sizer.circuit import MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_WIDTH_UM, Resistor, SizeError
+from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, nm
+from sizer.layout.layers import LI, LICON, MCON, MET1, NPC, POLY, PSDM, Layer
+from sizer.layout.primitives import SUBSTRATE_TAP, R, tap_ring
+
+# resistor layers of sky130A.map
+POLY_RES = Layer("poly.res", 66, 13)
+RPM = Layer("rpm", 86, 20)
+URPM = Layer("urpm", 79, 20)
+
+# resistor rules, in nm
+RESISTOR_WIDTH = nm(RESISTOR_WIDTH_UM)
+HEAD_CUT_WIDTH = 190  # licon.1b
+HEAD_CUT_LENGTH = 2000  # licon.1c
+HEAD_ENCLOSE = 80  # licon.8a, li.5
+RESISTOR_SPACE = 480  # poly.9
+RESISTOR_IMPLANT_ENCLOSE = 200  # rpm.3
+RESISTOR_IMPLANT_WIDTH = 1270  # rpm.1a
+PSDM_ENCLOSE_RESISTOR = 110  # rpm.4
+NPC_ENCLOSE_RESISTOR = 95  # rpm.5
+
+# Magic takes 0.08 um off each end of the marker for the heads and holds what is left to the
+# 0.35 um width rule, so the shortest body it passes is 0.51 um, above the kit's 0.5 um.
+MIN_LENGTH_UM = max(MIN_RESISTOR_LENGTH_UM, round(RESISTOR_WIDTH_UM + 2 * HEAD_ENCLOSE / 1000, 6))
+
+PITCH = RESISTOR_WIDTH + RESISTOR_SPACE
+TRACK = RESISTOR_WIDTH
+PIN = 200
+
+
+@dataclass(frozen=True)
+class ResistorKind:
+    model: str
+    implant: Layer
+
+
+HIGH_PO_0P35 = ResistorKind(RES_HIGH, RPM)
+XHIGH_PO_0P35 = ResistorKind(RES_XHIGH, URPM)
+KINDS = {kind.model: kind for kind in (HIGH_PO_0P35, XHIGH_PO_0P35)}
+
+
+def kind_of(model: str) -> ResistorKind:
+    if model not in KINDS:
+        raise SizeError(f"{model} is not a poly resistor this layout draws")
+    return KINDS[model]
+
+
+def check_resistor_length(kind: ResistorKind, length_um: float) -> int:
+    """The body length in nm, once it is known to be on the grid and no shorter than the kit's decks pass."""
+    if length_um < MIN_LENGTH_UM - 1e-9:
+        raise SizeError(f"{kind.model}: L = {length_um} um is below the minimum of {MIN_LENGTH_UM} um")
+    try:
+        return nm(length_um)
+    except LayoutError as error:
+        raise SizeError(f"{kind.model}: L = {length_um} um is off the grid") from error
+
+
+# one body
+
+@dataclass
+class PolyResistor:
+    """A vertical body in its own frame: the resistor marker from (0, 0) to (0.35 um, L).
+
+    ends holds the met1 pads of the bottom and top heads, heads their li pads.
+    """
+
+    shapes: Shapes
+    poly: Box
+    body: Box
+    heads: tuple[Box, Box]
+    ends: tuple[Box, Box]
+
+    def moved(self, dx: int, dy: int = 0) -> PolyResistor:
+        return PolyResistor(self.shapes.moved(dx, dy), self.poly.moved(dx, dy), self.body.moved(dx, dy),
+                            tuple(box.moved(dx, dy) for box in self.heads),
+                            tuple(box.moved(dx, dy) for box in self.ends))
+
+
+def resistor_implants(kind: ResistorKind, poly: Box) -> Shapes:
+    """Resistor implant, P+ and nitride cut over every body and head within poly."""
+    shapes = Shapes()
+    implant = poly.grow(RESISTOR_IMPLANT_ENCLOSE)
+    extra = max(0, RESISTOR_IMPLANT_WIDTH - implant.width)
+    shapes.add(kind.implant, Box(implant.x0 - grid_down(extra // 2), implant.y0,
+                                 implant.x1 + extra - grid_down(extra // 2), implant.y1))
+    shapes.add(PSDM, poly.grow(PSDM_ENCLOSE_RESISTOR))
+    shapes.add(NPC, poly.grow(NPC_ENCLOSE_RESISTOR))
+    return shapes
+
+
+def _head(shapes: Shapes, cut_y0: int) -> tuple[Box, Box]:
+    shapes.add(LICON, Box(HEAD_ENCLOSE, cut_y0, HEAD_ENCLOSE + HEAD_CUT_WIDTH, cut_y0 + HEAD_CUT_LENGTH))
+    pad = Box(0, cut_y0 - HEAD_ENCLOSE, RESISTOR_WIDTH, cut_y0 + HEAD_CUT_LENGTH + HEAD_ENCLOSE)
+    li = shapes.add(LI, pad)
+    center = RESISTOR_WIDTH // 2
+    for y in cuts_along(pad.y0 + R.M1_ENCLOSE_MCON_END, pad.y1 - R.M1_ENCLOSE_MCON_END, R.MCON_SIZE, R.MCON_SPACE):
+        shapes.add(MCON, Box(center - R.MCON_SIZE // 2, y, center + R.MCON_SIZE // 2, y + R.MCON_SIZE))
+    metal = shapes.add(MET1, pad)
+    return li, metal
+
+
+def poly_resistor(kind: ResistorKind, length_um: float, implants: bool = True) -> PolyResistor:
+    """One straight body of length L between two contact heads, each up to li and met1.
+
+    The marker runs from cut to cut, which is the L that Magic extracts. A body placed
+    among others leaves out its implants, and the group draws one set over all.
+    """
+    length = check_resistor_length(kind, length_um)
+    shapes = Shapes()
+    body = shapes.add(POLY_RES, Box(0, 0, RESISTOR_WIDTH, length))
+    poly = shapes.add(POLY, Box(0, -HEAD_CUT_LENGTH - HEAD_ENCLOSE, RESISTOR_WIDTH, length + HEAD_CUT_LENGTH + HEAD_ENCLOSE))
+    bottom_li, bottom = _head(shapes, -HEAD_CUT_LENGTH)
+    top_li, top = _head(shapes, length)
+    if implants:
+        shapes.extend(resistor_implants(kind, poly))
+    return PolyResistor(shapes, poly, body, (bottom_li, top_li), (bottom, top))
+
+
+# chains
+
+@dataclass
+class Chain:
+    """Bodies of one or more series chains, left to right, with their joins.
+
+    terminals[chain][k] is the (plus, minus) met1 pad pair of segment k + 1, and
+    joins[chain][k] the boxes that join segment k + 1 to the next.
+    """
+
+    shapes: Shapes
+    bodies: list[PolyResistor]
+    terminals: dict[str, list[tuple[Box, Box]]]
+    joins: dict[str, list[list[Box]]]
+    poly: Box
+
+
+def _bridge(left: Box, right: Box) -> Box:
+    return Box(min(left.x0, right.x0), min(left.y0, right.y0), max(left.x1, right.x1), max(left.y1, right.y1))
+
+
+def _track(shapes: Shapes, left: Box, right: Box, side: str) -> list[Box]:
+    """An li jump between two heads that are not neighbours, run past the heads' outer ends."""
+    if side == "top":
+        y0 = left.y1 + R.LI_SPACE
+        track = Box(left.x0, y0, right.x1, y0 + TRACK)
+        stubs = [Box(head.x0, head.y1 - R.GRID, head.x1, track.y1) for head in (left, right)]
+    else:
+        y1 = left.y0 - R.LI_SPACE
+        track = Box(left.x0, y1 - TRACK, right.x1, y1)
+        stubs = [Box(head.x0, track.y0, head.x1, head.y0 + R.GRID) for head in (left, right)]
+    return [shapes.add(LI, box) for box in (stubs[0], track, stubs[1])]
+
+
+def chains(kind: ResistorKind, length_um: float, order: str) -> Chain:
+    """Bodies in a row, one for each letter of order; each letter names a chain, in series left to right.
+
+    A chain's first segment runs from its top head down, the next back up and so on, so
+    each join sits at one end. Neighbours join in met1 over their heads, others by an li
+    track past the heads.
+    """
+    if not order:
+        raise LayoutError(f"{kind.model}: a chain of no segments")
+    bodies = [poly_resistor(kind, length_um, implants=False).moved(index * PITCH) for index in range(len(order))]
+    shapes = Shapes()
+    for body in bodies:
+        shapes.extend(body.shapes)
+    poly = bodies[0].poly.join(bodies[-1].poly)
+    shapes.extend(resistor_implants(kind, poly))
+
+    terminals, joins = {}, {}
+    for name in dict.fromkeys(order):
+        places = [index for index, letter in enumerate(order) if letter == name]
+        terminals[name] = []
+        joins[name] = []
+        for segment, place in enumerate(places):
+            bottom, top = bodies[place].ends
+            terminals[name].append((top, bottom) if segment % 2 == 0 else (bottom, top))
+        for segment in range(len(places) - 1):
+            here, there = sorted((places[segment], places[segment + 1]))
+            side = 1 if segment % 2 else 0
+            if there - here == 1:
+                joins[name].append([shapes.add(MET1, _bridge(bodies[here].ends[side], bodies[there].ends[side]))])
+            else:
+                joins[name].append(_track(shapes, bodies[here].heads[side], bodies[there].heads[side],
+                                          "top" if side else "bottom"))
+    chain = Chain(shapes, bodies, terminals, joins, poly)
+    _check_tracks(chain)
+    return chain
+
+
+def _check_tracks(chain: Chain) -> None:
+    """li tracks on one side must not overlap."""
+    tracks = [join[1] for joins in chain.joins.values() for join in joins if len(join) == 3]
+    for side in ("top", "bottom"):
+        spans = sorted((box.x0, box.x1) for box in tracks if (box.y0 > chain.poly.y1) == (side == "top"))
+        for (_, right), (left, _) in zip(spans, spans[1:]):
+            if left - right < R.LI_SPACE:
+                raise LayoutError(f"li jumps on the {side} of the resistors overlap")
+
+
+# cells
+
+def _port(shapes: Shapes, name: str, metal: Box) -> None:
+    x = grid_down((metal.x0 + metal.x1) // 2)
+    y = grid_down((metal.y0 + metal.y1) // 2)
+    half_x = min(PIN, metal.width) // 2
+    half_y = min(PIN, metal.height) // 2
+    shapes.label(name, MET1, Box(grid_down(x - half_x), grid_down(y - half_y),
+                                 grid_down(x - half_x) + 2 * half_x, grid_down(y - half_y) + 2 * half_y))
+
+
+def _ring(shapes: Shapes, poly: Box):
+    """A substrate ring on vss clear of the resistors, with P+ over the space between."""
+    inner = poly.grow(RESISTOR_SPACE)
+    inner = inner.join(shapes.bounds(LI).grow(R.LI_SPACE))
+    inner = inner.join(shapes.bounds(MET1).grow(R.M1_SPACE))
+    for implant in (RPM, URPM):
+        if shapes.bounds(implant) is not None:
+            inner = inner.join(shapes.bounds(implant))
+    # The resistor's P+ would sit closer than psdm.2 to the ring's, so P+ fills the ring.
+    shapes.add(PSDM, inner)
+    ring = tap_ring(SUBSTRATE_TAP, inner)
+    shapes.extend(ring.shapes)
+    return ring
+
+
+def _chain_items(comparator, name: str) -> list[Resistor]:
+    """The comparator's resistors of one chain, in series order."""
+    items = [item for item in comparator.items() if isinstance(item, Resistor)
+             and (item.name == name or item.name.startswith(f"{name}_"))]
+    if not items:
+        raise LayoutError(f"the comparator has no resistor chain {name}")
+    for first, second in zip(items, items[1:]):
+        if first.minus != second.plus:
+            raise LayoutError(f"{first.name} and {second.name} are not in series")
+    if len({(item.model, item.length_um, item.body) for item in items}) != 1:
+        raise LayoutError(f"the segments of {name} differ")
+    if items[0].body != "vss":
+        raise LayoutError(f"{name}: body on {items[0].body}, not vss")
+    return items
+
+
+def _library(name: str, shapes: Shapes) -> gdstk.Library:
+    corner = shapes.bounds()
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    library.add(shapes.moved(-corner.x0, -corner.y0).cell(name))
+    return library
+
+
+REFERENCE_PORTS = ("nr", "vss")
+LOAD_PORTS = ("vdd", "dp", "dn", "vss")
+
+
+def reference_resistor_layout(comparator) -> Shapes:
+    items = _chain_items(comparator, "RR")
+    if (items[0].plus, items[-1].minus) != REFERENCE_PORTS:
+        raise LayoutError(f"RR runs from {items[0].plus} to {items[-1].minus}, not from nr to vss")
+    chain = chains(kind_of(items[0].model), items[0].length_um, "R" * len(items))
+    shapes = chain.shapes
+    ring = _ring(shapes, chain.poly)
+
+    # the last segment's far end straight out to the ring
+    end = chain.terminals["R"][-1][1]
+    right = ring.metal[3]
+    shapes.add(MET1, Box(end.x0, end.y0, right.x1, end.y1))
+
+    _port(shapes, "nr", chain.terminals["R"][0][0])
+    _port(shapes, "vss", ring.metal[2])
+    return shapes
+
+
+def interleaved(segments: int) -> str:
+    """Two chains A and B side by side, swapping order every segment: ABBAABBA for four."""
+    if segments < 1:
+        raise LayoutError(f"{segments} segments")
+    return "".join("AB" if index % 2 == 0 else "BA" for index in range(segments))
+
+
+def load_resistors_layout(comparator) -> Shapes:
+    first, second = _chain_items(comparator, "RL1"), _chain_items(comparator, "RL2")
+    if len(first) != len(second) or first[0].length_um != second[0].length_um or first[0].model != second[0].model:
+        raise LayoutError("RL1 and RL2 differ, so they cannot be interleaved")
+    if (first[0].plus, second[0].plus) != ("vdd", "vdd"):
+        raise LayoutError("RL1 and RL2 do not both start on vdd")
+    chain = chains(kind_of(first[0].model), first[0].length_um, interleaved(len(first)))
+    shapes = chain.shapes
+
+    # both chains start at the first two bodies' tops
+    supply = shapes.add(MET1, _bridge(chain.terminals["A"][0][0], chain.terminals["B"][0][0]))
+    ring = _ring(shapes, chain.poly)
+
+    _port(shapes, "vdd", supply)
+    _port(shapes, first[-1].minus, chain.terminals["A"][-1][1])
+    _port(shapes, second[-1].minus, chain.terminals["B"][-1][1])
+    _port(shapes, "vss", ring.metal[2])
+    if [label.text for label in shapes.labels] != list(LOAD_PORTS):
+        raise LayoutError(f"load resistors end on {first[-1].minus} and {second[-1].minus}, not dp and dn")
+    return shapes
+
+
+def draw_reference_resistor(comparator) -> gdstk.Library:
+    return _library("reference_resistor", reference_resistor_layout(comparator))
+
+
+def draw_load_resistors(comparator) -> gdstk.Library:
+    return _library("load_resistors", load_resistors_layout(comparator))
+
+
+# schematics
+
+def _schematic(name: str, ports: tuple[str, ...], items: list[Resistor], source: str) -> str:
+    header = f"* {name}: generated by sizer/layout/resistors.py from {source}, do not edit"
+    return "\n".join([header, *netlist.subcircuit(name, ports, items), ""])
+
+
+def reference_resistor_netlist(comparator, source: str = "designs/comparator.py") -> str:
+    return _schematic("reference_resistor", REFERENCE_PORTS, _chain_items(comparator, "RR"), source)
+
+
+def load_resistors_netlist(comparator, source: str = "designs/comparator.py") -> str:
+    items = _chain_items(comparator, "RL1") + _chain_items(comparator, "RL2")
+    return _schematic("load_resistors", LOAD_PORTS, items, source)

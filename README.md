@@ -12,8 +12,9 @@ of both devices at the five corners with the kit's resistors and junctions besid
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
 holds them against ngspice, the comparator's schematic, its trip, delay and supply
-benches, and the input pair's common-centroid layout, which passes the kit's DRC,
-LVS and extraction. signoff holds
+benches, and the layouts of the input pair (a common centroid) and of four
+sub-blocks (the reference resistor, the load resistors, the bias filter and the PMOS
+mirror), which pass the kit's DRC, LVS and extraction. signoff holds
 the comparator's schematic to every row of the specification until its layout
 exists. Everything else is listed in signoff/pending.
 
@@ -78,7 +79,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/circuit.py | device groups of the sized object |
 | sizer/comparator.py | the sized comparator: reference, driver, core A and core B |
 | sizer/netlist.py | SPICE writer |
-| sizer/layout/ | rules, device primitives, the input pair cell |
+| sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells |
 | sizer/build.py | builds the views into build/ |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
