@@ -10,7 +10,7 @@ import pytest
 
 from sizer import netlist, sizing
 from sizer.build import load_spec
-from sizer.circuit import NFET, PFET
+from sizer.checks.prediction import PredictionError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -29,7 +29,6 @@ SETTLE_S = 1e-6
 SETTLED_V = 1e-3
 
 FIGURES = ("vds", "vdsat", "vgs", "vth", "id")
-MOS = (NFET, PFET)
 TROUBLE = re.compile(r"error|warning|fail|abort|cannot|can't|not found|no such|unknown|singular|too small",
                      re.IGNORECASE)
 
@@ -73,30 +72,9 @@ class HeadroomError(RuntimeError):
 # reading the netlist, the log and the wrdata file
 
 def devices(text):
-    """(name, model, path) of every kit MOS in the comparator, the pair's fingers through their instance."""
-    blocks, current = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if line.startswith(".subckt"):
-            current = blocks.setdefault(fields[1], [])
-        elif line.startswith(".ends"):
-            current = None
-        elif current is not None and fields and fields[0].startswith("X"):
-            current.append(fields)
-    if set(blocks) != {"input_pair", "comparator"}:
-        raise HeadroomError(f"subcircuits {sorted(blocks)}, expected input_pair and comparator")
-    pair = [fields[0] for fields in blocks["comparator"] if fields[-1] == "input_pair"]
-    if len(pair) != 1:
-        raise HeadroomError(f"{len(pair)} input_pair instances in the comparator")
-
-    found = []
-    for cell, prefix in (("input_pair", f"xdut.{pair[0].lower()}"), ("comparator", "xdut")):
-        for fields in blocks[cell]:
-            if len(fields) > 5 and fields[5] in MOS:
-                found.append((fields[0][1:], fields[5], f"{prefix}.{fields[0].lower()}"))
-    if not found:
-        raise HeadroomError("no kit MOS in the netlist")
-    return found
+    """(name, model, path) of every kit MOS in the comparator, read as the prediction check reads it."""
+    found, _ = read_netlist(text)
+    return [(device.name, device.model, device.path) for device in found.values()]
 
 
 def probe(model, path, figure):
@@ -412,6 +390,6 @@ def test_error_in_the_log_is_refused():
 
 
 def test_netlist_without_the_pair_is_refused():
-    with pytest.raises(HeadroomError):
+    with pytest.raises(PredictionError):
         devices(".subckt comparator inp inn out vdd vss\nXM1 a b c d sky130_fd_pr__nfet_01v8 W=1 L=1\n"
                 ".ends comparator\n")

@@ -144,6 +144,14 @@ class Shapes:
         return cell
 
 
+def library(name: str, shapes: Shapes) -> gdstk.Library:
+    """A one-cell library with the shapes moved so that their bounds start at the origin."""
+    corner = shapes.bounds()
+    result = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    result.add(shapes.moved(-corner.x0, -corner.y0).cell(name))
+    return result
+
+
 def _rectangle(layer: Layer, box: Box) -> gdstk.Polygon:
     return gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
                            layer=layer.layer, datatype=layer.datatype)

@@ -8,7 +8,7 @@ import gdstk
 
 from sizer import netlist
 from sizer.circuit import Finger, SizeError
-from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down
+from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, library
 from sizer.layout.layers import DIFF, LI, MCON, MET1, NSDM, NWELL, POLY, PSDM
 from sizer.layout.primitives import (NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, Mos, R, check_mos_size, mos,
                                      tap_ring)
@@ -105,13 +105,6 @@ def _group(comparator, names: tuple[str, ...]) -> list[Finger]:
     return fingers
 
 
-def _library(name: str, shapes: Shapes) -> gdstk.Library:
-    corner = shapes.bounds()
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    library.add(shapes.moved(-corner.x0, -corner.y0).cell(name))
-    return library
-
-
 # bias filter
 
 def bias_filter_fingers(comparator) -> list[Finger]:
@@ -150,7 +143,7 @@ def bias_filter_layout(comparator) -> Shapes:
 
 
 def draw_bias_filter(comparator) -> gdstk.Library:
-    return _library("bias_filter", bias_filter_layout(comparator))
+    return library("bias_filter", bias_filter_layout(comparator))
 
 
 def bias_filter_netlist(comparator, source: str = SOURCE) -> str:
@@ -208,7 +201,7 @@ def pmos_mirror_layout(comparator) -> Shapes:
 
 
 def draw_pmos_mirror(comparator) -> gdstk.Library:
-    return _library("pmos_mirror", pmos_mirror_layout(comparator))
+    return library("pmos_mirror", pmos_mirror_layout(comparator))
 
 
 def pmos_mirror_netlist(comparator, source: str = SOURCE) -> str:

@@ -8,7 +8,7 @@ import gdstk
 
 from sizer import netlist
 from sizer.circuit import MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_WIDTH_UM, Resistor, SizeError
-from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, nm
+from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, library, nm
 from sizer.layout.layers import LI, LICON, MCON, MET1, NPC, POLY, PSDM, Layer
 from sizer.layout.primitives import SUBSTRATE_TAP, R, tap_ring
 
@@ -248,13 +248,6 @@ def _chain_items(comparator, name: str) -> list[Resistor]:
     return items
 
 
-def _library(name: str, shapes: Shapes) -> gdstk.Library:
-    corner = shapes.bounds()
-    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
-    library.add(shapes.moved(-corner.x0, -corner.y0).cell(name))
-    return library
-
-
 REFERENCE_PORTS = ("nr", "vss")
 LOAD_PORTS = ("vdd", "dp", "dn", "vss")
 
@@ -307,11 +300,11 @@ def load_resistors_layout(comparator) -> Shapes:
 
 
 def draw_reference_resistor(comparator) -> gdstk.Library:
-    return _library("reference_resistor", reference_resistor_layout(comparator))
+    return library("reference_resistor", reference_resistor_layout(comparator))
 
 
 def draw_load_resistors(comparator) -> gdstk.Library:
-    return _library("load_resistors", load_resistors_layout(comparator))
+    return library("load_resistors", load_resistors_layout(comparator))
 
 
 # schematics
