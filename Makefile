@@ -36,6 +36,9 @@ netlist: build/sizing/choice.json
 gds: build/sizing/choice.json
 	$(RUN) -m sizer.build $(DESIGN) build --views gds
 
+lef: build/sizing/choice.json
+	$(RUN) -m sizer.build $(DESIGN) build --views lef
+
 # time and ngspice runs of the engine, tables cached
 benchmark: tables
 	$(RUN) -m sizer.sizing $(DESIGN) build --benchmark
@@ -60,4 +63,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all tables sizing views netlist gds benchmark committed test signoff prediction clean
+.PHONY: all tables sizing views netlist gds lef benchmark committed test signoff prediction clean

@@ -626,3 +626,51 @@ to match. LVS merges each chain into one resistor before matching, so it checks 
 total length and the connections, not each segment. In bias_filter Magic gives one
 capacitor all of the shared vss diffusion and the other none, which changes nothing
 electrically, because both plates of that diffusion are vss.
+
+LEF abstracts
+-------------
+
+``sizer/layout/lef.py`` writes a LEF macro for every drawn cell from the same shapes
+that its GDS is written from, so the two cannot drift apart. A macro is a block
+(CLASS BLOCK) of the cell's bounding box, with one pin for each port label in the
+subcircuit's order, on the label's own pin rectangle and metal. vdd is a power pin,
+vss a ground pin and the rest are signals. Every li1, met1 and met2 rectangle goes
+under OBS as drawn. ``tests/test_lef.py`` holds the pin names and order equal across
+the subcircuit, the GDS labels and the LEF, each LEF pin rectangle equal to its GDS
+pin shape and the size equal to the GDS bounding box.
+
+signoff's lef check passed on all five cells (15 of 15 items) in
+``signoff run signoff/comparator.toml --only lock,lef,faults`` on the working tree of
+the commit that added the writer. The planted fault
+``tests/faults/lef_pins_swapped.patch`` gives the first two signal pins of a cell
+each other's rectangles while the PIN blocks keep their order. The same run caught
+it on input_pair, where inp and inn each land off their own net's metal.
+
+Guard ring and strap check
+--------------------------
+
+Extraction cannot see whether the guard ring closes or whether the driver's current
+stays off the analog straps, so ``sizer/checks/layout.py`` checks both on the GDS
+with KLayout. It cuts met1 and met2 at the vdd and vss pin boxes and traces what
+each piece reaches through the metals, vias, li1, contacts, diffusion, taps and the
+N-well. The guard ring is the closed N+ tap loop whose hole holds every transistor
+but the driver's, whose count is given on the command line::
+
+    python -m sizer.checks.layout build/gds/comparator.gds --cell comparator --driver-devices 8
+
+The check fails when no such loop exists (the ring is absent or open), when the
+ring does not reach a vdd strap (a ring drawn but floating), when one strap reaches
+both analog and driver diffusion or taps (a driver source on an analog strap, or the
+straps of one supply joined outside the pin box), and when a supply lacks either
+strap. A missing or unreadable GDS, an unknown cell or a missing supply pin fails as
+well.
+
+``tests/test_layout_check.py`` runs it on a small cell drawn by
+``tests/cases/layout_check/mini.py`` (an inverter inside the ring and a driver
+inverter outside it on its own straps), which passes, and on its variants: the ring
+with one side removed, the ring not wired to vdd, the driver wired to the analog
+straps, the vdd straps joined just outside the pin box, a driver count off by one
+either way, a missing and a garbled file, an unknown cell and a missing vss label.
+Each of them fails with the expected words. The comparator cell that the check is
+written for is not drawn yet, so it does not run on it in CI, and the
+guard_ring_missing and straps_joined faults wait for that cell.

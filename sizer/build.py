@@ -32,14 +32,22 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 
 
 def blocks() -> dict:
-    """Sub-blocks of the comparator drawn and signed off as cells of their own: (drawing, schematic)."""
+    """Sub-blocks of the comparator drawn and signed off as cells of their own: (layout, schematic)."""
     from sizer.layout import reference_blocks, resistors
     return {
-        "reference_resistor": (resistors.draw_reference_resistor, resistors.reference_resistor_netlist),
-        "load_resistors": (resistors.draw_load_resistors, resistors.load_resistors_netlist),
-        "bias_filter": (reference_blocks.draw_bias_filter, reference_blocks.bias_filter_netlist),
-        "pmos_mirror": (reference_blocks.draw_pmos_mirror, reference_blocks.pmos_mirror_netlist),
+        "reference_resistor": (resistors.reference_resistor_layout, resistors.reference_resistor_netlist),
+        "load_resistors": (resistors.load_resistors_layout, resistors.load_resistors_netlist),
+        "bias_filter": (reference_blocks.bias_filter_layout, reference_blocks.bias_filter_netlist),
+        "pmos_mirror": (reference_blocks.pmos_mirror_layout, reference_blocks.pmos_mirror_netlist),
     }
+
+
+def drawn() -> dict:
+    """Every drawn cell: its layout from the sized comparator, as Shapes."""
+    from sizer.layout import input_pair
+    cells = {"input_pair": lambda comparator: input_pair.layout(comparator.pair)}
+    cells.update({cell: layout for cell, (layout, _) in blocks().items()})
+    return cells
 
 
 def build(design: Path, out: Path, views: set[str]) -> None:
@@ -68,20 +76,24 @@ def build(design: Path, out: Path, views: set[str]) -> None:
         for cell, (_, schematic) in blocks().items():
             (folder / f"{cell}.spice").write_text(schematic(comparator, design.as_posix()))
 
-    if "gds" in views:
-        from sizer.layout import input_pair as pair_layout
-        target = out / "gds" / "input_pair.gds"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        pair_layout.draw(pair).write_gds(str(target))
-        for cell, (drawing, _) in blocks().items():
-            drawing(comparator).write_gds(str(out / "gds" / f"{cell}.gds"))
+    if views & {"gds", "lef"}:
+        from sizer.layout.geometry import library
+        from sizer.layout.lef import lef
+        for view in views & {"gds", "lef"}:
+            (out / view).mkdir(parents=True, exist_ok=True)
+        for cell, layout in drawn().items():
+            shapes = layout(comparator)
+            if "gds" in views:
+                library(cell, shapes).write_gds(str(out / "gds" / f"{cell}.gds"))
+            if "lef" in views:
+                (out / "lef" / f"{cell}.lef").write_text(lef(cell, shapes))
 
 
 def main() -> None:
     parser = argparse.ArgumentParser(prog="python -m sizer.build")
     parser.add_argument("design", type=Path)
     parser.add_argument("out", type=Path)
-    parser.add_argument("--views", default="netlist,gds")
+    parser.add_argument("--views", default="netlist,gds,lef")
     arguments = parser.parse_args()
     build(arguments.design, arguments.out, set(arguments.views.split(",")))
 

@@ -13,6 +13,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 # the view each patch must change, as built by python -m sizer.build
 VIEWS = {
     "poly_spacing_cut.patch": ("gds", "gds/input_pair.gds"),
+    "lef_pins_swapped.patch": ("lef", "lef/input_pair.lef"),
 }
 
 
@@ -51,6 +52,10 @@ def _shapes(path: Path) -> set:
     return shapes
 
 
+def _view(path: Path):
+    return _shapes(path) if path.suffix == ".gds" else path.read_text()
+
+
 def test_every_patch_has_a_view():
     assert {patch.name for patch in FAULTS} == set(VIEWS)
 
@@ -76,4 +81,4 @@ def test_patched_build_differs(patch, tables, tmp_path):
 
     _build(clean, view)
     _build(planted, view)
-    assert _shapes(clean / "build" / built) != _shapes(planted / "build" / built)
+    assert _view(clean / "build" / built) != _view(planted / "build" / built)

@@ -83,3 +83,15 @@ M2_SPACE = 0.14  # m2.2
 M2_ENCLOSE_VIA = 0.055  # m2.4
 M2_ENCLOSE_VIA_END = 0.085  # m2.5
 M2_AREA = 0.0676  # m2.6
+
+# via2
+VIA2_SIZE = 0.2  # via2.1a
+VIA2_SPACE = 0.2  # via2.2
+M2_ENCLOSE_VIA2 = 0.04  # via2.4
+M2_ENCLOSE_VIA2_END = 0.085  # via2.5
+
+# metal 3
+M3_WIDTH = 0.3  # m3.1
+M3_SPACE = 0.3  # m3.2
+M3_ENCLOSE_VIA2 = 0.065  # m3.4
+M3_AREA = 0.24  # m3.6

@@ -3,9 +3,9 @@
 A Python 3.11 tool that sizes, draws and signs off the hysteretic comparator of the
 resistance-to-period oscillator in our gas-sensing SoC, on the SKY130 1.8 V devices
 (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). One typed specification,
-designs/comparator.py, goes in. A SPICE subcircuit and a GDS drawn with gdstk from
-our own device primitives come out today. LEF, a Verilog-A model compiled by OpenVAF
-and a datasheet follow from the same sized object.
+designs/comparator.py, goes in. A SPICE subcircuit, a GDS drawn with gdstk from
+our own device primitives and its LEF come out today. A Verilog-A model compiled by
+OpenVAF and a datasheet follow from the same sized object.
 
 The comparator is not complete yet. What is built is the specification, gm/ID tables
 of both devices at the five corners with the kit's resistors and junctions beside
@@ -14,7 +14,10 @@ by the core study in doc/comparator.rst) with its predictions and the check that
 holds them against ngspice, the comparator's schematic, its trip, delay and supply
 benches, and the layouts of the input pair (a common centroid) and of four
 sub-blocks (the reference resistor, the load resistors, the bias filter and the PMOS
-mirror), which pass the kit's DRC, LVS and extraction. signoff holds
+mirror), which pass the kit's DRC, LVS and extraction, each with a LEF abstract that
+signoff's lef check accepts. Our own check of the guard ring and the supply straps
+(sizer/checks/layout.py) is built and tested on small layouts in tests/cases; the
+comparator cell that it guards is not drawn yet. signoff holds
 the comparator's schematic to every row of the specification until its layout
 exists. Everything else is listed in signoff/pending.
 
@@ -75,11 +78,12 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/passives.py | resistor values, resistor bodies and junctions per corner, beside the tables |
 | sizer/sizing.py | the SciPy engine for core B, its correction pass and predictions |
 | sizer/checks/prediction.py | the prediction check |
+| sizer/checks/layout.py | our own check of the guard ring and the supply straps, KLayout on the GDS |
 | sizer/equations.py | hand equations that give the first sizes, through the tables |
 | sizer/circuit.py | device groups of the sized object |
 | sizer/comparator.py | the sized comparator: reference, driver, core A and core B |
 | sizer/netlist.py | SPICE writer |
-| sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells |
+| sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells, the LEF writer |
 | sizer/build.py | builds the views into build/ |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
