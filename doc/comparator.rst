@@ -674,3 +674,52 @@ either way, a missing and a garbled file, an unknown cell and a missing vss labe
 Each of them fails with the expected words. The comparator cell that the check is
 written for is not drawn yet, so it does not run on it in CI, and the
 guard_ring_missing and straps_joined faults wait for that cell.
+
+Area model and the drawn blocks
+-------------------------------
+
+The engine carries an area model of the floorplan (devices and resistor bodies with
+their spacing, times 1.6 for routing, plus 120 µm² for the guard ring), and it sets
+the engine's common margin, at 2010 µm² for the present sizing. Until the comparator
+is drawn, the drawn sub-blocks are the only check on it. ``python
+benches/studies/area_blocks.py`` gives the model's figure for the devices of each
+drawn cell, without the ring term, beside the cell's bounding box:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - model
+     - drawn
+     - drawn / model
+   * - input_pair
+     - 237.2 µm²
+     - 211.7 µm²
+     - 0.89
+   * - reference_resistor
+     - 202.9 µm²
+     - 142.8 µm²
+     - 0.70
+   * - load_resistors
+     - 281.2 µm²
+     - 190.3 µm²
+     - 0.68
+   * - bias_filter
+     - 111.1 µm²
+     - 88.9 µm²
+     - 0.80
+   * - pmos_mirror
+     - 33.7 µm²
+     - 50.1 µm²
+     - 1.49
+   * - together
+     - 866.1 µm²
+     - 683.8 µm²
+     - 0.79
+
+Each drawn cell holds its own substrate ring, and still the model is above the
+drawing everywhere but in the small PMOS mirror, whose two rings are most of its
+area. The model's resistor pitch of 1.1 µm is wider than the drawn 0.83 µm. What
+this cannot show is the wiring between blocks, the guard ring and the driver outside
+it, which the model lumps into its routing factor and ring term. Those come with the
+comparator cell.

@@ -332,14 +332,19 @@ class Models:
     # area
 
     def area_um2(self, comparator: Comparator) -> float:
+        resistors = [item for item in comparator.items() if hasattr(item, "ohms")]
+        return self.block_area_um2(comparator.fingers(), resistors) + RING_UM2
+
+    @staticmethod
+    def block_area_um2(fingers, resistors) -> float:
+        """Devices and resistor bodies with their spacing and routing, without the guard ring."""
         mos = 0.0
-        for finger in comparator.fingers():
+        for finger in fingers:
             mos += (finger.width_um + MOS_EXTEND_UM) * (finger.length_um + 2 * MOS_EXTEND_UM)
-        resistors = 0.0
-        for item in comparator.items():
-            if hasattr(item, "ohms"):
-                resistors += RESISTOR_PITCH_UM * (item.length_um + RESISTOR_HEAD_UM)
-        return (mos + resistors) * ROUTING_FACTOR + RING_UM2
+        bodies = 0.0
+        for resistor in resistors:
+            bodies += RESISTOR_PITCH_UM * (resistor.length_um + RESISTOR_HEAD_UM)
+        return (mos + bodies) * ROUTING_FACTOR
 
     # headroom at ss_cold and the lowest supply, at the trip
 
