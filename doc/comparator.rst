@@ -579,7 +579,7 @@ kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
 Sub-block layouts
 -----------------
 
-Four sub-blocks of the comparator are drawn from the sized object as cells of their
+Five sub-blocks of the comparator are drawn from the sized object as cells of their
 own and signed off for DRC, LVS and extraction beside the input pair. They prove the
 remaining primitives before the whole comparator is laid out.
 
@@ -615,9 +615,20 @@ remaining primitives before the whole comparator is laid out.
      - na nb vdd vss
      - 50.09 µm²
      - 9.56 fF
+   * - bias_sinks
+     - MRN1 (diode) and the five MT units on one diffusion (nb, vss, tail, vss and so
+       on), gates on one met1 bar, a substrate rail below and the tail strips joined
+       on met2
+     - nb tail vss
+     - 51.76 µm²
+     - 7.83 fF
 
 The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
 working tree of the commit that added the resistor cells, where every cell passed.
+bias_sinks came later, as the first cell of the row builder in ``sizer/layout/rows.py``
+that the comparator's NMOS and PMOS rows will use. Its figures are from a run of drc,
+lvs, pex and lef on the working tree of the commit that added it (a copy of
+signoff/comparator.toml under another name, in build/), where it passed all four.
 The resistor primitives are in ``sizer/layout/resistors.py`` and the capacitor and
 mirror in ``sizer/layout/reference_blocks.py``. Magic reads a res_xhigh_po body's
 length as its marker less 0.08 µm at each head and holds that to the 0.35 µm width

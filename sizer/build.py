@@ -33,12 +33,13 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 
 def blocks() -> dict:
     """Sub-blocks of the comparator drawn and signed off as cells of their own: (layout, schematic)."""
-    from sizer.layout import reference_blocks, resistors
+    from sizer.layout import reference_blocks, resistors, rows
     return {
         "reference_resistor": (resistors.reference_resistor_layout, resistors.reference_resistor_netlist),
         "load_resistors": (resistors.load_resistors_layout, resistors.load_resistors_netlist),
         "bias_filter": (reference_blocks.bias_filter_layout, reference_blocks.bias_filter_netlist),
         "pmos_mirror": (reference_blocks.pmos_mirror_layout, reference_blocks.pmos_mirror_netlist),
+        "bias_sinks": (rows.bias_sinks_layout, rows.bias_sinks_netlist),
     }
 
 
