@@ -579,7 +579,7 @@ kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
 Sub-block layouts
 -----------------
 
-Five sub-blocks of the comparator are drawn from the sized object as cells of their
+Six sub-blocks of the comparator are drawn from the sized object as cells of their
 own and signed off for DRC, LVS and extraction beside the input pair. They prove the
 remaining primitives before the whole comparator is laid out.
 
@@ -622,13 +622,20 @@ remaining primitives before the whole comparator is laid out.
      - nb tail vss
      - 51.76 µm²
      - 7.83 fF
+   * - pmos_loads
+     - MRP1 and MRP2 on one diffusion (na, vdd, nb) and the second stage's mirror M5 and
+       M6 on another (m3, vdd, o1), each diode joined to its gate bar, over a well tap
+       rail on vdd in one n-well
+     - na nb m3 o1 vdd
+     - 34.98 µm²
+     - 8.26 fF
 
 The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
 working tree of the commit that added the resistor cells, where every cell passed.
-bias_sinks came later, as the first cell of the row builder in ``sizer/layout/rows.py``
-that the comparator's NMOS and PMOS rows will use. Its figures are from a run of drc,
-lvs, pex and lef on the working tree of the commit that added it (a copy of
-signoff/comparator.toml under another name, in build/), where it passed all four.
+bias_sinks and pmos_loads came later, as the first cells of the row builder in ``sizer/layout/rows.py``
+that the comparator's NMOS and PMOS rows will use. Their figures are from a run of drc,
+lvs, pex and lef on the working tree of the commit that added pmos_loads (a copy of
+signoff/comparator.toml under another name, in build/), where both passed all four.
 The resistor primitives are in ``sizer/layout/resistors.py`` and the capacitor and
 mirror in ``sizer/layout/reference_blocks.py``. Magic reads a res_xhigh_po body's
 length as its marker less 0.08 µm at each head and holds that to the 0.35 µm width

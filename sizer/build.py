@@ -40,6 +40,7 @@ def blocks() -> dict:
         "bias_filter": (reference_blocks.bias_filter_layout, reference_blocks.bias_filter_netlist),
         "pmos_mirror": (reference_blocks.pmos_mirror_layout, reference_blocks.pmos_mirror_netlist),
         "bias_sinks": (rows.bias_sinks_layout, rows.bias_sinks_netlist),
+        "pmos_loads": (rows.pmos_loads_layout, rows.pmos_loads_netlist),
     }
 
 

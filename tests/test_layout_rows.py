@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +8,7 @@ from sizer import sizing
 from sizer.build import load_spec
 from sizer.layout import rows
 from sizer.layout.geometry import LayoutError
-from sizer.layout.layers import DIFF, MET1, POLY
+from sizer.layout.layers import DIFF, MET1, NWELL, POLY
 from sizer.layout.primitives import NFET_01V8
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,3 +67,19 @@ def test_bias_sinks_refuses_a_reference_without_its_diode(comparator, monkeypatc
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
         rows.bias_sinks_fingers(comparator)
+
+
+def test_pmos_loads_draws_every_device_in_one_well(comparator):
+    shapes = rows.pmos_loads_layout(comparator)
+    gates = _region(shapes, DIFF) & _region(shapes, POLY)
+    assert gates.count() == len(rows.pmos_loads_fingers(comparator))
+    assert _region(shapes, NWELL).count() == 1
+    assert [label.text for label in shapes.labels] == list(rows.PMOS_LOADS_PORTS)
+
+
+def test_pmos_loads_refuses_a_second_m6(comparator, monkeypatch):
+    extra = replace(next(item for item in comparator.items() if item.name == "M6_1"), name="M6_2")
+    items = comparator.items() + [extra]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        rows.pmos_loads_fingers(comparator)

@@ -9,8 +9,9 @@ import gdstk
 from sizer import netlist
 from sizer.circuit import Finger
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down, library
-from sizer.layout.layers import DIFF, MET1, MET2, NSDM, VIA
-from sizer.layout.primitives import NFET_01V8, SUBSTRATE_TAP, MosKind, R, mos, tap
+from sizer.layout.layers import DIFF, MET1, MET2, NSDM, PSDM, VIA
+from sizer.layout.layers import NWELL
+from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, TapKind, mos, tap
 from sizer.layout.reference_blocks import _gate_strap, _port
 
 SUPPLIES = ("vss", "vdd")
@@ -68,6 +69,36 @@ def diffusion(kind: MosKind, width_um: float, length_um: float, strips: list[str
     return Diffusion(shapes, placed, bars)
 
 
+def _rail_below(shapes: Shapes, strips: list[Strip], kind: TapKind, supply: str) -> Box:
+    """A contacted tap strip under the diffusions, with the supply's strips run down to its met1."""
+    diffusion = shapes.bounds(DIFF)
+    low = min(strip.metal.y0 for strip in strips)
+    top = min(diffusion.y0 - R.DIFF_SPACE - R.IMPLANT_ENCLOSE_TAP, low - R.M1_SPACE - R.LI_SPACE)
+    height = R.LICON_SIZE + 2 * R.LICON_TAP_ENCLOSE_END
+    rail = tap(kind, Box(diffusion.x0, top - height, diffusion.x1, top))
+    shapes.extend(rail)
+    metal = rail.on(MET1)[0]
+    for strip in strips:
+        if strip.net == supply:
+            shapes.add(MET1, Box(strip.metal.x0, metal.y0, strip.metal.x1, strip.metal.y1))
+    return metal
+
+
+def place(parts: list[Diffusion]) -> tuple[Shapes, list[Strip], list[Strip]]:
+    """Diffusions left to right at the diffusion spacing, bottoms aligned."""
+    shapes, strips, bars = Shapes(), [], []
+    x = 0
+    for part in parts:
+        left = part.shapes.bounds(DIFF).x0
+        dx = x - left
+        moved = part.shapes.moved(dx)
+        shapes.extend(moved)
+        strips += [Strip(strip.net, strip.metal.moved(dx)) for strip in part.strips]
+        bars += [Strip(bar.net, bar.metal.moved(dx)) for bar in part.bars]
+        x = moved.bounds(DIFF).x1 + R.DIFF_SPACE
+    return shapes, strips, bars
+
+
 def _track(shapes: Shapes, columns: list[Box], y: int) -> Box:
     """A met2 track at y over several met1 columns, with a via on each."""
     reach = R.VIA_SIZE // 2 + R.M2_ENCLOSE_VIA_END
@@ -104,18 +135,7 @@ def bias_sinks_layout(comparator) -> Shapes:
     shapes = row.shapes
     shapes.add(NSDM, shapes.bounds(DIFF).grow(R.IMPLANT_ENCLOSE_DIFF))
 
-    # substrate rail below, vss strips down to it
-    low = min(strip.metal.y0 for strip in row.strips)
-    rail_top = shapes.bounds(DIFF).y0 - R.DIFF_SPACE - R.IMPLANT_ENCLOSE_TAP
-    rail_top = min(rail_top, low - R.M1_SPACE - R.LI_SPACE)
-    height = R.LICON_SIZE + 2 * R.LICON_TAP_ENCLOSE_END
-    left, right = shapes.bounds(DIFF).x0, shapes.bounds(DIFF).x1
-    rail = tap(SUBSTRATE_TAP, Box(left, rail_top - height, right, rail_top))
-    shapes.extend(rail)
-    rail_metal = rail.on(MET1)[0]
-    for strip in row.strips:
-        if strip.net == "vss":
-            shapes.add(MET1, Box(strip.metal.x0, rail_metal.y0, strip.metal.x1, strip.metal.y1))
+    rail_metal = _rail_below(shapes, row.strips, SUBSTRATE_TAP, "vss")
 
     # tail strips joined on met2 across the middle of the diffusion
     middle = grid_down((shapes.bounds(DIFF).y0 + shapes.bounds(DIFF).y1) // 2)
@@ -137,3 +157,49 @@ def draw_bias_sinks(comparator) -> gdstk.Library:
 def bias_sinks_netlist(comparator, source: str = SOURCE) -> str:
     return "\n".join([netlist.header("bias_sinks", source),
                       *netlist.subcircuit("bias_sinks", BIAS_SINKS_PORTS, bias_sinks_fingers(comparator)), ""])
+
+
+# PMOS loads: the reference's mirror MRP1 and MRP2, and the second stage's mirror M5 and M6, in one n-well
+
+PMOS_LOADS_PORTS = ("na", "nb", "m3", "o1", "vdd")
+
+
+def pmos_loads_fingers(comparator) -> list[Finger]:
+    fingers = {item.name: item for item in comparator.items() if isinstance(item, Finger)}
+    names = ("MRP1_1", "MRP2_1", "M5_1", "M6_1")
+    if any(name not in fingers for name in names) or any(name.rsplit("_", 1)[0] in ("MRP1", "MRP2", "M5", "M6")
+                                                        and name not in names for name in fingers):
+        raise LayoutError(f"pmos_loads: the comparator does not have one finger each of {', '.join(names)}")
+    return [fingers[name] for name in names]
+
+
+def pmos_loads_layout(comparator) -> Shapes:
+    diode, mirror, second_diode, second_mirror = pmos_loads_fingers(comparator)
+    parts = [diffusion(PFET_01V8, diode.width_um, diode.length_um, ["na", "vdd", "nb"], ["na", "na"]),
+             diffusion(PFET_01V8, second_diode.width_um, second_diode.length_um, ["m3", "vdd", "o1"], ["m3", "m3"])]
+    if (diode.width_um, diode.length_um) != (mirror.width_um, mirror.length_um) or \
+            (second_diode.width_um, second_diode.length_um) != (second_mirror.width_um, second_mirror.length_um):
+        raise LayoutError("pmos_loads: a mirror and its diode differ in size")
+    shapes, strips, bars = place(parts)
+    shapes.add(PSDM, shapes.bounds(DIFF).grow(R.IMPLANT_ENCLOSE_DIFF))
+
+    # well tap rail below, then one n-well over rail and devices
+    rail_metal = _rail_below(shapes, strips, WELL_TAP, "vdd")
+    shapes.add(NWELL, shapes.bounds(NWELL))
+
+    nets = {bar.net: bar.metal for bar in bars}
+    _port(shapes, "na", nets["na"])
+    _port(shapes, "nb", next(strip.metal for strip in strips if strip.net == "nb"))
+    _port(shapes, "m3", nets["m3"])
+    _port(shapes, "o1", next(strip.metal for strip in strips if strip.net == "o1"))
+    _port(shapes, "vdd", rail_metal)
+    return shapes
+
+
+def draw_pmos_loads(comparator) -> gdstk.Library:
+    return library("pmos_loads", pmos_loads_layout(comparator))
+
+
+def pmos_loads_netlist(comparator, source: str = SOURCE) -> str:
+    return "\n".join([netlist.header("pmos_loads", source),
+                      *netlist.subcircuit("pmos_loads", PMOS_LOADS_PORTS, pmos_loads_fingers(comparator)), ""])
