@@ -579,7 +579,7 @@ kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
 Sub-block layouts
 -----------------
 
-Six sub-blocks of the comparator are drawn from the sized object as cells of their
+Seven sub-blocks of the comparator are drawn from the sized object as cells of their
 own and signed off for DRC, LVS and extraction beside the input pair. They prove the
 remaining primitives before the whole comparator is laid out.
 
@@ -629,13 +629,20 @@ remaining primitives before the whole comparator is laid out.
      - na nb m3 o1 vdd
      - 34.98 µm²
      - 8.26 fF
+   * - reference_sinks
+     - the four MRN2 units (nr, na, nr and so on), and MS2 with the three MT2 units on a
+       second diffusion (ns, vss, t2, vss, t2), one gate bar on nb over both, the nr,
+       na and t2 strips joined on met2, a substrate rail below
+     - nb na nr ns t2 vss
+     - 70.30 µm²
+     - 11.60 fF
 
 The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
 working tree of the commit that added the resistor cells, where every cell passed.
-bias_sinks and pmos_loads came later, as the first cells of the row builder in ``sizer/layout/rows.py``
+bias_sinks, pmos_loads and reference_sinks came later, as the first cells of the row builder in ``sizer/layout/rows.py``
 that the comparator's NMOS and PMOS rows will use. Their figures are from a run of drc,
-lvs, pex and lef on the working tree of the commit that added pmos_loads (a copy of
-signoff/comparator.toml under another name, in build/), where both passed all four.
+lvs, pex and lef on the working tree of the commit that added reference_sinks (a copy of
+signoff/comparator.toml under another name, in build/), where all three passed all four.
 The resistor primitives are in ``sizer/layout/resistors.py`` and the capacitor and
 mirror in ``sizer/layout/reference_blocks.py``. Magic reads a res_xhigh_po body's
 length as its marker less 0.08 µm at each head and holds that to the 0.35 µm width

@@ -41,6 +41,7 @@ def blocks() -> dict:
         "pmos_mirror": (reference_blocks.pmos_mirror_layout, reference_blocks.pmos_mirror_netlist),
         "bias_sinks": (rows.bias_sinks_layout, rows.bias_sinks_netlist),
         "pmos_loads": (rows.pmos_loads_layout, rows.pmos_loads_netlist),
+        "reference_sinks": (rows.reference_sinks_layout, rows.reference_sinks_netlist),
     }
 
 

@@ -83,3 +83,17 @@ def test_pmos_loads_refuses_a_second_m6(comparator, monkeypatch):
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
         rows.pmos_loads_fingers(comparator)
+
+
+def test_reference_sinks_draws_every_device(comparator):
+    shapes = rows.reference_sinks_layout(comparator)
+    gates = _region(shapes, DIFF) & _region(shapes, POLY)
+    assert gates.count() == len(rows.reference_sinks_fingers(comparator))
+    assert [label.text for label in shapes.labels] == list(rows.REFERENCE_SINKS_PORTS)
+
+
+def test_reference_sinks_refuses_units_of_two_sizes(comparator, monkeypatch):
+    items = [replace(item, width_um=3.0) if item.name == "MT2_1" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        rows.reference_sinks_fingers(comparator)

@@ -203,3 +203,69 @@ def draw_pmos_loads(comparator) -> gdstk.Library:
 def pmos_loads_netlist(comparator, source: str = SOURCE) -> str:
     return "\n".join([netlist.header("pmos_loads", source),
                       *netlist.subcircuit("pmos_loads", PMOS_LOADS_PORTS, pmos_loads_fingers(comparator)), ""])
+
+
+# reference sinks: MRN2 of the beta multiplier, the start-up sink MS2 and the second stage's tail MT2
+
+REFERENCE_SINKS_PORTS = ("nb", "na", "nr", "ns", "t2", "vss")
+
+
+def reference_sinks_fingers(comparator) -> list[Finger]:
+    fingers = [item for item in comparator.items()
+               if isinstance(item, Finger) and item.name.rsplit("_", 1)[0] in ("MRN2", "MS2", "MT2")]
+    groups = [finger.name.rsplit("_", 1)[0] for finger in fingers]
+    if groups.count("MS2") != 1 or not groups.count("MRN2") or not groups.count("MT2"):
+        raise LayoutError(f"reference_sinks: devices {groups} are not MRN2 units, one MS2 and MT2 units")
+    if len({(finger.width_um, finger.length_um, finger.gate) for finger in fingers}) != 1:
+        raise LayoutError("reference_sinks: the units differ in size or gate")
+    return fingers
+
+
+def _alternating(first: str, second: str, gates: int) -> list[str]:
+    return [first if index % 2 == 0 else second for index in range(gates + 1)]
+
+
+def reference_sinks_layout(comparator) -> Shapes:
+    fingers = reference_sinks_fingers(comparator)
+    groups = [finger.name.rsplit("_", 1)[0] for finger in fingers]
+    unit = fingers[0]
+    reference, tail = groups.count("MRN2"), groups.count("MT2")
+
+    # nr | na | nr ... for MRN2; then ns | vss | t2 | vss | t2 ... with MS2 first
+    parts = [diffusion(NFET_01V8, unit.width_um, unit.length_um, _alternating("nr", "na", reference), ["nb"] * reference),
+             diffusion(NFET_01V8, unit.width_um, unit.length_um, ["ns"] + _alternating("vss", "t2", tail),
+                       ["nb"] * (tail + 1))]
+    shapes, strips, bars = place(parts)
+    shapes.add(NSDM, shapes.bounds(DIFF).grow(R.IMPLANT_ENCLOSE_DIFF))
+    bar = shapes.add(MET1, bars[0].metal.join(bars[-1].metal))
+    rail_metal = _rail_below(shapes, strips, SUBSTRATE_TAP, "vss")
+
+    # strips of one net on a met2 track each, two heights across the diffusion
+    diffusion_box = shapes.bounds(DIFF)
+    low = diffusion_box.y0 + grid_down(diffusion_box.height // 3)
+    high = diffusion_box.y0 + grid_down(2 * diffusion_box.height // 3)
+    tracks = {}
+    for net, y in (("nr", low), ("na", high), ("t2", low)):
+        columns = [strip.metal for strip in strips if strip.net == net]
+        tracks[net] = _track(shapes, columns, y) if len(columns) > 1 else columns[0]
+
+    # labels in the subcircuit's order
+    tracks["ns"] = next(strip.metal for strip in strips if strip.net == "ns")
+    _port(shapes, "nb", bar)
+    for net in ("na", "nr", "ns", "t2"):
+        box = tracks[net]
+        if box in shapes.on(MET2):
+            shapes.label(net, MET2, Box(box.x0, box.y0, box.x0 + 200, box.y1))
+        else:
+            _port(shapes, net, box)
+    _port(shapes, "vss", rail_metal)
+    return shapes
+
+
+def draw_reference_sinks(comparator) -> gdstk.Library:
+    return library("reference_sinks", reference_sinks_layout(comparator))
+
+
+def reference_sinks_netlist(comparator, source: str = SOURCE) -> str:
+    return "\n".join([netlist.header("reference_sinks", source),
+                      *netlist.subcircuit("reference_sinks", REFERENCE_SINKS_PORTS, reference_sinks_fingers(comparator)), ""])
