@@ -579,7 +579,7 @@ kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
 Sub-block layouts
 -----------------
 
-Seven sub-blocks of the comparator are drawn from the sized object as cells of their
+Eight sub-blocks of the comparator are drawn from the sized object as cells of their
 own and signed off for DRC, LVS and extraction beside the input pair. They prove the
 remaining primitives before the whole comparator is laid out.
 
@@ -636,13 +636,19 @@ remaining primitives before the whole comparator is laid out.
      - nb na nr ns t2 vss
      - 70.30 µm²
      - 11.60 fF
+   * - second_pair
+     - M3 and M4 on one diffusion sharing their source (m3, t2, o1), each gate on its own
+       bar, and the start-up switch MS3 beside them, over a substrate rail
+     - dn dp m3 o1 t2 ns na vss
+     - 10.43 µm²
+     - 1.82 fF
 
 The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
 working tree of the commit that added the resistor cells, where every cell passed.
-bias_sinks, pmos_loads and reference_sinks came later, as the first cells of the row builder in ``sizer/layout/rows.py``
+bias_sinks, pmos_loads, reference_sinks and second_pair came later, as the first cells of the row builder in ``sizer/layout/rows.py``
 that the comparator's NMOS and PMOS rows will use. Their figures are from a run of drc,
-lvs, pex and lef on the working tree of the commit that added reference_sinks (a copy of
-signoff/comparator.toml under another name, in build/), where all three passed all four.
+lvs, pex and lef on the working tree of the commit that added second_pair (a copy of
+signoff/comparator.toml under another name, in build/), where all four passed drc, lvs, pex and lef.
 The resistor primitives are in ``sizer/layout/resistors.py`` and the capacitor and
 mirror in ``sizer/layout/reference_blocks.py``. Magic reads a res_xhigh_po body's
 length as its marker less 0.08 µm at each head and holds that to the 0.35 µm width

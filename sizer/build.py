@@ -42,6 +42,7 @@ def blocks() -> dict:
         "bias_sinks": (rows.bias_sinks_layout, rows.bias_sinks_netlist),
         "pmos_loads": (rows.pmos_loads_layout, rows.pmos_loads_netlist),
         "reference_sinks": (rows.reference_sinks_layout, rows.reference_sinks_netlist),
+        "second_pair": (rows.second_pair_layout, rows.second_pair_netlist),
     }
 
 

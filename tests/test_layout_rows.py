@@ -97,3 +97,24 @@ def test_reference_sinks_refuses_units_of_two_sizes(comparator, monkeypatch):
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
         rows.reference_sinks_fingers(comparator)
+
+
+def test_second_pair_gives_each_gate_its_own_bar(comparator):
+    shapes = rows.second_pair_layout(comparator)
+    gates = _region(shapes, DIFF) & _region(shapes, POLY)
+    assert gates.count() == len(rows.second_pair_fingers(comparator)) == 3
+    # dn, dp and ns bars are three separate pieces of met1
+    bars = [label.pin for label in shapes.labels if label.text in ("dn", "dp", "ns")]
+    metal = _region(shapes, MET1)
+    pieces = {tuple(polygon.bbox().to_s() for polygon in metal.each()
+                    if polygon.bbox().contains(db.Point((pin.x0 + pin.x1) // 2, (pin.y0 + pin.y1) // 2)))
+              for pin in bars}
+    assert len(pieces) == 3
+    assert [label.text for label in shapes.labels] == list(rows.SECOND_PAIR_PORTS)
+
+
+def test_second_pair_refuses_unequal_m3_and_m4(comparator, monkeypatch):
+    items = [replace(item, width_um=1.0) if item.name == "M4_1" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        rows.second_pair_layout(comparator)

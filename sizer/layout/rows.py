@@ -269,3 +269,44 @@ def draw_reference_sinks(comparator) -> gdstk.Library:
 def reference_sinks_netlist(comparator, source: str = SOURCE) -> str:
     return "\n".join([netlist.header("reference_sinks", source),
                       *netlist.subcircuit("reference_sinks", REFERENCE_SINKS_PORTS, reference_sinks_fingers(comparator)), ""])
+
+
+# second pair: M3 and M4 sharing their source t2, and the start-up switch MS3
+
+SECOND_PAIR_PORTS = ("dn", "dp", "m3", "o1", "t2", "ns", "na", "vss")
+
+
+def second_pair_fingers(comparator) -> list[Finger]:
+    fingers = {item.name: item for item in comparator.items() if isinstance(item, Finger)}
+    names = ("M3_1", "M4_1", "MS3_1")
+    if any(name not in fingers for name in names) or any(name.rsplit("_", 1)[0] in ("M3", "M4", "MS3")
+                                                        and name not in names for name in fingers):
+        raise LayoutError(f"second_pair: the comparator does not have one finger each of {', '.join(names)}")
+    return [fingers[name] for name in names]
+
+
+def second_pair_layout(comparator) -> Shapes:
+    left, right, switch = second_pair_fingers(comparator)
+    if (left.width_um, left.length_um) != (right.width_um, right.length_um):
+        raise LayoutError("second_pair: M3 and M4 differ in size")
+    parts = [diffusion(NFET_01V8, left.width_um, left.length_um, ["m3", "t2", "o1"], [left.gate, right.gate]),
+             diffusion(NFET_01V8, switch.width_um, switch.length_um, ["na", "vss"], [switch.gate])]
+    shapes, strips, bars = place(parts)
+    shapes.add(NSDM, shapes.bounds(DIFF).grow(R.IMPLANT_ENCLOSE_DIFF))
+    rail_metal = _rail_below(shapes, strips, SUBSTRATE_TAP, "vss")
+
+    gates = {bar.net: bar.metal for bar in bars}
+    columns = {strip.net: strip.metal for strip in strips if strip.net != "vss"}
+    for net in SECOND_PAIR_PORTS[:-1]:
+        _port(shapes, net, gates.get(net) or columns[net])
+    _port(shapes, "vss", rail_metal)
+    return shapes
+
+
+def draw_second_pair(comparator) -> gdstk.Library:
+    return library("second_pair", second_pair_layout(comparator))
+
+
+def second_pair_netlist(comparator, source: str = SOURCE) -> str:
+    return "\n".join([netlist.header("second_pair", source),
+                      *netlist.subcircuit("second_pair", SECOND_PAIR_PORTS, second_pair_fingers(comparator)), ""])

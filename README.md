@@ -12,9 +12,9 @@ of both devices at the five corners with the kit's resistors and junctions besid
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
 holds them against ngspice, the comparator's schematic, its trip, delay and supply
-benches, and the layouts of the input pair (a common centroid) and of seven
+benches, and the layouts of the input pair (a common centroid) and of eight
 sub-blocks (the reference resistor, the load resistors, the bias filter, the PMOS
-mirror, the bias sinks, the PMOS loads and the reference sinks), which pass the kit's DRC, LVS and extraction, each with a LEF abstract that
+mirror, the bias sinks, the PMOS loads, the reference sinks and the second pair), which pass the kit's DRC, LVS and extraction, each with a LEF abstract that
 signoff's lef check accepts. Our own check of the guard ring and the supply straps
 (sizer/checks/layout.py) is built and tested on small layouts in tests/cases; the
 comparator cell that it guards is not drawn yet. signoff holds
