@@ -1,16 +1,13 @@
-"""Rows of MOS devices that share diffusion, with their gates strapped by net, and the bias_sinks cell."""
+"""Rows of MOS devices that share diffusion, with their gates strapped by net, and the cells drawn from them."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-import gdstk
-
 from sizer import netlist
 from sizer.circuit import Finger
-from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down, library
-from sizer.layout.layers import DIFF, MET1, MET2, NSDM, PSDM, VIA
-from sizer.layout.layers import NWELL
+from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
+from sizer.layout.layers import DIFF, MET1, MET2, NSDM, NWELL, PSDM, VIA
 from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, TapKind, mos, tap
 from sizer.layout.reference_blocks import _gate_strap, _port
 
@@ -99,6 +96,20 @@ def place(parts: list[Diffusion]) -> tuple[Shapes, list[Strip], list[Strip]]:
     return shapes, strips, bars
 
 
+def _schematic(cell: str, ports: tuple[str, ...], fingers: list[Finger], source: str) -> str:
+    return "\n".join([netlist.header(cell, source), *netlist.subcircuit(cell, ports, fingers), ""])
+
+
+def _one_each(comparator, cell: str, names: tuple[str, ...]) -> list[Finger]:
+    """The fingers of these names, when each group has exactly that one finger."""
+    fingers = {item.name: item for item in comparator.items() if isinstance(item, Finger)}
+    groups = {name.rsplit("_", 1)[0] for name in names}
+    if any(name not in fingers for name in names) or any(name.rsplit("_", 1)[0] in groups and name not in names
+                                                        for name in fingers):
+        raise LayoutError(f"{cell}: the comparator does not have one finger each of {', '.join(names)}")
+    return [fingers[name] for name in names]
+
+
 def _track(shapes: Shapes, columns: list[Box], y: int) -> Box:
     """A met2 track at y over several met1 columns, with a via on each."""
     reach = R.VIA_SIZE // 2 + R.M2_ENCLOSE_VIA_END
@@ -150,13 +161,9 @@ def bias_sinks_layout(comparator) -> Shapes:
 BIAS_SINKS_PORTS = ("nb", "tail", "vss")
 
 
-def draw_bias_sinks(comparator) -> gdstk.Library:
-    return library("bias_sinks", bias_sinks_layout(comparator))
-
 
 def bias_sinks_netlist(comparator, source: str = SOURCE) -> str:
-    return "\n".join([netlist.header("bias_sinks", source),
-                      *netlist.subcircuit("bias_sinks", BIAS_SINKS_PORTS, bias_sinks_fingers(comparator)), ""])
+    return _schematic("bias_sinks", BIAS_SINKS_PORTS, bias_sinks_fingers(comparator), source)
 
 
 # PMOS loads: the reference's mirror MRP1 and MRP2, and the second stage's mirror M5 and M6, in one n-well
@@ -165,12 +172,7 @@ PMOS_LOADS_PORTS = ("na", "nb", "m3", "o1", "vdd")
 
 
 def pmos_loads_fingers(comparator) -> list[Finger]:
-    fingers = {item.name: item for item in comparator.items() if isinstance(item, Finger)}
-    names = ("MRP1_1", "MRP2_1", "M5_1", "M6_1")
-    if any(name not in fingers for name in names) or any(name.rsplit("_", 1)[0] in ("MRP1", "MRP2", "M5", "M6")
-                                                        and name not in names for name in fingers):
-        raise LayoutError(f"pmos_loads: the comparator does not have one finger each of {', '.join(names)}")
-    return [fingers[name] for name in names]
+    return _one_each(comparator, "pmos_loads", ("MRP1_1", "MRP2_1", "M5_1", "M6_1"))
 
 
 def pmos_loads_layout(comparator) -> Shapes:
@@ -196,13 +198,9 @@ def pmos_loads_layout(comparator) -> Shapes:
     return shapes
 
 
-def draw_pmos_loads(comparator) -> gdstk.Library:
-    return library("pmos_loads", pmos_loads_layout(comparator))
-
 
 def pmos_loads_netlist(comparator, source: str = SOURCE) -> str:
-    return "\n".join([netlist.header("pmos_loads", source),
-                      *netlist.subcircuit("pmos_loads", PMOS_LOADS_PORTS, pmos_loads_fingers(comparator)), ""])
+    return _schematic("pmos_loads", PMOS_LOADS_PORTS, pmos_loads_fingers(comparator), source)
 
 
 # reference sinks: MRN2 of the beta multiplier, the start-up sink MS2 and the second stage's tail MT2
@@ -262,13 +260,9 @@ def reference_sinks_layout(comparator) -> Shapes:
     return shapes
 
 
-def draw_reference_sinks(comparator) -> gdstk.Library:
-    return library("reference_sinks", reference_sinks_layout(comparator))
-
 
 def reference_sinks_netlist(comparator, source: str = SOURCE) -> str:
-    return "\n".join([netlist.header("reference_sinks", source),
-                      *netlist.subcircuit("reference_sinks", REFERENCE_SINKS_PORTS, reference_sinks_fingers(comparator)), ""])
+    return _schematic("reference_sinks", REFERENCE_SINKS_PORTS, reference_sinks_fingers(comparator), source)
 
 
 # second pair: M3 and M4 sharing their source t2, and the start-up switch MS3
@@ -277,12 +271,7 @@ SECOND_PAIR_PORTS = ("dn", "dp", "m3", "o1", "t2", "ns", "na", "vss")
 
 
 def second_pair_fingers(comparator) -> list[Finger]:
-    fingers = {item.name: item for item in comparator.items() if isinstance(item, Finger)}
-    names = ("M3_1", "M4_1", "MS3_1")
-    if any(name not in fingers for name in names) or any(name.rsplit("_", 1)[0] in ("M3", "M4", "MS3")
-                                                        and name not in names for name in fingers):
-        raise LayoutError(f"second_pair: the comparator does not have one finger each of {', '.join(names)}")
-    return [fingers[name] for name in names]
+    return _one_each(comparator, "second_pair", ("M3_1", "M4_1", "MS3_1"))
 
 
 def second_pair_layout(comparator) -> Shapes:
@@ -303,10 +292,6 @@ def second_pair_layout(comparator) -> Shapes:
     return shapes
 
 
-def draw_second_pair(comparator) -> gdstk.Library:
-    return library("second_pair", second_pair_layout(comparator))
-
 
 def second_pair_netlist(comparator, source: str = SOURCE) -> str:
-    return "\n".join([netlist.header("second_pair", source),
-                      *netlist.subcircuit("second_pair", SECOND_PAIR_PORTS, second_pair_fingers(comparator)), ""])
+    return _schematic("second_pair", SECOND_PAIR_PORTS, second_pair_fingers(comparator), source)
