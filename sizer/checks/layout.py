@@ -9,10 +9,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sizer.layout.layers import DIFF, LABELS, LI, LICON, MCON, MET1, MET2, NSDM, NWELL, PINS, POLY, TAP, VIA, Layer
+from sizer.layout.layers import (DIFF, LABELS, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PINS, POLY, TAP,
+                                 VIA, VIA2, VIA3, Layer)
 
 SUPPLIES = ("vdd", "vss")
-METALS = (MET1, MET2)
+METALS = (MET1, MET2, MET3, MET4)
 
 
 @dataclass
@@ -83,23 +84,23 @@ def inspect(gds_path: Path | str, cell_name: str, driver_devices: int) -> Result
     pins = _pins(layout, top)
     missing = [supply for supply in SUPPLIES if all(region.is_empty() for region in pins[supply].values())]
     for supply in missing:
-        result.failures.append(f"no {supply} pin: no {supply} text on met1.label or met2.label over its pin shape")
+        result.failures.append(f"no {supply} pin: no {supply} text on a metal label layer over its pin shape")
     if missing:
         return result
 
     # conductors, with the supply metal cut open at the pin boxes
     drawn = {layer: _region(layout, top, layer) for layer in (DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2,
-                                                              NWELL, NSDM)}
+                                                              VIA2, MET3, VIA3, MET4, NWELL, NSDM)}
     every_pin = {metal: pins["vdd"][metal] + pins["vss"][metal] for metal in METALS}
     diffusion, poly, tap = drawn[DIFF], drawn[POLY], drawn[TAP]
     source_drain = diffusion - poly
     ntap = tap & drawn[NSDM]
-    metal1 = drawn[MET1] - every_pin[MET1]
-    metal2 = drawn[MET2] - every_pin[MET2]
+    metals = {metal: drawn[metal] - every_pin[metal] for metal in METALS}
 
     netlist = db.LayoutToNetlist(cell_name, dbu)
-    stack = [metal2, drawn[VIA], metal1, drawn[MCON], drawn[LI], drawn[LICON]]
-    names = ["met2", "via", "met1", "mcon", "li", "licon"]
+    stack = [metals[MET4], drawn[VIA3], metals[MET3], drawn[VIA2], metals[MET2], drawn[VIA], metals[MET1], drawn[MCON],
+             drawn[LI], drawn[LICON]]
+    names = ["met4", "via3", "met3", "via2", "met2", "via", "met1", "mcon", "li", "licon"]
     for region, name in zip(stack + [source_drain, tap, poly, ntap, drawn[NWELL]],
                             names + ["source_drain", "tap", "poly", "ntap", "nwell"]):
         netlist.register(region, name)
@@ -141,7 +142,7 @@ def inspect(gds_path: Path | str, cell_name: str, driver_devices: int) -> Result
         taps = netlist.shapes_of_net(net, tap, True)
         if ring_net is None and not taps.overlapping(ring_region).is_empty():
             ring_net = net
-        metal = {MET1: netlist.shapes_of_net(net, metal1, True), MET2: netlist.shapes_of_net(net, metal2, True)}
+        metal = {layer: netlist.shapes_of_net(net, metals[layer], True) for layer in METALS}
         touching = {supply: db.Region() for supply in SUPPLIES}
         for supply in SUPPLIES:
             for layer in METALS:

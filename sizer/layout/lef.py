@@ -3,10 +3,10 @@
 from __future__ import annotations
 
 from sizer.layout.geometry import Box, LayoutError, Shapes
-from sizer.layout.layers import LI, MET1, MET2
+from sizer.layout.layers import LI, MET1, MET2, MET3, MET4
 
 USES = {"vdd": "POWER", "vss": "GROUND"}
-OBSTRUCTED = (LI, MET1, MET2)
+OBSTRUCTED = (LI, MET1, MET2, MET3, MET4)
 
 
 def _um(value: int) -> str:

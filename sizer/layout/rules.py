@@ -95,3 +95,15 @@ M3_WIDTH = 0.3  # m3.1
 M3_SPACE = 0.3  # m3.2
 M3_ENCLOSE_VIA2 = 0.065  # m3.4
 M3_AREA = 0.24  # m3.6
+
+# via3
+VIA3_SIZE = 0.2  # via3.1a
+VIA3_SPACE = 0.2  # via3.2
+M3_ENCLOSE_VIA3 = 0.06  # via3.4
+M3_ENCLOSE_VIA3_END = 0.09  # via3.5
+
+# metal 4
+M4_WIDTH = 0.3  # m4.1
+M4_SPACE = 0.3  # m4.2
+M4_ENCLOSE_VIA3 = 0.065  # m4.3
+M4_AREA = 0.24  # m4.4a

@@ -1,0 +1,266 @@
+"""Over-the-block routing of a top cell: met3 verticals from each pin to one met4 track per net."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import heapq
+
+import klayout.db as db
+
+from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
+from sizer.layout.layers import MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, Layer
+from sizer.layout.primitives import R
+
+# met1 and met2 pads of a via1 and via2 stack, long side along the pin's metal
+M1_PAD = (R.VIA_SIZE + 2 * R.M1_ENCLOSE_VIA, R.VIA_SIZE + 2 * R.M1_ENCLOSE_VIA_END)
+M2_PAD = (max(R.VIA_SIZE + 2 * R.M2_ENCLOSE_VIA, R.VIA2_SIZE + 2 * R.M2_ENCLOSE_VIA2),
+          max(R.VIA_SIZE + 2 * R.M2_ENCLOSE_VIA_END, R.VIA2_SIZE + 2 * R.M2_ENCLOSE_VIA2_END))
+
+# met3 verticals and met4 tracks
+WIRE = max(R.VIA2_SIZE + 2 * R.M3_ENCLOSE_VIA2, R.VIA3_SIZE + 2 * R.M3_ENCLOSE_VIA3)
+TRACK = max(R.M4_WIDTH, R.VIA3_SIZE + 2 * R.M4_ENCLOSE_VIA3)
+HALF_WIRE = WIRE // 2
+HALF_TRACK = TRACK // 2
+END = max(R.VIA2_SIZE // 2 + R.M3_ENCLOSE_VIA2, R.VIA3_SIZE // 2 + R.M3_ENCLOSE_VIA3_END)
+
+# how far a stack may move along its pin's metal
+REACH = 2000
+
+# The grid keeps two wires' ends on neighbouring nodes of one column 0.32 um apart (m3.2).
+PITCH = 700
+VIA_COST = 2
+
+SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE, MET3: R.M3_SPACE, MET4: R.M4_SPACE}
+
+
+@dataclass
+class Pin:
+    """Where a net's via stack lands: a point on met1 or met2 of that net."""
+
+    net: str
+    x: int
+    y: int
+    level: Layer
+    owner: str = ""
+
+
+@dataclass
+class Route:
+    shapes: Shapes = field(default_factory=Shapes)
+    length: dict[str, int] = field(default_factory=dict)
+
+
+def _region(boxes: list[Box]) -> db.Region:
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged()
+
+
+def _spaced(box: Box, others: list[tuple[str, Box]], net: str, space: int) -> bool:
+    for other_net, other in others:
+        if other_net == net:
+            continue
+        if box.x0 < other.x1 + space and other.x0 < box.x1 + space and \
+                box.y0 < other.y1 + space and other.y0 < box.y1 + space:
+            return False
+    return True
+
+
+class Router:
+    """Drops a via stack on every pin and joins each net's stacks through met3 and met4.
+
+    The cell below may use met1 and met2 only. A pad that would come closer than the spacing
+    rule to metal of another net is moved along its own metal, and a net that finds no
+    track raises LayoutError.
+    """
+
+    def __init__(self, below: Shapes, area: Box):
+        self.below = {layer: _region(below.on(layer)) for layer in (MET1, MET2)}
+        self.x0, self.y0 = area.x0 + PITCH // 2 - (PITCH // 2) % R.GRID, area.y0 + PITCH // 2 - (PITCH // 2) % R.GRID
+        self.columns = (area.x1 - self.x0) // PITCH + 1
+        self.rows = (area.y1 - self.y0) // PITCH + 1
+        self.owner: dict[tuple, str] = {}
+        self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: [], MET3: [], MET4: []}
+
+    # pin access
+
+    def _own(self, pin: Pin) -> db.Region:
+        probe = db.Region(db.Box(pin.x, pin.y, pin.x + 1, pin.y + 1))
+        own = self.below[pin.level].interacting(probe)
+        if own.is_empty():
+            raise LayoutError(f"{pin.owner} pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) um is on no {pin.level.name}")
+        return own
+
+    def _clear(self, layer: Layer, pad: Box, own: db.Region | None, net: str) -> bool:
+        if not _spaced(pad, self.placed[layer], net, SPACE[layer]):
+            return False
+        others = self.below[layer] - own if own is not None else self.below[layer]
+        grown = db.Region(db.Box(pad.x0, pad.y0, pad.x1, pad.y1)).sized(SPACE[layer] - 1)
+        return others.interacting(grown).is_empty()
+
+    def _landing(self, pin: Pin, own: db.Region, x: int, y: int) -> list[tuple[Layer, Box]] | None:
+        """The pads of a via onto the pin's own metal at (x, y), if they keep clear of other nets."""
+        if own.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).is_empty():
+            return None
+        for vertical in (True, False):
+            pads = [(MET2, _pad(x, y, *M2_PAD, vertical))]
+            if pin.level == MET1:
+                pads.insert(0, (MET1, _pad(x, y, *M1_PAD, vertical)))
+            if all(self._clear(layer, box, own if layer == pin.level else None, pin.net) for layer, box in pads):
+                return pads
+        return None
+
+    # the grid above the blocks
+
+    def _column(self, x: int) -> int:
+        return round((x - self.x0) / PITCH)
+
+    def _stub(self, net: str, x: int, y: int) -> tuple[int, int, int] | None:
+        """The column and the two rows that a rise at (x, y) takes on met3, if they are free."""
+        column = self._column(x)
+        if self.x0 + column * PITCH != x:
+            return None
+        row = (y - self.y0) // PITCH
+        if row < 0 or row + 1 >= self.rows or not 0 <= column < self.columns:
+            return None
+        for node in ((MET3, column, row), (MET3, column, row + 1)):
+            if self.owner.get(node, net) != net:
+                return None
+        return column, row, row + 1
+
+    def _rise(self, pin: Pin, own: db.Region, x: int, y: int, landing: list[tuple[Layer, Box]]):
+        """Where via2 goes: on the grid column nearest the landing, at the end of a met2 jog."""
+        start = next(box for layer, box in landing if layer == MET2)
+        nearest = self._column(x)
+        columns = sorted(range(max(0, nearest - 3), min(self.columns, nearest + 4)),
+                         key=lambda column: abs(self.x0 + column * PITCH - x))
+        for column in columns:
+            end_x = self.x0 + column * PITCH
+            for dy in (0, 2 * R.GRID * 10, -2 * R.GRID * 10, 4 * R.GRID * 10, -4 * R.GRID * 10):
+                end_y = y + dy
+                stub = self._stub(pin.net, end_x, end_y)
+                if stub is None:
+                    continue
+                pad = _pad(end_x, end_y, *M2_PAD, True)
+                jog = start.join(pad)
+                if not self._clear(MET2, jog, own if pin.level == MET2 else None, pin.net):
+                    continue
+                return end_x, end_y, stub, [(layer, box) for layer, box in landing if layer != MET2] + [(MET2, jog)]
+        return None
+
+    def access(self, pin: Pin):
+        """A via onto the pin's metal near the pin, and the grid point near it where the stack rises to met3."""
+        own = self._own(pin)
+        for distance in range(0, REACH + 1, 5 * R.GRID):
+            for dx, dy in ((0, 0),) if distance == 0 else ((distance, 0), (-distance, 0), (0, distance), (0, -distance)):
+                landing = self._landing(pin, own, pin.x + dx, pin.y + dy)
+                if landing is None:
+                    continue
+                rise = self._rise(pin, own, pin.x + dx, pin.y + dy, landing)
+                if rise is not None:
+                    return pin.x + dx, pin.y + dy, *rise
+        raise LayoutError(f"{pin.owner} pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) um: no room for a via stack")
+
+    def _search(self, net: str, tree: set, targets: set) -> list:
+        """The cheapest path on free nodes from the tree to any target: met3 runs along y, met4 along x."""
+        costs = {node: 0 for node in tree}
+        before = {}
+        heap = [(0, node) for node in tree]
+        heapq.heapify(heap)
+        while heap:
+            cost, node = heapq.heappop(heap)
+            if cost > costs.get(node, cost):
+                continue
+            if node in targets:
+                path = [node]
+                while path[-1] in before:
+                    path.append(before[path[-1]])
+                return path[::-1]
+            layer, column, row = node
+            steps = [((MET3 if layer == MET4 else MET4, column, row), VIA_COST)]
+            if layer == MET3:
+                steps += [((MET3, column, row + 1), 1), ((MET3, column, row - 1), 1)]
+            else:
+                steps += [((MET4, column + 1, row), 1), ((MET4, column - 1, row), 1)]
+            for step, price in steps:
+                _, i, j = step
+                if not (0 <= i < self.columns and 0 <= j < self.rows):
+                    continue
+                if self.owner.get(step, net) != net:
+                    continue
+                total = cost + price
+                if total < costs.get(step, total + 1):
+                    costs[step] = total
+                    before[step] = node
+                    heapq.heappush(heap, (total, step))
+        return []
+
+    def _point(self, column: int, row: int) -> tuple[int, int]:
+        return self.x0 + column * PITCH, self.y0 + row * PITCH
+
+    def _edge(self, shapes: Shapes, first, second) -> None:
+        (layer, i, j), (other, k, l) = first, second
+        x, y = self._point(i, j)
+        if layer != other:
+            shapes.add(VIA3, cut(x, y, R.VIA3_SIZE))
+            return
+        x1, y1 = self._point(k, l)
+        if layer == MET3:
+            shapes.add(MET3, Box(x - HALF_WIRE, min(y, y1) - END, x + HALF_WIRE, max(y, y1) + END))
+        else:
+            shapes.add(MET4, Box(min(x, x1) - HALF_TRACK, y - HALF_TRACK, max(x, x1) + HALF_TRACK, y + HALF_TRACK))
+
+    def route(self, pins: list[Pin]) -> Route:
+        route = Route()
+        terminals: dict[str, list[set]] = {}
+
+        # stacks first, so that every wire sees every pad
+        for pin in pins:
+            via_x, via_y, x, y, (column, low, high), pads = self.access(pin)
+            for layer, box in pads:
+                self.placed[layer].append((pin.net, box))
+                route.shapes.add(layer, box)
+            if pin.level == MET1:
+                route.shapes.add(VIA, cut(via_x, via_y, R.VIA_SIZE))
+            route.shapes.add(VIA2, cut(x, y, R.VIA2_SIZE))
+            self._edge(route.shapes, (MET3, column, low), (MET3, column, high))
+            nodes = {(MET3, column, low), (MET3, column, high)}
+            for node in nodes:
+                self.owner[node] = pin.net
+            terminals.setdefault(pin.net, []).append(nodes)
+
+        # short nets first
+        def spread(net: str) -> int:
+            nodes = [node for group in terminals[net] for node in group]
+            return max(n[1] for n in nodes) - min(n[1] for n in nodes) + max(n[2] for n in nodes) - min(n[2] for n in nodes)
+
+        for net in sorted(terminals, key=spread):
+            groups = terminals[net]
+            tree = set(groups[0])
+            left = [group for group in groups[1:] if not group & tree]
+            length = 0
+            while left:
+                targets = set().union(*left)
+                path = self._search(net, tree, targets)
+                if not path:
+                    raise LayoutError(f"net {net}: no free way on met3 and met4 to its pins at "
+                                      + ", ".join(f"{self._point(*sorted(group)[0][1:])}" for group in left))
+                for first, second in zip(path, path[1:]):
+                    self._edge(route.shapes, first, second)
+                    length += PITCH if first[0] == second[0] else 0
+                for node in path:
+                    self.owner[node] = net
+                tree |= set(path)
+                reached = [group for group in left if group & tree]
+                tree |= set().union(*reached) if reached else set()
+                left = [group for group in left if not group & tree]
+            route.length[net] = length
+        return route
+
+
+def _pad(x: int, y: int, across: int, along: int, vertical: bool) -> Box:
+    width, height = (across, along) if vertical else (along, across)
+    return Box(x - grid_down(width // 2), y - grid_down(height // 2),
+               x - grid_down(width // 2) + width, y - grid_down(height // 2) + height)
