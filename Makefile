@@ -48,6 +48,11 @@ committed: views
 	cp build/netlist/input_pair.spice netlist/input_pair.spice
 	cp build/netlist/comparator.spice netlist/comparator.spice
 
+# our own check of the comparator's guard ring and supply straps; the driver's transistors stand outside the ring
+layout-check: views
+	$(RUN) -m sizer.checks.layout build/gds/comparator.gds --cell comparator \
+		--driver-devices $$(grep -cE '^XM(PS|PI|NI|NS|PO|NO)_' build/netlist/comparator.spice)
+
 test: views
 	$(RUN) -m pytest -q $(PYTEST_FLAGS) tests
 
@@ -63,4 +68,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all tables sizing views netlist gds lef benchmark committed test signoff prediction clean
+.PHONY: all tables sizing views netlist gds lef benchmark committed layout-check test signoff prediction clean

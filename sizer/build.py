@@ -33,7 +33,7 @@ def load_spec(path: str | Path) -> ComparatorSpec:
 
 def blocks() -> dict:
     """Sub-blocks of the comparator drawn and signed off as cells of their own: (layout, schematic)."""
-    from sizer.layout import reference_blocks, resistors, rows
+    from sizer.layout import driver, reference_blocks, resistors, rows
     return {
         "reference_resistor": (resistors.reference_resistor_layout, resistors.reference_resistor_netlist),
         "load_resistors": (resistors.load_resistors_layout, resistors.load_resistors_netlist),
@@ -43,14 +43,20 @@ def blocks() -> dict:
         "pmos_loads": (rows.pmos_loads_layout, rows.pmos_loads_netlist),
         "reference_sinks": (rows.reference_sinks_layout, rows.reference_sinks_netlist),
         "second_pair": (rows.second_pair_layout, rows.second_pair_netlist),
+        "driver": (driver.driver_layout, driver.driver_netlist),
+        "feedback_resistors": (resistors.feedback_resistors_layout, resistors.feedback_resistors_netlist),
+        "startup_source": (rows.startup_source_layout, rows.startup_source_netlist),
     }
 
 
 def drawn() -> dict:
     """Every drawn cell: its layout from the sized comparator, as Shapes."""
-    from sizer.layout import input_pair
+    from sizer.layout import floorplan, input_pair
     cells = {"input_pair": lambda comparator: input_pair.layout(comparator.pair)}
     cells.update({cell: layout for cell, (layout, _) in blocks().items()})
+    parts = dict(cells)
+    cells["comparator"] = lambda comparator: floorplan.layout({cell: layout(comparator)
+                                                               for cell, layout in parts.items()}).shapes
     return cells
 
 

@@ -14,6 +14,8 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 VIEWS = {
     "poly_spacing_cut.patch": ("gds", "gds/input_pair.gds"),
     "lef_pins_swapped.patch": ("lef", "lef/input_pair.lef"),
+    "guard_ring_missing.patch": ("gds", "gds/comparator.gds"),
+    "straps_joined.patch": ("gds", "gds/comparator.gds"),
 }
 
 

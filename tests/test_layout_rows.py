@@ -6,7 +6,7 @@ import pytest
 
 from sizer import sizing
 from sizer.build import load_spec
-from sizer.layout import rows
+from sizer.layout import driver, resistors, rows
 from sizer.layout.geometry import LayoutError
 from sizer.layout.layers import DIFF, MET1, NWELL, POLY
 from sizer.layout.primitives import NFET_01V8
@@ -118,3 +118,83 @@ def test_second_pair_refuses_unequal_m3_and_m4(comparator, monkeypatch):
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
         rows.second_pair_layout(comparator)
+
+
+def _gate_sizes(shapes):
+    gates = _region(shapes, DIFF) & _region(shapes, POLY)
+    return sorted((polygon.bbox().height(), polygon.bbox().width()) for polygon in gates.each())
+
+
+def _drawn_sizes(fingers):
+    return sorted((round(finger.width_um * 1000), round(finger.length_um * 1000)) for finger in fingers)
+
+
+def test_driver_draws_every_device_at_its_size(comparator):
+    shapes = driver.driver_layout(comparator)
+    fingers = driver.driver_fingers(comparator)
+    assert len(fingers) == 8
+    assert _gate_sizes(shapes) == _drawn_sizes(fingers)
+    assert _region(shapes, NWELL).count() == 1
+    assert [label.text for label in shapes.labels] == list(driver.DRIVER_PORTS)
+
+
+def test_driver_fits_its_column(comparator):
+    shapes = driver.driver_layout(comparator)
+    assert shapes.bounds().width <= driver.MAX_WIDTH_UM * 1000
+    # port labels far enough apart in x for the met3 verticals above
+    xs = sorted((label.pin.x0 + label.pin.x1) // 2 for label in shapes.labels)
+    assert all(right - left >= 700 for left, right in zip(xs, xs[1:]))
+
+
+def test_driver_refuses_longer_current_sources_that_overflow_the_column(comparator, monkeypatch):
+    items = [replace(item, length_um=3.0) if item.name[:3] in ("MPS", "MNS") else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="wide"):
+        driver.driver_layout(comparator)
+
+
+def test_driver_refuses_a_third_current_source(comparator, monkeypatch):
+    extra = replace(next(item for item in comparator.items() if item.name == "MPS_2"), name="MPS_3")
+    items = comparator.items() + [extra]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        driver.driver_fingers(comparator)
+
+
+@pytest.mark.parametrize("name, change", [("MNS_2", {"width_um": 1.0}), ("MPO_1", {"length_um": 0.3})])
+def test_driver_refuses_sizes_it_cannot_draw(comparator, monkeypatch, name, change):
+    items = [replace(item, **change) if item.name == name else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        driver.driver_layout(comparator)
+
+
+def test_startup_source_draws_its_one_long_gate_in_a_well(comparator):
+    shapes = rows.startup_source_layout(comparator)
+    assert _gate_sizes(shapes) == _drawn_sizes(rows.startup_source_fingers(comparator)) == [(420, 20000)]
+    assert _region(shapes, NWELL).count() == 1
+    assert [label.text for label in shapes.labels] == list(rows.STARTUP_SOURCE_PORTS)
+
+
+def test_startup_source_refuses_a_second_ms1(comparator, monkeypatch):
+    extra = replace(next(item for item in comparator.items() if item.name == "MS1_1"), name="MS1_2")
+    items = comparator.items() + [extra]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        rows.startup_source_fingers(comparator)
+
+
+def test_feedback_resistors_draws_every_body_at_its_length(comparator):
+    shapes = resistors.feedback_resistors_layout(comparator)
+    items = resistors.feedback_resistors_items(comparator)
+    assert [item.name for item in items] == [f"RF_{index}" for index in range(1, 13)] + ["RS", "RSN"]
+    bodies = sorted((box.width, box.height) for box in shapes.on(resistors.POLY_RES))
+    assert bodies == sorted((350, round(item.length_um * 1000)) for item in items)
+    assert [label.text for label in shapes.labels] == list(resistors.FEEDBACK_PORTS)
+
+
+def test_feedback_resistors_refuses_unequal_input_resistors(comparator, monkeypatch):
+    items = [replace(item, length_um=4.0) if item.name == "RSN" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError):
+        resistors.feedback_resistors_items(comparator)

@@ -11,6 +11,7 @@ from sizer.circuit import MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_
 from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, library, nm
 from sizer.layout.layers import LI, LICON, MCON, MET1, NPC, POLY, PSDM, Layer
 from sizer.layout.primitives import SUBSTRATE_TAP, R, tap_ring
+from sizer.layout.rows import LANDING
 
 # resistor layers of sky130A.map
 POLY_RES = Layer("poly.res", 66, 13)
@@ -299,6 +300,70 @@ def load_resistors_layout(comparator) -> Shapes:
     return shapes
 
 
+FEEDBACK_PORTS = ("inp", "inn", "out", "g", "gn", "vss")
+
+# least x between two port labels, so that the met3 verticals the level above drops on them stay apart
+LABEL_PITCH = 750
+LANDING_X, LANDING_Y = LANDING[MET1]
+
+
+def feedback_resistors_items(comparator) -> list[Resistor]:
+    feedback = _chain_items(comparator, "RF")
+    (positive,), (negative,) = _chain_items(comparator, "RS"), _chain_items(comparator, "RSN")
+    if (feedback[0].plus, feedback[-1].minus) != ("out", "g"):
+        raise LayoutError(f"RF runs from {feedback[0].plus} to {feedback[-1].minus}, not from out to g")
+    if (positive.plus, positive.minus, negative.plus, negative.minus) != ("inp", "g", "inn", "gn"):
+        raise LayoutError("RS and RSN do not run from inp to g and from inn to gn")
+    if (positive.model, positive.length_um) != (negative.model, negative.length_um):
+        raise LayoutError("RS and RSN differ, so they cannot be drawn as a pair")
+    if positive.model != feedback[0].model:
+        raise LayoutError("RS and RF are of different models, so one implant cannot cover them")
+    return feedback + [positive, negative]
+
+
+def feedback_resistors_layout(comparator) -> Shapes:
+    *feedback, positive, _ = feedback_resistors_items(comparator)
+    kind = kind_of(positive.model)
+    chain = chains(kind, feedback[0].length_um, "F" * len(feedback))
+    pair = chains(kind, positive.length_um, "PN")
+
+    # RS and RSN to the right of the chain, their heads level with the chain's g end
+    last = chain.terminals["F"][-1][1]
+    on_top = last == chain.bodies[-1].ends[1]
+    dx = chain.poly.x1 + RESISTOR_SPACE - pair.poly.x0
+    dy = chain.poly.y1 - pair.poly.y1 if on_top else chain.poly.y0 - pair.poly.y0
+    shapes = chain.shapes
+    shapes.extend(pair.shapes.moved(dx, dy))
+    poly = chain.poly.join(pair.poly.moved(dx, dy))
+    shapes.extend(resistor_implants(kind, poly))
+    near, far = (1, 0) if on_top else (0, 1)
+    positive_ends = [end.moved(dx, dy) for end in pair.bodies[0].ends]
+    negative_ends = [end.moved(dx, dy) for end in pair.bodies[1].ends]
+
+    # g joined over the two neighbouring heads; inn out to the right on a pad of its own
+    shapes.add(MET1, _bridge(last, positive_ends[near]))
+    head = negative_ends[far]
+    x = grid_down((head.x0 + head.x1) // 2) + LABEL_PITCH
+    y = grid_down((head.y0 + head.y1) // 2)
+    inn = shapes.add(MET1, Box(x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y))
+    shapes.add(MET1, Box(head.x0, inn.y0, inn.x1, inn.y1))
+    ring = _ring(shapes, poly)
+
+    # the ring's side is narrower than a via stack's pad, so the vss label gets one
+    side = ring.metal[2]
+    x = grid_down((side.x0 + side.x1) // 2)
+    y = grid_down((side.y0 + side.y1) // 2)
+    vss = shapes.add(MET1, Box(x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y))
+
+    _port(shapes, "inp", positive_ends[far])
+    _port(shapes, "inn", inn)
+    _port(shapes, "out", chain.terminals["F"][0][0])
+    _port(shapes, "g", last)
+    _port(shapes, "gn", negative_ends[near])
+    _port(shapes, "vss", vss)
+    return shapes
+
+
 def draw_reference_resistor(comparator) -> gdstk.Library:
     return library("reference_resistor", reference_resistor_layout(comparator))
 
@@ -321,3 +386,7 @@ def reference_resistor_netlist(comparator, source: str = "designs/comparator.py"
 def load_resistors_netlist(comparator, source: str = "designs/comparator.py") -> str:
     items = _chain_items(comparator, "RL1") + _chain_items(comparator, "RL2")
     return _schematic("load_resistors", LOAD_PORTS, items, source)
+
+
+def feedback_resistors_netlist(comparator, source: str = "designs/comparator.py") -> str:
+    return _schematic("feedback_resistors", FEEDBACK_PORTS, feedback_resistors_items(comparator), source)

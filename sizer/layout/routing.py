@@ -1,10 +1,9 @@
-"""Over-the-block routing of a top cell: met3 verticals from each pin to one met4 track per net."""
+"""Routing of a top cell above its blocks: met3 runs along y and met4 along x on one grid."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 import heapq
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -49,6 +48,11 @@ class Pin:
 class Route:
     shapes: Shapes = field(default_factory=Shapes)
     length: dict[str, int] = field(default_factory=dict)
+    wires: list[tuple[str, Layer, Box]] = field(default_factory=list)
+
+    def add(self, net: str, layer: Layer, box: Box) -> None:
+        self.shapes.add(layer, box)
+        self.wires.append((net, layer, box))
 
 
 def _region(boxes: list[Box]) -> db.Region:
@@ -71,16 +75,17 @@ def _spaced(box: Box, others: list[tuple[str, Box]], net: str, space: int) -> bo
 class Router:
     """Drops a via stack on every pin and joins each net's stacks through met3 and met4.
 
-    The cell below may use met1 and met2 only. A pad that would come closer than the spacing
-    rule to metal of another net is moved along its own metal, and a net that finds no
-    track raises LayoutError.
+    The cell below may use met1 and met2 only. A stack that would come closer than the spacing
+    rule to metal of another net moves along its own metal, and rises to the grid at the end of
+    a met2 jog. Nets are then joined one by one, shortest first, by a cheapest-path search over
+    grid nodes that no other net holds; a net that finds no way raises LayoutError.
     """
 
     def __init__(self, below: Shapes, area: Box):
         self.below = {layer: _region(below.on(layer)) for layer in (MET1, MET2)}
         self.x0, self.y0 = area.x0 + PITCH // 2 - (PITCH // 2) % R.GRID, area.y0 + PITCH // 2 - (PITCH // 2) % R.GRID
-        self.columns = (area.x1 - self.x0) // PITCH + 1
-        self.rows = (area.y1 - self.y0) // PITCH + 1
+        self.columns = (area.x1 - self.x0 - PITCH // 2) // PITCH + 1
+        self.rows = (area.y1 - self.y0 - PITCH // 2) // PITCH + 1
         self.owner: dict[tuple, str] = {}
         self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: [], MET3: [], MET4: []}
 
@@ -200,17 +205,17 @@ class Router:
     def _point(self, column: int, row: int) -> tuple[int, int]:
         return self.x0 + column * PITCH, self.y0 + row * PITCH
 
-    def _edge(self, shapes: Shapes, first, second) -> None:
+    def _edge(self, route: Route, net: str, first, second) -> None:
         (layer, i, j), (other, k, l) = first, second
         x, y = self._point(i, j)
         if layer != other:
-            shapes.add(VIA3, cut(x, y, R.VIA3_SIZE))
+            route.add(net, VIA3, cut(x, y, R.VIA3_SIZE))
             return
         x1, y1 = self._point(k, l)
         if layer == MET3:
-            shapes.add(MET3, Box(x - HALF_WIRE, min(y, y1) - END, x + HALF_WIRE, max(y, y1) + END))
+            route.add(net, MET3, Box(x - HALF_WIRE, min(y, y1) - END, x + HALF_WIRE, max(y, y1) + END))
         else:
-            shapes.add(MET4, Box(min(x, x1) - HALF_TRACK, y - HALF_TRACK, max(x, x1) + HALF_TRACK, y + HALF_TRACK))
+            route.add(net, MET4, Box(min(x, x1) - HALF_TRACK, y - HALF_TRACK, max(x, x1) + HALF_TRACK, y + HALF_TRACK))
 
     def route(self, pins: list[Pin]) -> Route:
         route = Route()
@@ -221,11 +226,11 @@ class Router:
             via_x, via_y, x, y, (column, low, high), pads = self.access(pin)
             for layer, box in pads:
                 self.placed[layer].append((pin.net, box))
-                route.shapes.add(layer, box)
+                route.add(pin.net, layer, box)
             if pin.level == MET1:
-                route.shapes.add(VIA, cut(via_x, via_y, R.VIA_SIZE))
-            route.shapes.add(VIA2, cut(x, y, R.VIA2_SIZE))
-            self._edge(route.shapes, (MET3, column, low), (MET3, column, high))
+                route.add(pin.net, VIA, cut(via_x, via_y, R.VIA_SIZE))
+            route.add(pin.net, VIA2, cut(x, y, R.VIA2_SIZE))
+            self._edge(route, pin.net, (MET3, column, low), (MET3, column, high))
             nodes = {(MET3, column, low), (MET3, column, high)}
             for node in nodes:
                 self.owner[node] = pin.net
@@ -248,7 +253,7 @@ class Router:
                     raise LayoutError(f"net {net}: no free way on met3 and met4 to its pins at "
                                       + ", ".join(f"{self._point(*sorted(group)[0][1:])}" for group in left))
                 for first, second in zip(path, path[1:]):
-                    self._edge(route.shapes, first, second)
+                    self._edge(route, net, first, second)
                     length += PITCH if first[0] == second[0] else 0
                 for node in path:
                     self.owner[node] = net

@@ -14,6 +14,9 @@ from sizer.layout.reference_blocks import _gate_strap, _port
 SUPPLIES = ("vss", "vdd")
 SOURCE = "designs/comparator.py"
 
+# half sides of the pad that the level above needs around a port label to land its via stack
+LANDING = {MET1: (130, 160), MET2: (140, 185)}
+
 
 @dataclass
 class Strip:
@@ -295,3 +298,41 @@ def second_pair_layout(comparator) -> Shapes:
 
 def second_pair_netlist(comparator, source: str = SOURCE) -> str:
     return _schematic("second_pair", SECOND_PAIR_PORTS, second_pair_fingers(comparator), source)
+
+
+# start-up source: MS1, a weak PMOS that pulls ns up while nb is low
+
+STARTUP_SOURCE_PORTS = ("nb", "ns", "vdd")
+
+
+def startup_source_fingers(comparator) -> list[Finger]:
+    fingers = _one_each(comparator, "startup_source", ("MS1_1",))
+    (source,) = fingers
+    if source.model != PFET_01V8.model or \
+            (source.drain, source.gate, source.source, source.body) != ("ns", "nb", "vdd", "vdd"):
+        raise LayoutError("startup_source: MS1_1 is not a PMOS from vdd to ns with its gate on nb")
+    return fingers
+
+
+def startup_source_layout(comparator) -> Shapes:
+    (source,) = startup_source_fingers(comparator)
+    row = diffusion(PFET_01V8, source.width_um, source.length_um, ["ns", "vdd"], ["nb"])
+    shapes = row.shapes
+    rail_metal = _rail_below(shapes, row.strips, WELL_TAP, "vdd")
+    shapes.add(NWELL, shapes.bounds(NWELL))
+
+    # landing pads: the gate bar grown upwards, the rail downwards
+    half_x, half_y = LANDING[MET1]
+    bar = row.bars[0].metal
+    drain, supply = (strip.metal for strip in row.strips)
+    middle = grid_down((bar.x0 + bar.x1) // 2)
+    _port(shapes, "nb", shapes.add(MET1, Box(middle - half_x, bar.y0, middle + half_x, bar.y0 + 2 * half_y)))
+    _port(shapes, "ns", drain)
+    right = grid_down((supply.x0 + supply.x1) // 2)
+    pad = Box(right - half_x, rail_metal.y1 - 2 * half_y, right + half_x, rail_metal.y1)
+    _port(shapes, "vdd", shapes.add(MET1, pad))
+    return shapes
+
+
+def startup_source_netlist(comparator, source: str = SOURCE) -> str:
+    return _schematic("startup_source", STARTUP_SOURCE_PORTS, startup_source_fingers(comparator), source)
