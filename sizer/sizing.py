@@ -27,6 +27,10 @@ POPULATION = 6
 
 # rows the engine models, and how far a headroom excess counts against them
 HEADROOM_MARGIN_V = 0.05
+
+# The second pair's headroom reads 15 to 27 mV above the schematic's at the trip at ss_cold
+# (tests/test_headroom.py), so it is held that much further off.
+SECOND_PAIR_ERROR_V = 0.03
 HEADROOM_SCALE_V = 0.1
 
 # how far each model may be off, from its first comparison with the schematic benches
@@ -53,6 +57,10 @@ RING_UM2 = 120.0
 # input-referred mismatch of res_xhigh_po, the kit's 4.64 % um over its drawn width less 0.056 um
 XHIGH_MISMATCH_PCT_UM = 4.64
 XHIGH_WIDTH_UM = 0.35 - 0.056
+
+# Wiring on the nodes that set the delay, from the extraction of the first routed comparator
+# cell. dp counts its coupling to dn twice, because the two swing apart.
+WIRING_FF = {"dp": 15.5, "o1": 5.5, "o2": 3.3}
 
 # gate capacitance is read at a moderate inversion level, where cgg hardly moves with bias
 GATE_GM_ID = 12.0
@@ -90,9 +98,9 @@ class Choice:
     BOUNDS = {
         "pair_gm_id": (14.0, 23.5),
         "pair_length_um": (1.0, 4.0),
-        "tail_units": (2, 8),
+        "tail_units": (2, 12),
         "load_drop_v": (0.35, 0.8),
-        "second_units": (1, 4),
+        "second_units": (1, 6),
         "second_gm_id": (8.0, 20.0),
         "mirror_gm_id": (8.0, 16.5),
         "ratio": (4, 12),
@@ -299,7 +307,7 @@ class Models:
         second_side = core.second_tail_units * unit / 2
         second_point = self.tables.at(NFET, corner, core.second_pair.length_um, 0.3, 0.3,
                                       id_per_um=second_side / core.second_pair.width_um)
-        node = self.node_f(comparator, "dp", corner)
+        node = self.node_f(comparator, "dp", corner) + WIRING_FF["dp"] * 1e-15
         gain = pair_point.gm_id * side * load_ohm
         overdrive = self.spec.overdrive_mv * 1e-3
         steer = STEER / second_point.gm_id
@@ -307,8 +315,8 @@ class Models:
         preamplifier = load_ohm * node * -math.log(1 - target)
 
         # o1 slews half the supply on the second stage's current, o2 on the limited inverter's
-        second = self.node_f(comparator, "o1", corner) * vdd / 2 / (2 * second_side)
-        first = self.node_f(comparator, "o2", corner) * vdd / 2 / (driver.limit_units * unit)
+        second = (self.node_f(comparator, "o1", corner) + WIRING_FF["o1"] * 1e-15) * vdd / 2 / (2 * second_side)
+        first = (self.node_f(comparator, "o2", corner) + WIRING_FF["o2"] * 1e-15) * vdd / 2 / (driver.limit_units * unit)
         on = _on_current(self.tables, NFET, corner, driver.output.length_um, vdd) * driver.output.nfet_width_um
         output = self.spec.load_ff * 1e-15 * vdd / 2 / on
         return (preamplifier + second + first + output) * 1e9
@@ -379,7 +387,7 @@ class Models:
         on_source = self.spec.vcm_v + 0.1 - steered.vgs
         return {
             "pair_drain": on_drain - on_source - steered.vdsat - HEADROOM_MARGIN_V,
-            "second_pair": (vdd - mirror.vgs) - t2 - point.vdsat - HEADROOM_MARGIN_V,
+            "second_pair": (vdd - mirror.vgs) - t2 - point.vdsat - HEADROOM_MARGIN_V - SECOND_PAIR_ERROR_V,
             "second_tail": t2 - tail.vdsat - HEADROOM_MARGIN_V,
             "pair_tail": vsb - tail.vdsat - HEADROOM_MARGIN_V,
         }

@@ -19,12 +19,23 @@ WELL_GAP = R.NWELL_SPACE + 30
 RING_GAP = 600
 
 # Blocks from the bottom up in each column, side by side within a row; columns left to right.
+# The load resistors and the second stage stand between the input pair and the driver, so that
+# dp, dn and o1 stay short.
 COLUMNS = [
     [["feedback_resistors"]],
-    [["bias_filter"], ["load_resistors", "reference_resistor"]],
-    [["reference_sinks"], ["bias_sinks", "second_pair"], ["input_pair"], ["pmos_loads"], ["startup_source"]],
+    [["reference_resistor"]],
+    [["reference_sinks"], ["bias_sinks"], ["input_pair"], ["bias_filter"], ["startup_source"]],
+    [["load_resistors"], ["second_pair"], ["pmos_loads"]],
 ]
+FLIPPED: tuple[str, ...] = ()
+
+# High-impedance nets that the router keeps a free grid track away from others where it can
+QUIET = ("dp", "dn", "g", "gn", "o1")
+
 DRIVER = "driver"
+
+# the driver stands level with the decision node's pins inside the ring
+DECISION = "o1"
 
 # a block's port names as nets of the comparator
 RENAMED = {"input_pair": {"inp": "g", "inn": "gn"}}
@@ -65,7 +76,7 @@ def arrange(cells: dict[str, Shapes], columns=COLUMNS) -> list[Placed]:
     x = 0
     previous_column: list[Shapes] = []
     for column in columns:
-        blocks = [[_origin(cells[name]) for name in row] for row in column]
+        blocks = [[_origin(cells[name].flipped() if name in FLIPPED else cells[name]) for name in row] for row in column]
         everything = [shapes for row in blocks for shapes in row]
         if previous_column:
             x += max(_space(left, right) for left in previous_column for right in everything)
@@ -166,7 +177,13 @@ def layout(cells: dict[str, Shapes]) -> Comparator:
     driver_shapes = _origin(cells[DRIVER])
     driver_x = ring_well.x1 + WELL_GAP - (driver_shapes.bounds(NWELL).x0 if _has_well(driver_shapes) else 0)
     driver_x = max(driver_x, ring_well.x1 + GAP)
-    driver = Placed(DRIVER, driver_shapes.moved(driver_x, ring.outer.y0))
+    driver_y = ring.outer.y0
+    decision = [_center(pin)[1] for block in placed for net, pin, _ in block.nets() if net == DECISION]
+    own = [_center(pin)[1] for net, pin, _ in Placed(DRIVER, driver_shapes).nets() if net == DECISION]
+    if decision and own:
+        highest = ring.outer.y1 - driver_shapes.bounds().height
+        driver_y = min(max(ring.outer.y0, grid_down(sum(decision) // len(decision) - own[0])), highest)
+    driver = Placed(DRIVER, driver_shapes.moved(driver_x, driver_y))
     shapes.items.extend(driver.shapes.items)
     placed.append(driver)
 
@@ -204,7 +221,7 @@ def layout(cells: dict[str, Shapes]) -> Comparator:
     routed = [pin for pin in pins if counts[pin.net] > 1]
 
     total = shapes.bounds()
-    router = Router(shapes, total)
+    router = Router(shapes, total, QUIET)
     route = router.route(routed)
     shapes.extend(route.shapes)
 

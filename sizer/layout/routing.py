@@ -29,6 +29,11 @@ REACH = 2000
 # The grid keeps two wires' ends on neighbouring nodes of one column 0.32 um apart (m3.2).
 PITCH = 700
 VIA_COST = 2
+BESIDE_COST = 4
+
+# where a met2 jog may take a stack: grid columns either side, and steps up or down
+JOG_COLUMNS = 5
+JOG_ROWS = (0, 200, -200, 400, -400, 700, -700, 1050, -1050)
 
 SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE, MET3: R.M3_SPACE, MET4: R.M4_SPACE}
 
@@ -81,7 +86,8 @@ class Router:
     grid nodes that no other net holds; a net that finds no way raises LayoutError.
     """
 
-    def __init__(self, below: Shapes, area: Box):
+    def __init__(self, below: Shapes, area: Box, quiet: tuple[str, ...] = ()):
+        self.quiet = set(quiet)
         self.below = {layer: _region(below.on(layer)) for layer in (MET1, MET2)}
         self.x0, self.y0 = area.x0 + PITCH // 2 - (PITCH // 2) % R.GRID, area.y0 + PITCH // 2 - (PITCH // 2) % R.GRID
         self.columns = (area.x1 - self.x0 - PITCH // 2) // PITCH + 1
@@ -139,20 +145,21 @@ class Router:
         """Where via2 goes: on the grid column nearest the landing, at the end of a met2 jog."""
         start = next(box for layer, box in landing if layer == MET2)
         nearest = self._column(x)
-        columns = sorted(range(max(0, nearest - 3), min(self.columns, nearest + 4)),
-                         key=lambda column: abs(self.x0 + column * PITCH - x))
-        for column in columns:
-            end_x = self.x0 + column * PITCH
-            for dy in (0, 2 * R.GRID * 10, -2 * R.GRID * 10, 4 * R.GRID * 10, -4 * R.GRID * 10):
-                end_y = y + dy
-                stub = self._stub(pin.net, end_x, end_y)
-                if stub is None:
-                    continue
-                pad = _pad(end_x, end_y, *M2_PAD, True)
-                jog = start.join(pad)
-                if not self._clear(MET2, jog, own if pin.level == MET2 else None, pin.net):
-                    continue
-                return end_x, end_y, stub, [(layer, box) for layer, box in landing if layer != MET2] + [(MET2, jog)]
+        columns = range(max(0, nearest - JOG_COLUMNS), min(self.columns, nearest + JOG_COLUMNS + 1))
+        rises = sorted(((column, dy) for column in columns for dy in JOG_ROWS),
+                       key=lambda rise: abs(self.x0 + rise[0] * PITCH - x) + abs(rise[1]))
+        for column, dy in rises:
+            end_x, end_y = self.x0 + column * PITCH, y + dy
+            stub = self._stub(pin.net, end_x, end_y)
+            if stub is None:
+                continue
+            end = _pad(end_x, end_y, *M2_PAD, True)
+            corners = (_pad(end_x, y, *M2_PAD, True), _pad(x, end_y, *M2_PAD, True))
+            for corner in corners:
+                jog = [start.join(corner), corner.join(end)]
+                if all(self._clear(MET2, piece, own if pin.level == MET2 else None, pin.net) for piece in jog):
+                    return end_x, end_y, stub, [(layer, box) for layer, box in landing if layer != MET2] + \
+                        [(MET2, piece) for piece in jog]
         return None
 
     def access(self, pin: Pin):
@@ -195,12 +202,21 @@ class Router:
                     continue
                 if self.owner.get(step, net) != net:
                     continue
-                total = cost + price
+                total = cost + price + self._beside(net, step)
                 if total < costs.get(step, total + 1):
                     costs[step] = total
                     before[step] = node
                     heapq.heappush(heap, (total, step))
         return []
+
+    def _beside(self, net: str, node) -> int:
+        """The price of running next to another net, where either of the two is a quiet one."""
+        layer, column, row = node
+        for other in ((layer, column - 1, row), (layer, column + 1, row), (layer, column, row - 1), (layer, column, row + 1)):
+            held = self.owner.get(other, net)
+            if held != net and (net in self.quiet or held in self.quiet):
+                return BESIDE_COST
+        return 0
 
     def _point(self, column: int, row: int) -> tuple[int, int]:
         return self.x0 + column * PITCH, self.y0 + row * PITCH
@@ -220,6 +236,10 @@ class Router:
     def route(self, pins: list[Pin]) -> Route:
         route = Route()
         terminals: dict[str, list[set]] = {}
+
+        # Every pin's spot is held for its net first, so that no other net's jog runs over it.
+        for pin in pins:
+            self.placed[MET2].append((pin.net, _pad(pin.x, pin.y, *M2_PAD, True)))
 
         # stacks first, so that every wire sees every pad
         for pin in pins:
