@@ -256,12 +256,12 @@ class Router:
                 self.owner[node] = pin.net
             terminals.setdefault(pin.net, []).append(nodes)
 
-        # short nets first
+        # quiet nets first, then short ones
         def spread(net: str) -> int:
             nodes = [node for group in terminals[net] for node in group]
             return max(n[1] for n in nodes) - min(n[1] for n in nodes) + max(n[2] for n in nodes) - min(n[2] for n in nodes)
 
-        for net in sorted(terminals, key=spread):
+        for net in sorted(terminals, key=lambda net: (net not in self.quiet, spread(net))):
             groups = terminals[net]
             tree = set(groups[0])
             left = [group for group in groups[1:] if not group & tree]
