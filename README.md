@@ -12,14 +12,14 @@ of both devices at the five corners with the kit's resistors and junctions besid
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
 holds them against ngspice, the comparator's schematic, its trip, delay and supply
-benches, and the layouts of the input pair (a common centroid) and of eight
-sub-blocks (the reference resistor, the load resistors, the bias filter, the PMOS
-mirror, the bias sinks, the PMOS loads, the reference sinks and the second pair), which pass the kit's DRC, LVS and extraction, each with a LEF abstract that
-signoff's lef check accepts. Our own check of the guard ring and the supply straps
-(sizer/checks/layout.py) is built and tested on small layouts in tests/cases; the
-comparator cell that it guards is not drawn yet. signoff holds
-the comparator's schematic to every row of the specification until its layout
-exists. Everything else is listed in signoff/pending.
+benches, and the comparator's layout. The layout is drawn from eleven sub-block cells
+(the input pair, a common centroid, the resistors, the reference, the second stage and
+the driver), each signed off on its own as well, placed inside an N-well guard ring
+with the driver outside it and routed on met3 and met4. It passes the kit's DRC, LVS
+and extraction, and signoff judges every row on the extracted comparator. Our own
+check of the guard ring and the supply straps (sizer/checks/layout.py) runs on it in
+CI. The delay rows are missed after extraction, and they and everything else not
+built are listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -39,6 +39,9 @@ four minutes on eight cores, most of it in ngspice.
 the tables cached. On this machine it took 26.4 s on six cores and 27.3 s on two
 (taskset -c 0,1), with 2 ngspice runs (the two trip runs of its correction pass),
 against the plan's aim of 30 s and 10 runs. About 15 s of that is the SciPy search.
+
+`make layout-check` runs our guard ring and strap check on build/gds/comparator.gds.
+`python doc/floorplan.py` renders that GDS to doc/figures/comparator_floorplan.png.
 
 `make prediction`, after `signoff run`, holds the engine's predictions against
 ngspice and against the `sizer:prediction:` rows of signoff/pending.
@@ -83,7 +86,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/circuit.py | device groups of the sized object |
 | sizer/comparator.py | the sized comparator: reference, driver, core A and core B |
 | sizer/netlist.py | SPICE writer |
-| sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells, the LEF writer |
+| sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells, the comparator's floorplan (floorplan.py) and router (routing.py), the LEF writer |
 | sizer/build.py | builds the views into build/ |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
@@ -93,6 +96,6 @@ OPEN, which means every failing item is on the list in signoff/pending.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds from source, runs `make test`,
-`signoff run signoff/comparator.toml` and the prediction check, then prints its
+`.ci/run` installs what it uses, builds from source, runs `make test`, `make
+layout-check`, `signoff run signoff/comparator.toml` and the prediction check, then prints its
 count of ngspice runs, signoff/pending and its own time.
