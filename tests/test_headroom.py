@@ -152,11 +152,11 @@ def crossing_s(time, wave, level, after_s):
 
 # power-up runs: held at a decided input, or ramped slowly through the rising trip
 
-def deck(inp, found, stop_s):
+def deck(inp, found, stop_s, temp=-40):
     probes = " ".join(probe(model, path, figure) for _, model, path in found for figure in FIGURES)
-    return f"""power-up at ss, -40 C, {SUPPLY_V} V with inp {inp}
+    return f"""power-up at ss, {temp} C, {SUPPLY_V} V with inp {inp}
 .lib "{KIT / 'sky130.lib.spice'}" ss
-.temp -40
+.temp {temp}
 .include "{NETLIST}"
 Vdd vdd 0 pwl(0 0 {RAMP_S:g} {SUPPLY_V})
 Vinn inn 0 {INN_V}
@@ -174,10 +174,10 @@ wrdata points.txt v(xdut.o1) {probes}
 """
 
 
-def simulate(folder, inp, found, stop_s):
+def simulate(folder, inp, found, stop_s, temp=-40):
     assert shutil.which("ngspice"), "ngspice is not on this machine"
     shutil.copy(KIT / "spinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(inp, found, stop_s))
+    (folder / "deck.sp").write_text(deck(inp, found, stop_s, temp))
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -201,9 +201,9 @@ def power_up(folder, inp_v, found):
     return points, drifts
 
 
-def at_trip(folder, found):
+def at_trip(folder, found, temp=-40):
     ramp = f"pwl(0 {RAMP_FROM_V} {RAMP_START_S:g} {RAMP_FROM_V} {RAMP_STOP_S:g} {RAMP_TO_V})"
-    columns = simulate(folder, ramp, found, RAMP_STOP_S)
+    columns = simulate(folder, ramp, found, RAMP_STOP_S, temp)
     time = columns["time"]
     if time[-1] < RAMP_STOP_S * (1 - 1e-6):
         raise HeadroomError(f"the run stopped at {time[-1]:.3g} s")
@@ -251,6 +251,31 @@ def test_decided_state(runs, inp_v, name):
 def test_amplifying_at_trip(trip, name):
     point = trip[1][name]
     assert saturated(point), f"vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
+
+
+# the same trip at ss_hot, where the reference's current and so the loads' drop are highest
+
+@pytest.fixture(scope="module")
+def trip_hot(built, tmp_path_factory):
+    return at_trip(tmp_path_factory.mktemp("trip_hot"), FOUND, temp=125)
+
+
+HOT_TAIL = [name for name in AMPLIFYING if name.startswith("MT2_")]
+
+
+@pytest.mark.parametrize("name", [name for name in AMPLIFYING if name not in HOT_TAIL])
+def test_amplifying_at_trip_hot(trip_hot, name):
+    point = trip_hot[1][name]
+    assert saturated(point), f"vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss sizer:miss:second_tail_hot: at ss_hot the second stage's tail sits at the edge of "
+    "saturation at the trip, which the engine holds at ss_cold only"))
+def test_second_tail_saturated_at_trip_hot(trip_hot):
+    worst = min(HOT_TAIL, key=lambda name: margin_v(trip_hot[1][name]))
+    point = trip_hot[1][worst]
+    assert saturated(point), f"{worst}: vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
 
 
 def test_trip_inside_the_ramp(trip):
