@@ -652,3 +652,89 @@ fault or the oscillator.
      - ``sizer/checks/prediction.py`` and its tests. Without the nodesets its .op at
        tt in the high state landed at g = 1.8 kV with out at 3.09 V, which the guard
        refuses.
+
+Review of the comparator floorplan
+----------------------------------
+
+The comparator cell brought a floorplan and a router that the plan did not have, and
+three changes to the engine (a wiring allowance on dp, o1 and o2 taken from the first
+extraction, up to 12 tail and 6 second-stage units, and 30 mV more headroom for the
+second pair). Before they were kept, a reviewer given only the requirements and a
+description of the change worked corner cases through it, by hand and with small
+ngspice decks of its own on a stand-in sizing (it had no widths, and took a unit
+current of about 0.99 µA where the design's is 0.5 µA). Each finding is given below
+with what was done and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The reference's current rises with temperature and the xhigh_po loads do not,
+       so at ss_hot and 1.62 V the loads drop the most and t2 falls to the tail's
+       vdsat. The engine holds headroom at ss_cold only.
+     - serious
+     - Confirmed on the design: at the trip at ss_hot the MT2 units have about
+       −1 mV over saturation against the 50 mV the headroom test asks for, while
+       every other amplifying device keeps its 50 mV (M3 has 56 mV at ss_cold and
+       92 mV at ff_cold, from one run of the same trip deck there). Holding the trip headroom at ss_hot in the
+       engine as well gives a sizing with 12 tail units and a reference ratio of 10,
+       whose bias and reference rows make the cell 2,884 µm² against 2,500 µm², so
+       that change was not kept. The miss is listed as ``sizer:miss:second_tail_hot``.
+     - ``tests/test_headroom.py``: the trip run at ss_hot holds every other
+       amplifying device saturated, and the MT2 case is a strict expected failure.
+   * - 32
+     - At ss and 1.98 V with o1 high the block would draw 23.7 µA, and the wider unit
+       limits move current into the second stage, not the first.
+     - minor
+     - The locked corners run ss at 1.62 V only, and the reviewer's figure is for
+       about twice the design's unit current. After extraction the supply row reads
+       17.68 µA at ff_hot, worst of both output states. The engine did choose six
+       second-stage units against ten tail units, as the reviewer says.
+     - The supply row after extraction (``signoff run``, Rows after extraction in the
+       design document).
+   * - 33
+     - The wiring allowance comes from the first routed cell and is not iterated, it
+       has no dp to o1 coupling term (0.2 fF times a Miller factor of about 14 adds
+       2.8 fF), dn has no allowance, and met3 and met4 run over resistor bodies,
+       whose coupling Magic may not extract.
+     - serious
+     - Confirmed in part. The extraction of the present cell gives dp 14.3 fF with
+       3.7 fF to dn, and dp to o1 0.48 fF, against the 15.5 fF allowed. With the
+       measured figures the engine finds no sizing (``benches/studies/delay_search.py``),
+       so the allowance was not iterated and the delay rows stand as misses. The nets
+       dp, dn, g, gn and o1 are now routed first. Routing over the resistor bodies and
+       what Magic extracts there were not checked, and are listed as
+       ``sizer:review:metal_over_resistors``.
+     - The delay rows and the prediction check's two delay misses in
+       ``signoff/pending``.
+   * - 34
+     - Where a net leaves a port node on met4, its met3 would be a 0.33 µm by 0.38 µm
+       pad, under the 0.24 µm² of m3.6.
+     - minor
+     - Not a fault of the router as built: every stack's met3 spans two grid rows,
+       0.33 µm by 1.08 µm, and every path segment at least one pitch.
+     - drc for comparator (KLayout and Magic, m3.6 included) in ``signoff run``.
+   * - 35
+     - inp, inn and out are labelled on met1 inside the closed met1 of the ring and
+       under routing on met3 and met4, so a router at the level above may not reach
+       them.
+     - minor
+     - Not changed. The LEF carries every met3 and met4 rectangle as an obstruction,
+       so an SoC router sees where it cannot go. Pins at the cell's edge are listed as
+       ``sizer:review:pin_access``.
+     - signoff's lef check passes for comparator; access from above is not checked.
+
+The reviewer also found sound the well spacings (1.3 µm between wells, the driver's
+well 1.3 µm from the ring's), the ring's 0.48 µm tap and its 0.6 µm gap, the grid
+pitch beside via pads, the supply pin boxes spanning their bars, and the start-up
+leakage (ns at most 15 mV, so MS3 stays off). It notes that Magic joins the driver's
+and the analog vss through the substrate, so the strap separation can only be judged
+on the metal, which is what ``sizer/checks/layout.py`` does. It also notes that
+ngspice reads the xhigh_po segments without their temperature coefficient, as the
+core study found. It did not run delay, offset or bounce transients.
