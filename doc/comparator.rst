@@ -42,13 +42,12 @@ Status
 
 Both candidate cores of the plan exist as complete schematics, sized by the hand
 equations through the gm/ID tables. The core study below chose core B, and the
-sizing engine now sizes it. The engine's netlist is the cell ``comparator`` in
-``signoff/comparator.toml``, held to every row on the schematic until the layout
-exists, and its predictions are held to ngspice by the prediction check. The input
-pair and four sub-blocks (the reference resistor, the load resistors, the bias filter
-and the PMOS mirror) are drawn and signed off as cells of their own for DRC, LVS and
-extraction. The comparator cell itself is not laid out yet. What is not built yet is
-listed in ``signoff/pending``.
+sizing engine sizes it. The comparator is laid out whole from eleven sub-block cells,
+each of which is also signed off on its own, and signoff judges every row on the
+extracted comparator (``signoff/comparator.toml``). Offset, hysteresis, supply and
+area hold after extraction, and the delay rows are missed, as Comparator layout
+below describes. The engine's predictions are held to ngspice by the prediction
+check. What is missed or not built yet is listed in ``signoff/pending``.
 
 Circuit
 -------
@@ -303,7 +302,9 @@ each from one .op and one .ac point per corner with the kit's own resistor corne
        4/(gm/ID) over the preamplifier's output gain·10 mV, then C(o1)·vdd/2 over the
        second stage's current, C(o2)·vdd/2 over the limited inverter current and
        100 fF·vdd/2 over the output nfet's on current; each C sums the gates (cgg and
-       cgd from the tables), junctions and half of each resistor body on the node
+       cgd from the tables), junctions and half of each resistor body on the node,
+       and on dp, o1 and o2 the wiring of the extracted cell (15.5 fF, 5.5 fF and
+       3.3 fF, with dp's coupling to dn counted twice)
    * - supply at ff_hot
      - s·Iunit·(2 + tail units + second-stage units), plus (vdd − vcm − 0.1 V)/(RS + RF)
        with out high; the supply row also reserves the limited inverter's current
@@ -312,23 +313,26 @@ each from one .op and one .ac point per corner with the kit's own resistor corne
        times 1.6 for routing, plus 120 µm² of rings
    * - headroom
      - at ss_cold and 1.62 V at the trip: M3 above saturation under M5's VSG, MT2 under
-       t2, and the tail at vcm of 0.87 V, each with 50 mV to spare
+       t2, and the tail at vcm of 0.87 V, each with 50 mV to spare, and M3 with 30 mV
+       more, because its model read 15 mV to 27 mV above the headroom test
 
 Each row's margin is taken with its figure at the far end of its model's tolerance
-(hysteresis 3 %, offset 15 %, delay 25 %, supply 10 %, area 15 %), as a fraction of
+(hysteresis 3 %, offset 10 %, delay 35 %, supply 10 %, area 15 %), as a fraction of
 the limit, and the common margin is the least of them, headroom included at 0.1 V per
 unit. SciPy's differential evolution maximises it, with area and supply current as
 small tie-breakers, from the hand point, with seed 7, 12 generations and a population
-of six per variable. RF is not searched: it centres the hysteresis ends in the row as
+of six per variable. The tail may have 2 to 12 units and the second stage 1 to 6.
+With the wiring allowance the earlier limits of 8 and 4 left no sizing that met the
+delay and offset margins together. RF is not searched: it centres the hysteresis ends in the row as
 in the hand sizing. One correction pass then runs the trip bench on the schematic at
 ss_cold and ff_hot through ``signoff sim`` and scales RF so that the measured ends,
 with the 2 kΩ end taken from ff_hot, sit equally far inside the row.
 
-Worked example. The engine chose RS = 25.9 kΩ (3.54 µm) and, after the correction,
-RF of twelve 28.765 µm segments, 2.543 MΩ at tt. At tt, vdd·RS/RF =
-1.8 V × 25.9 kΩ / 2.543 MΩ = 18.3 mV, and the trip points are 0.95 V × 1.018 % =
-9.67 mV and (0.95 V − 1.8 V) × 1.018 % = −8.65 mV. The trip bench reads 9.84 mV and
-−8.33 mV. The records are in
+Worked example. The engine chose RS = 23.06 kΩ (3.155 µm) and, after the
+correction, RF of twelve 25.67 µm segments, 2.270 MΩ at tt. At tt,
+vdd·RS/RF = 1.8 V × 23.06 kΩ / 2.270 MΩ = 18.3 mV, and the trip points are
+0.95 V × 1.016 % = 9.65 mV and (0.95 V − 1.8 V) × 1.016 % = −8.64 mV. After
+extraction the trip bench reads 18.07 mV of hysteresis at tt. The records are in
 ``build/sizing/choice.json`` and ``build/predictions/comparator.json``. ``make
 benchmark`` prints the engine's time from the specification to a sized schematic with
 the tables cached, and its count of ngspice runs.
@@ -337,35 +341,48 @@ Engine's sizing
 ~~~~~~~~~~~~~~~
 
 The engine's choice for designs/comparator.py, from the run of ``make`` before the
-sign-off run below (``build/sizing/choice.json``):
+sign-off run in Comparator layout (``build/sizing/choice.json``), beside the hand
+sizing and the engine's first sizing, which it made before it counted the
+comparator's wiring:
 
 .. list-table::
    :header-rows: 1
 
    * - variable
      - hand sizing
-     - engine
+     - first engine sizing
+     - present engine sizing
    * - pair gm/ID, length
      - 22 /V, 2 µm
      - 21.8 /V, 2.32 µm (four fingers of 2.91 µm a side)
+     - 20.6 /V, 2.64 µm (four fingers of 4.105 µm a side)
    * - tail, second stage
      - 4 units (2 µA), 2 units (1 µA)
      - 5 units (2.5 µA), 3 units (1.5 µA)
+     - 10 units (5 µA), 6 units (3 µA)
    * - load drop
      - 0.6 V
      - 0.647 V
+     - 0.619 V
    * - second pair, mirror gm/ID
      - 18 /V, 16 /V
      - 16.1 /V, 12.9 /V
+     - 13.2 /V, 15.8 /V
    * - reference ratio
      - 8
      - 4
+     - 5
    * - RS, RF
      - 20.0 kΩ, 1.90 MΩ
      - 25.9 kΩ, 2.54 MΩ
+     - 23.1 kΩ, 2.27 MΩ
 
-Its common margin by its own models is 7.6 %, set by the area model, which has no
-layout to check it against yet. The sign-off run on the schematic
+The present sizing's common margin by the engine's own models is 2.3 %, set by the
+area model, with delay at 2.8 % and offset spread at 3.1 %. The rest of this section
+is the first engine sizing, as it was signed off on the schematic.
+
+The first sizing's common margin by the engine's own models was 7.6 %, set by the
+area model, which had no layout to check it against then. The sign-off run on the schematic
 (``signoff run signoff/comparator.toml`` on the working tree of the commit that
 brought the engine, ``build/signoff/comparator/spec/table.md``) gives these worst
 figures over the five corners against the hand sizing's:
@@ -644,7 +661,9 @@ remaining primitives before the whole comparator is laid out.
      - 1.82 fF
 
 The figures are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the
-working tree of the commit that added the resistor cells, where every cell passed.
+working tree of the commit that added the resistor cells, where every cell passed, and
+belong to the sizing before the engine counted the comparator's wiring. The present
+figures are in Comparator layout.
 bias_sinks, pmos_loads, reference_sinks and second_pair came later, as the first cells of the row builder in ``sizer/layout/rows.py``
 that the comparator's NMOS and PMOS rows will use. Their figures are from a run of drc,
 lvs, pex and lef on the working tree of the commit that added second_pair (a copy of
@@ -702,9 +721,9 @@ inverter outside it on its own straps), which passes, and on its variants: the r
 with one side removed, the ring not wired to vdd, the driver wired to the analog
 straps, the vdd straps joined just outside the pin box, a driver count off by one
 either way, a missing and a garbled file, an unknown cell and a missing vss label.
-Each of them fails with the expected words. The comparator cell that the check is
-written for is not drawn yet, so it does not run on it in CI, and the
-guard_ring_missing and straps_joined faults wait for that cell.
+Each of them fails with the expected words. The check now runs on the comparator
+in CI (``make layout-check``), and it cuts and traces the metals up to met4,
+since the comparator routes on met3 and met4.
 
 Area model and the drawn blocks
 -------------------------------
@@ -752,5 +771,255 @@ Each drawn cell holds its own substrate ring, and still the model is above the
 drawing everywhere but in the small PMOS mirror, whose two rings are most of its
 area. The model's resistor pitch of 1.1 µm is wider than the drawn 0.83 µm. What
 this cannot show is the wiring between blocks, the guard ring and the driver outside
-it, which the model lumps into its routing factor and ring term. Those come with the
-comparator cell.
+it, which the model lumps into its routing factor and ring term. For the present
+sizing the whole model gives 2,125 µm² against the drawn comparator's 2,426 µm², so
+with the floorplan's empty corners and the driver's column the model now reads
+12 % low.
+
+Comparator layout
+-----------------
+
+The comparator cell (``sizer/layout/floorplan.py``) places the sub-block cells flat
+in four columns inside one N-well guard ring, with the driver outside the ring on
+the right. ``python doc/floorplan.py`` renders the built GDS:
+
+.. image:: figures/comparator_floorplan.png
+   :width: 100%
+
+From left to right the columns hold the feedback resistors (RF, RS and RSN in one
+substrate ring), the reference resistor, the MOS column and the second stage. The
+MOS column has the reference sinks and the bias sinks at the bottom, the input pair
+above them, then the bias filter and the start-up source. The last column holds the
+load resistors, the second pair and the PMOS loads, so that dp, dn and o1 run only
+from the pair to its neighbours and on to the driver, which stands level with the o1
+pins. Blocks are 0.5 µm apart, or 1.3 µm where both carry n-well (nwell.2a is
+1.27 µm), and 0.6 µm from the ring. Where a block's well would come closer than
+1.27 µm to the ring's well it is bridged into it, as for the start-up source at the
+top.
+
+Supplies
+~~~~~~~~
+
+The guard ring's met1 is the analog vdd strap. Every analog vdd and vss port is
+routed to it or to the analog vss net. The driver has its own vdd and vss rails. Its
+vdd rail reaches the ring's right side through one met1 bar and its vss rail reaches
+an analog vss point just inside the ring through one met2 bar. The vdd and vss pins
+sit on those bars in the gap between the ring and the driver, each pin box as tall
+as its bar, so cutting the box leaves the analog and driver straps apart.
+``make layout-check`` runs our check on the built GDS, and CI runs it after the
+tests. On this cell it reports::
+
+    layout check: pass (comparator: guard ring holds 45 of 53 transistors, vdd straps 1 analog and 1 driver, vss straps 1 analog and 1 driver)
+
+Two planted faults guard it. ``tests/faults/guard_ring_missing.patch`` leaves out the
+tap of the ring's right side, and the check says "guard ring not found".
+``tests/faults/straps_joined.patch`` shortens the vss pin box to the upper part of
+its bar, so the two vss straps join through the bar's lower edge, and the check says
+the strap "reaches both analog and driver diffusion or taps". signoff's faults check
+caught all four configured faults (the two above, poly_spacing_cut and
+lef_pins_swapped) in the run below.
+
+Routing
+~~~~~~~
+
+The sub-blocks use li1, met1 and met2 only, so the top cell routes above them
+(``sizer/layout/routing.py``). Every port gets a via1 and via2 stack, moved along its
+own metal or to the end of a short met2 jog where other metal is too close, and rises
+onto a grid of 0.7 µm pitch. met3 runs along y and met4 along x, each grid node
+belongs to one net, and the nets are joined one at a time by a cheapest-path search.
+The pitch keeps two wire ends on neighbouring nodes 0.32 µm apart (m3.2 asks for
+0.3 µm). The high-impedance nets dp, dn, g, gn and o1 are routed first, and a path
+pays extra for running on a node next to another net when either of them is one of
+these. A net that finds no free way stops the build with its name.
+``tests/test_floorplan.py`` checks the ports' order, the area, that every block but
+the driver sits inside the ring, the driver's well spacing, the spacing between
+nets on met3 and met4, and the router on small cases (two pins, two nets crossing,
+a pin off its metal, a pin under foreign met2 and a net with no free way).
+
+Figures
+~~~~~~~
+
+``signoff run signoff/comparator.toml`` on the working tree of the commit that
+listed the delay predictions in ``signoff/pending`` (``build/signoff/comparator``)
+passed drc, lvs, pex and lef for the comparator and its eleven sub-block cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - bounding box
+     - 71.06 µm x 34.14 µm
+   * - comparator.area_um2
+     - 2426.2 (limit 2500)
+   * - comparator.wiring_fF
+     - 261.7
+   * - lvs
+     - 83 devices and 5 ports match
+
+The same run gives the sub-block cells, each signed off on its own, as they are drawn
+for the present sizing. The driver (MPS, MPI, MNI, MNS, MPO and MNO, NMOS along the
+bottom and PMOS mirrored above them, rails outside), the feedback resistors (RF, RS
+and RSN in one ring) and the start-up source (MS1 over a well tap rail) were added
+with the comparator cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring
+   * - input_pair
+     - 286.06 µm²
+     - 46.02 fF
+   * - feedback_resistors
+     - 420.39 µm²
+     - 11.43 fF
+   * - reference_resistor
+     - 158.40 µm²
+     - 6.20 fF
+   * - load_resistors
+     - 117.58 µm²
+     - 8.66 fF
+   * - bias_filter
+     - 88.90 µm²
+     - 6.22 fF
+   * - bias_sinks
+     - 93.37 µm²
+     - 14.09 fF
+   * - reference_sinks
+     - 103.59 µm²
+     - 16.75 fF
+   * - second_pair
+     - 10.47 µm²
+     - 1.82 fF
+   * - pmos_loads
+     - 73.22 µm²
+     - 15.07 fF
+   * - startup_source
+     - 41.05 µm²
+     - 12.34 fF
+   * - driver
+     - 58.61 µm²
+     - 13.64 fF
+   * - pmos_mirror
+     - 50.09 µm²
+     - 9.56 fF
+
+The nets that set the delay carry, in that extraction, dp 14.3 fF (3.7 fF of it to
+dn), dn 12.5 fF, g 19.3 fF and gn 20.5 fF (6.0 fF between them), o1 6.5 fF and
+o2 3.3 fF. The supplies and nb carry the most, vss 172 fF, vdd 112 fF and nb 57 fF.
+The engine's area model gives 2,125 µm² for this sizing against the drawn 2,426 µm².
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+The same run judges every row on Magic's extraction at the five corners, the offset
+rows over 40 mismatch samples (``build/signoff/comparator/spec/table.md``). The
+schematic column is the same sizing with the comparator's layout left out
+(a copy of signoff/comparator.toml with ``layout = ""`` for comparator, run with
+``--only spec``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - after extraction
+     - margin after extraction
+   * - offset sigma, 40 samples
+     - at most 3 mV
+     - 1.68 mV (ff_hot)
+     - 1.94 mV (ff_hot)
+     - 35 %
+   * - offset spread, mean ± 3 sigma
+     - ±9 mV
+     - 6.08 mV (ss_hot)
+     - 6.92 mV (ss_hot)
+     - 23 %
+   * - hysteresis
+     - 14 mV to 26 mV
+     - 16.28 mV (ss_hot)
+     - 16.23 mV (ss_hot)
+     - 16 %
+   * - delay rise
+     - at most 50 ns
+     - 31.68 ns (ss_hot)
+     - 52.31 ns (ss_hot)
+     - −4.6 %, missed
+   * - delay fall
+     - at most 50 ns
+     - 34.57 ns (ss_hot)
+     - 54.14 ns (ss_cold)
+     - −8.3 %, missed
+   * - supply current
+     - at most 20 µA
+     - 17.76 µA (ff_hot)
+     - 17.68 µA (ff_hot)
+     - 12 %
+   * - area
+     - at most 2500 µm²
+     -
+     - 2426.2 µm²
+     - 3.0 %
+   * - hysteresis of every sample (stretch)
+     - 14 mV to 26 mV
+     - 14.35 mV (ss_hot, sample 38)
+     - 14.44 mV (ss_hot, sample 23)
+     - 3.1 %
+   * - bounce shift and level
+     - at most 5 mV, at least 100 mVpp
+     - not built
+     - not built
+     -
+
+The margin is the distance from the worst figure to the nearer limit, as a fraction of
+that limit. The schematic run took 8.5 minutes and the run on the extraction 10 minutes,
+both on six cores.
+
+Offset, hysteresis, supply and area hold after extraction. The delay rows do not.
+Each point of wiring on dp, dn and o1 adds to the RC of the high-impedance nodes
+that the 10 mV overdrive must move. Removing the extracted capacitance of one group
+of nets at a time from the netlist (``signoff sim`` of the delay bench at ss_cold with
+``extracted`` pointing at an edited copy of the extraction before the quiet nets were
+routed first, fall 54.3 ns) gives 43.4 ns without dp and dn,
+47.8 ns without o1, 49.7 ns without g and gn, 51.4 ns without na, nb and ns and
+51.4 ns without the driver's inner nets.
+
+Three attempts were made, each recorded in ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - delay rise
+     - delay fall
+   * - first floorplan (resistors on the left, MOS column on the right, second stage
+       below the pair), engine as on the schematic
+     - 79.65 ns (ss_hot)
+     - 79.63 ns (ss_cold)
+   * - load resistors flipped beside the pair, second stage on top of it, driver
+       level with o1, dp, dn, g, gn and o1 kept a track from other nets
+     - 67.43 ns (ss_hot)
+     - 66.07 ns (ss_hot)
+   * - engine counting the extracted wiring (dp 15.5 fF with its coupling to dn
+       counted twice, o1 5.5 fF, o2 3.3 fF), up to 12 tail and 6 second-stage units,
+       and the present floorplan, quiet nets routed first
+     - 52.31 ns (ss_hot)
+     - 54.14 ns (ss_cold)
+
+With that wiring allowance, the old unit limits of 8 and 4 leave no sizing that
+meets the engine's delay and offset margins. The wider limits give the present
+sizing, at a common margin of 2.3 %. The engine's delay model reads 36.0 ns at
+ss_cold against 49.95 ns and 54.14 ns after extraction (the prediction check's two
+listed misses), because it has no term for RS charging the pair's gates and takes
+the second stage as fully steered. Holding the model to its measured error with the measured wiring leaves no sizing
+within the engine's offset and supply margins. ``python benches/studies/delay_search.py
+--tolerance 0.45 --dp-ff 17.7 --o1-ff 6.5`` misses by 1.4 % on delay and 3.0 % on
+offset spread, and at a tolerance of 0.55 the best sizing still misses, also with a
+unit current of 0.6 µA (``--unit-ua 0.6 --limit-ua 1.2``) or a driver limit of
+2 µA to 2.4 µA. The extracted supply current is already 17.7 µA of
+20 µA at ff_hot, so a faster core needs less capacitance on dp, dn and o1 rather
+than more current. The delay rows stay in ``signoff/pending`` as missed, with these
+best figures.
