@@ -27,7 +27,6 @@ COLUMNS = [
     [["reference_sinks"], ["bias_sinks"], ["input_pair"], ["bias_filter"], ["startup_source"]],
     [["load_resistors"], ["second_pair"], ["pmos_loads"]],
 ]
-FLIPPED: tuple[str, ...] = ()
 
 # High-impedance nets that the router keeps a free grid track away from others where it can
 QUIET = ("dp", "dn", "g", "gn", "o1")
@@ -76,7 +75,7 @@ def arrange(cells: dict[str, Shapes], columns=COLUMNS) -> list[Placed]:
     x = 0
     previous_column: list[Shapes] = []
     for column in columns:
-        blocks = [[_origin(cells[name].flipped() if name in FLIPPED else cells[name]) for name in row] for row in column]
+        blocks = [[_origin(cells[name]) for name in row] for row in column]
         everything = [shapes for row in blocks for shapes in row]
         if previous_column:
             x += max(_space(left, right) for left in previous_column for right in everything)

@@ -35,7 +35,7 @@ BESIDE_COST = 4
 JOG_COLUMNS = 5
 JOG_ROWS = (0, 200, -200, 400, -400, 700, -700, 1050, -1050)
 
-SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE, MET3: R.M3_SPACE, MET4: R.M4_SPACE}
+SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE}
 
 
 @dataclass
@@ -89,11 +89,11 @@ class Router:
     def __init__(self, below: Shapes, area: Box, quiet: tuple[str, ...] = ()):
         self.quiet = set(quiet)
         self.below = {layer: _region(below.on(layer)) for layer in (MET1, MET2)}
-        self.x0, self.y0 = area.x0 + PITCH // 2 - (PITCH // 2) % R.GRID, area.y0 + PITCH // 2 - (PITCH // 2) % R.GRID
+        self.x0, self.y0 = area.x0 + PITCH // 2, area.y0 + PITCH // 2
         self.columns = (area.x1 - self.x0 - PITCH // 2) // PITCH + 1
         self.rows = (area.y1 - self.y0 - PITCH // 2) // PITCH + 1
         self.owner: dict[tuple, str] = {}
-        self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: [], MET3: [], MET4: []}
+        self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: []}
 
     # pin access
 
