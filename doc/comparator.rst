@@ -840,8 +840,10 @@ Figures
 ~~~~~~~
 
 ``signoff run signoff/comparator.toml`` on the working tree of the commit that
-listed the delay predictions in ``signoff/pending`` (``build/signoff/comparator``)
-passed drc, lvs, pex and lef for the comparator and its eleven sub-block cells:
+first listed the delay rows as missed in ``signoff/pending``, whose sizing and layout
+are those of the present commit (``build/signoff/comparator``), passed drc, lvs, pex
+and lef for the comparator and its eleven sub-block cells. The clean-clone CI runs
+after it gave the same figures:
 
 .. list-table::
    :header-rows: 1
