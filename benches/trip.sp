@@ -3,9 +3,12 @@ Trip points of the comparator by two-rate slow ramps
 * Slow ramp rate s in V/s; each trip is also ramped at 4s
 .param rate=250
 * Input step per time step on the 4s ramp, which bounds the error of a reading
-.param resolution=5u
+.param resolution=40u
 * Series resistance of the source at inp
 .param rsource=1m
+* DC offsets of the comparator's rails from the ground that the inputs are referred to
+.param vdd_offset=0
+.param vss_offset=0
 
 .csparam rate={rate}
 .csparam resolution={resolution}
@@ -13,8 +16,8 @@ Trip points of the comparator by two-rate slow ramps
 .csparam centre={vcm}
 
 * Supply ramps up with inp held far below, so out starts low
-vdd vdd 0 pwl(0 0 2u {vdd})
-vss vss 0 0
+vdd vdd 0 pwl(0 0 2u {vdd+vdd_offset})
+vss vss 0 {vss_offset}
 vinn inn 0 {vcm}
 vinp drive 0 pwl(0 {vcm-0.1} 5u {vcm-0.1} 25u {vcm+0.1} 45u {vcm-0.1})
 rsource drive inp {rsource}
@@ -53,7 +56,7 @@ let step = resolution/(4*rate)
 * A run can land in a false solution of the res_xhigh_po model, whose resistance turns negative
 * at hundreds of volts (g near -7 kV, out beyond a rail). Such a run is repeated with a shorter
 * time step, three tries at most, and a run that never holds the rails fails.
-foreach limit 20n 7n 3n
+foreach limit 100n 20n 7n
   tran $limit 45u 0 $limit uic
   meas tran out_start_v find v(out) at=5u
   meas tran out_top_v find v(out) at=25u

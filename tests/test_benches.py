@@ -20,15 +20,27 @@ def kit_deck(title: str, body: str) -> str:
                       f".param vdd={VDD} vcm={VCM}", body, ".end", ""])
 
 
+# The lag study steps at the resolution the trip bench had before CI time made it coarser
+FINE_RESOLUTION = "5u"
+# The coarser step may move a trip by this much at most
+RESOLUTION_TOLERANCE_MV = 0.1
+
+
 @pytest.fixture(scope="module")
 def trip_runs(tmp_path_factory):
     # trip bench at s, s/4 and s/16
     results = []
     for divider in (1, 4, 16):
         folder = tmp_path_factory.mktemp(f"trip_{divider}")
-        deck = assemble(bench_text("trip"), {**TYPICAL, "rate": RATE / divider})
+        deck = assemble(bench_text("trip"), {**TYPICAL, "rate": RATE / divider, "resolution": FINE_RESOLUTION})
         results.append(figures(run(folder, deck)))
     return results
+
+
+@pytest.fixture(scope="module")
+def trip_run(tmp_path_factory):
+    # the trip bench as signoff runs it
+    return figures(run(tmp_path_factory.mktemp("trip"), assemble(bench_text("trip"), TYPICAL)))
 
 
 @pytest.fixture(scope="module")
@@ -40,12 +52,12 @@ def delay_run(tmp_path_factory):
 # Lag of the slow-ramp readings
 
 @pytest.mark.parametrize("edge", [
-    # the rising ratio sits near the band's top and has read 2.28, 2.85 and 2.72 on sizings a few
-    # percent apart, so it is a listed miss that may pass
+    # the rising ratio sits near the band's top and has read 2.28, 2.85, 2.72 and 2.60 on sizings and
+    # coarse steps a little apart, so it is a listed miss that may pass
     pytest.param("rise", marks=pytest.mark.xfail(strict=False, raises=LimitMiss, reason=(
-        "lag steps 25.0 and 9.2 uV, ratio 2.72 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 26.0 and 10.0 uV, ratio 2.60 at tt: the lag grows faster than the square root of the rate"))),
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 40.1 and 11.7 uV, ratio 3.43 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 41.6 and 10.6 uV, ratio 3.92 at tt: the lag grows faster than the square root of the rate"))),
 ])
 def test_trip_lag_halves(trip_runs, edge):
     # The band 1.5 to 2.5 keeps out a 2/3-power lag (ratio 2.52) and a linear one (4). Each reading
@@ -57,11 +69,16 @@ def test_trip_lag_halves(trip_runs, edge):
     check_lag_ratio(readings, rising=edge == "rise")
 
 
+def test_coarser_step_keeps_the_trip(trip_runs, trip_run):
+    for name in ("trip_rise_mv", "trip_fall_mv"):
+        check_close(figure(trip_run, name), figure(trip_runs[0], name), RESOLUTION_TOLERANCE_MV, name)
+
+
 # Trip point against a second simulation
 
 @pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
     "plain dc sweep jumps to out = 3.07 V at -17.2 mV, against +9.84 mV from the trip bench"))
-def test_trip_against_dc_sweep(trip_runs, tmp_path):
+def test_trip_against_dc_sweep(trip_run, tmp_path):
     # Kept as a listed miss. ngspice's own operating point lands in the false state of the
     # res_xhigh_po voltage coefficient partway up the sweep, so a plain dc sweep is not a reference.
     output = run(tmp_path, kit_deck("Rising trip by dc sweep", f"""
@@ -78,7 +95,7 @@ wrdata sweep.txt v(out)
     figures(output)
     sweep = np.loadtxt(tmp_path / "sweep.txt", ndmin=2)
     levels, outs = sweep[:, 0], sweep[:, 1]
-    reference = figure(trip_runs[0], "trip_rise_mv")
+    reference = figure(trip_run, "trip_rise_mv")
     jump = (levels[np.argmax(outs > VDD / 2)] - VCM) * 1e3 if (outs > VDD / 2).any() else None
     print(f"dc sweep: out first above vdd/2 at {jump} mV, highest out {outs.max():.3f} V")
     if outs.max() > 1.1 * VDD:
@@ -116,13 +133,13 @@ wrdata stair.txt v(out)
     return deck, levels, ends
 
 
-def test_trip_against_staircase(trip_runs, tmp_path):
+def test_trip_against_staircase(trip_run, tmp_path):
     # Each 0.25 mV stair is held 2 us, several times the settling we see after a stair past the trip.
     deck, levels, ends = staircase_deck(0.25e-3, 2e-6, 81)
     figures(run(tmp_path, deck))
     time, out = waveforms(tmp_path / "stair.txt", 1)
     measured = (first_high(np.array(levels), np.interp(ends, time, out), VDD) - VCM) * 1e3
-    reference = figure(trip_runs[0], "trip_rise_mv")
+    reference = figure(trip_run, "trip_rise_mv")
     print(f"trip_rise_mv: bench {reference:.3f}, staircase {measured:.3f}")
     check_close(measured, reference, TRIP_TOLERANCE_MV, "trip_rise_mv by staircase")
 
@@ -282,9 +299,11 @@ def test_figures_reads_meas_print_and_echo():
     found = figures("rise_slow_v         =  9.602162e-01\n"
                     "out_peak_v          =  1.85e+00 at=  1.6e-05\n"
                     "early_a             =  -4.1e-06 from=  1.1e-05 to=  1.3e-05\n"
+                    "bit_period          =  5.000006e-08 targ=  2.253215e-07 trig=  1.753214e-07\n"
                     "rise_level_v = 0.970183\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     assert figure(found, "rise_slow_v") == 0.9602162
     assert figure(found, "early_a") == -4.1e-06
+    assert figure(found, "bit_period") == 5.000006e-08
     assert figure(found, "rise_level_v") == 0.970183
 
 
