@@ -3,7 +3,7 @@ Trip points of the comparator by two-rate slow ramps
 * Slow ramp rate s in V/s; each trip is also ramped at 4s
 .param rate=250
 * Input step per time step on the 4s ramp, which bounds the error of a reading
-.param resolution=40u
+.param resolution=20u
 * Series resistance of the source at inp
 .param rsource=1m
 * DC offsets of the comparator's rails from the ground that the inputs are referred to
@@ -56,7 +56,7 @@ let step = resolution/(4*rate)
 * A run can land in a false solution of the res_xhigh_po model, whose resistance turns negative
 * at hundreds of volts (g near -7 kV, out beyond a rail). Such a run is repeated with a shorter
 * time step, three tries at most, and a run that never holds the rails fails.
-foreach limit 100n 20n 7n
+foreach limit 20n 7n 3n
   tran $limit 45u 0 $limit uic
   meas tran out_start_v find v(out) at=5u
   meas tran out_top_v find v(out) at=25u
