@@ -11,13 +11,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
+STANDARD_CELLS = KIT.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 
 # tt, as signoff runs it
 TYPICAL = {"vdd": 1.8, "vcm": 0.95}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
-TRAILER = re.compile(r"^(\s+(at|from|to)=\s*\S+)*\s*$")
+TRAILER = re.compile(r"^(\s+(at|from|to|targ|trig)=\s*\S+)*\s*$")
 
 
 class BenchError(RuntimeError):
@@ -45,6 +46,13 @@ def assemble(bench: str, params: dict, cells: str | None = None, models: bool = 
         head.append(cells)
     values = " ".join(f"{name}={value}" for name, value in params.items())
     return "\n".join([lines[0], *head, *lines[1:-1], f".param {values}", ".end", ""])
+
+
+def standard_cells() -> str:
+    # signoff brings the kit's cells that a deck names; a deck run here includes the library instead
+    if not STANDARD_CELLS.is_file():
+        raise BenchError(f"{STANDARD_CELLS} is missing")
+    return f'.include "{STANDARD_CELLS}"'
 
 
 def bench_text(name: str) -> str:

@@ -57,7 +57,7 @@ def delay_run(tmp_path_factory):
     pytest.param("rise", marks=pytest.mark.xfail(strict=False, raises=LimitMiss, reason=(
         "lag steps 26.0 and 10.0 uV, ratio 2.60 at tt: the lag grows faster than the square root of the rate"))),
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 41.6 and 10.6 uV, ratio 3.92 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 41.6 and 11.4 uV, ratio 3.65 at tt: the lag grows faster than the square root of the rate"))),
 ])
 def test_trip_lag_halves(trip_runs, edge):
     # The band 1.5 to 2.5 keeps out a 2/3-power lag (ratio 2.52) and a linear one (4). Each reading

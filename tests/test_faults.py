@@ -16,6 +16,8 @@ VIEWS = {
     "lef_pins_swapped.patch": ("lef", "lef/input_pair.lef"),
     "guard_ring_missing.patch": ("gds", "gds/comparator.gds"),
     "straps_joined.patch": ("gds", "gds/comparator.gds"),
+    "input_width_halved.patch": ("gds", "gds/input_pair.gds"),
+    "tail_resistor_bias.patch": ("gds", "gds/comparator.gds"),
 }
 
 
