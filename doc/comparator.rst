@@ -44,9 +44,9 @@ Both candidate cores of the plan exist as complete schematics, sized by the hand
 equations through the gm/ID tables. The core study below chose core B, and the
 sizing engine sizes it. The comparator is laid out whole from eleven sub-block cells,
 each of which is also signed off on its own, and signoff judges every row on the
-extracted comparator (``signoff/comparator.toml``). Offset, hysteresis, supply and
-area hold after extraction, and the delay rows are missed, as Comparator layout
-below describes. The engine's predictions are held to ngspice by the prediction
+extracted comparator (``signoff/comparator.toml``). Offset, hysteresis, supply,
+bounce and area hold after extraction, and the delay rows are missed, as Comparator
+layout below describes. The engine's predictions are held to ngspice by the prediction
 check. What is missed or not built yet is listed in ``signoff/pending``.
 
 Circuit
@@ -972,9 +972,9 @@ schematic column is the same sizing with the comparator's layout left out
      - 3.1 %
    * - bounce shift and level
      - at most 5 mV, at least 100 mVpp
-     - not built
-     - not built
      -
+     - 0.625 mV (ss_cold), 110 mVpp
+     - 88 %, 10 %
 
 The margin is the distance from the worst figure to the nearer limit, as a fraction of
 that limit. The schematic run took 8.5 minutes and the run on the extraction 10 minutes,
@@ -1025,3 +1025,325 @@ unit current of 0.6 µA (``--unit-ua 0.6 --limit-ua 1.2``) or a driver limit of
 20 µA at ff_hot, so a faster core needs less capacitance on dp, dn and o1 rather
 than more current. The delay rows stay in ``signoff/pending`` as missed, with these
 best figures.
+
+The bounce row was added to this table later, from the run of Bounce below.
+
+Bounce
+------
+
+The period counter switches beside the comparator, and its supply current bounces
+both of the comparator's rails. The bounce bench (``benches/bounce.sp``) measures how
+far that moves each trip point, in the form the specification gives it: a 20 MHz
+square wave riding on vdd and on ground.
+
+Counter model
+~~~~~~~~~~~~~
+
+The counter's least significant stage is the kit's own sky130_fd_sc_hd__dfxbp_1 with
+Q_N fed back to D, clocked at 40 MHz through a sky130_fd_sc_hd__clkbuf_1, with its bit
+driving the clock pin of the next stage (a second dfxbp_1). It runs on a quiet supply
+of its own at the corner's vdd. The deck names the cells and signoff brings their
+netlists from the kit, so the project keeps no copy of them.
+
+At each corner one transient of the counter, at 0.1 ns steps, measures its bit: the
+period, the settled high and low levels (the middle half of each plateau, away from
+the overshoot of up to 0.15 V at each edge) and the 10-90 % edges between them. The
+bench voids the run if the bit is more than 1 % off 20 MHz, settles more than 10 % off
+rail to rail, or takes longer than 1 ns for an edge. In the run below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled swing
+     - rise, 10-90 %
+     - fall, 90-10 %
+   * - tt
+     - 1.800 V
+     - 0.130 ns
+     - 0.103 ns
+   * - ss_cold
+     - 1.620 V
+     - 0.179 ns
+     - 0.155 ns
+   * - ss_hot
+     - 1.620 V
+     - 0.151 ns
+     - 0.157 ns
+   * - ff_cold
+     - 1.980 V
+     - 0.138 ns
+     - 0.159 ns
+   * - ff_hot
+     - 1.980 V
+     - 0.133 ns
+     - 0.117 ns
+
+During the search the bench applies a replica of that bit: a trapezoid with the
+measured period, linear edges of 1/0.8 of the measured 10-90 % times, and 110 mV
+between its plateaus, centred on zero. Two voltage-controlled sources add it in series
+to the comparator's vdd and vss, with the same sign (in phase) or opposite signs
+(antiphase). The inputs and the load stay referred to the quiet ground. 110 mVpp is
+harsher than the specification's 100 mVpp, and keeps bounce_level clear of rounding.
+The bench prints the wave measured between the plateaus at each pin, at every level of
+the search, as ``ripple_mvpp``, and every one of those values is held to the row.
+
+The replica is used because simulating the flip-flops at every level of the search
+costs about three times as much (a search level took 12 s with them and 3 s without,
+on the schematic at tt). ``.param live=1`` runs the search on the flip-flops
+themselves, scaled on their settled levels in the same way. At a 1 MHz bounce
+(``--at clock=2meg --at toggle=1meg``), where the trips move by several search steps,
+the two agree within one step of 0.25 mV at tt and ss_cold (Bounce against a second
+reading, below).
+
+Bench
+~~~~~
+
+The bench first finds the quiet trip points with the trip bench's two-rate ramps.
+Then it searches each trip point under bounce with held levels. Each level is one
+transient: the supply ramps up with inp 100 mV on the far side, so that out starts at
+the right rail; the bounce starts at 5 µs while inp moves to the level in 1 µs, and
+inp is held there for 2 µs of bounce. The level counts as past the trip if out crosses
+vdd/2 at any time in that window. A level whose out leaves the rails (the false state
+of the res_xhigh_po model) is run again at a shorter time step, and the run is voided
+if it never stays inside them.
+
+The levels sit at the quiet trip plus odd multiples of 0.125 mV. The search starts
+0.125 mV either side of the quiet trip, doubles its distance until it brackets the
+trip, and then halves the bracket to 0.25 mV. A trip that has not moved is found in
+two levels, and one that moved 2 mV in about six. The bench prints the far end of the
+final bracket as the shift, so a reading is at most 0.25 mV high and never low; an
+unmoved trip reads 0.125 mV. A trip beyond 7.875 mV prints as 8 mV with a note. The
+figures are ``shift_in_phase_mv``, ``shift_antiphase_mv`` and ``shift_mv``, the
+largest of the four cases, as a magnitude.
+
+With the bounce set to zero the search finds the ramp's quiet trips within one
+bracket at tt, at ss_cold, at both ends of the input range and with 2 kΩ at inp
+(``signoff sim ... bounce --at bounce=0``), so the held levels and the ramps measure
+the same trip. One bounce run took 38 s to 67 s on one core in the run below.
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/comparator.toml -j 6`` on the working tree that became commit
+a0a489a, which brought the bench in (``build/signoff/comparator``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - in phase
+     - antiphase
+     - bounce_shift
+     - bounce_level
+   * - tt
+     - 0.125 mV
+     - 0.125 mV
+     - 0.125 mV
+     - 110.0 mVpp
+   * - ss_cold
+     - 0.125 mV
+     - 0.625 mV
+     - 0.625 mV
+     - 110.0 mVpp
+   * - ss_hot
+     - 0.125 mV
+     - 0.125 mV
+     - 0.125 mV
+     - 110.0 mVpp
+   * - ff_cold
+     - 0.125 mV
+     - 0.375 mV
+     - 0.375 mV
+     - 110.0 mVpp
+   * - ff_hot
+     - 0.125 mV
+     - 0.125 mV
+     - 0.125 mV
+     - 110.0 mVpp
+
+Both rows are met at every corner, with the worst shift 0.625 mV at ss_cold, where the
+falling trip moves up by 0.5 mV in antiphase. The cases beyond the five corners are
+rows of our own in ``signoff/comparator.toml``, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - case
+     - limit
+     - worst
+   * - hysteresis_range_ends
+     - vcm 0.87 V and 1.03 V at ss_cold and ff_hot
+     - 14 mV to 26 mV
+     - 16.28 mV (ss_cold, 0.87 V)
+   * - bounce_shift_range_ends
+     - the same four cases
+     - at most 5 mV
+     - 0.625 mV (ss_cold, 0.87 V)
+   * - bounce_shift_in_phase_low_end
+     - ss_cold, vcm 0.87 V, in phase
+     - at most 5 mV
+     - 0.125 mV
+   * - hysteresis_source_resistance
+     - 2 kΩ at inp, five corners
+     - 14 mV to 26 mV
+     - 17.49 mV to 21.87 mV (ss_hot, ff_cold)
+   * - bounce_shift_source_resistance
+     - 2 kΩ at inp, ss_cold, vcm 0.87 V and 0.95 V
+     - at most 5 mV
+     - 0.875 mV (vcm 0.87 V)
+   * - delay_rise_source_resistance
+     - 2 kΩ at inp, ss_cold
+     - at most 50 ns
+     - 50.93 ns, missed
+   * - delay_fall_source_resistance
+     - 2 kΩ at inp, ss_cold
+     - at most 50 ns
+     - 54.90 ns, missed
+
+The two delay rows at 2 kΩ miss as the delay rows without it do, and stand in
+``signoff/pending``. The offset at both ends of the input range, over 40 mismatch
+samples at ss_cold and ff_hot, is a recorded run rather than a row, to keep CI inside
+its time: ``signoff sim signoff/comparator.toml trip --at resolution=20u`` on the
+working tree before the trip bench's step was committed at that value gave a mean ± 3
+sigma from −7.22 mV to 7.54 mV, the worst at ss_cold and vcm 1.03 V, against ±9 mV.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+At tt, each rail moves by ±55 mV. The paths, largest first:
+
+- Feedback's return. out sits on a rail, so RF brings that rail's bounce to g through
+  the divider RS/(RS + RF) = 23.06 kΩ/2.293 MΩ = 0.01006, which is 0.55 mV on g for
+  55 mV on the rail. With out low the rising trip follows vss, and with out high the
+  falling trip follows vdd, so at the worse extreme each trip moves inward by 0.55 mV,
+  in phase and in antiphase alike. 2 kΩ at inp makes it 0.60 mV.
+- Reference. nb is held to vss by MCAP, and na to the reference's own nodes, so in
+  phase both follow their rails. In antiphase vdd − vss steps by 110 mV at each edge
+  and the bias lines are kicked through the junctions and gates between them, which
+  moves every bias current until the reference recovers. Statically the beta
+  multiplier's current barely moves over ±110 mV, so the estimate for slow bounce is
+  under 0.05 mV; the kick is left to the simulation below.
+- Tail. Its gate follows vss through nb, and its drain follows the inputs' common mode
+  relative to vss, which the pair rejects. Under 0.05 mV.
+- Loads. RL1 and RL2 carry vdd's bounce to dp and dn alike, a common-mode step at the
+  second stage, divided by the preamplifier's gain of about 10 when referred to the
+  input. Under 0.05 mV.
+- Driver. At a held level it does not switch, and a move of the first inverter's
+  threshold is divided by the gain of both stages ahead of it. A few µV.
+
+So the estimate is 0.55 mV at either extreme of a slow bounce, set by the feedback.
+At 20 MHz the wave changes sign every 25 ns, while the comparator needs microseconds
+to decide on a fraction of a millivolt, so it sees the average, and the shift should
+fall to a bracket or two.
+
+Bounce against a second reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second reading holds vdd and vss at their bounce extremes as DC in the trip bench
+(``--at vdd_offset=0.055,-0.055 --at vss_offset=0.055,-0.055``, no mismatch). A trip
+under a slow square wave is the worse of its two extremes: the lower rising trip and
+the higher falling trip. The bounce bench runs slow at 1 MHz
+(``--at clock=2meg --at toggle=1meg``). Both ran with the benches of commit a0a489a
+(``build/scratch/trip_dc2`` and ``build/scratch/bounce_1mhz``), the 20 MHz column is
+the run above. The table gives the move of each trip point from its quiet value, the
+bench's as the middle of its bracket (±0.125 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - DC extremes
+     - bench, 1 MHz
+     - bench, 20 MHz
+   * - tt, in phase, rising / falling
+     - −0.56 / +0.54 mV
+     - −0.50 / +0.50 mV
+     - 0 / 0 mV
+   * - tt, antiphase, rising / falling
+     - −0.53 / +0.56 mV
+     - −0.50 / +0.50 mV
+     - 0 / 0 mV
+   * - ss_cold, in phase, rising / falling
+     - −0.56 / +0.54 mV
+     - −0.50 / +0.50 mV
+     - 0 / 0 mV
+   * - ss_cold, antiphase, rising / falling
+     - −0.38 / +0.77 mV
+     - 0 / +3.50 mV
+     - +0.25 / +0.50 mV
+
+At tt the two readings and the hand estimate of 0.55 mV agree within one bracket in
+every case, with the same sign for each edge, so a factor of 2 in the bench's scaling
+(0.25 mV or 1.1 mV) or a swapped edge (a rising trip moving up) would show. With the
+flip-flops in place of the replica the 1 MHz bench read the same at tt, and at ss_cold
++3.75 mV in place of +3.50 mV on the antiphase falling trip.
+
+At ss_cold in antiphase the slow bench moves the falling trip by 3.5 mV, four times the
+DC reading, so the reference's kick matters there. ``benches/studies/bounce_paths.sp``
+holds inp 3 mV inside the falling trip and records the inner nodes
+(``signoff sim signoff/comparator.toml bounce_paths --corner ss_cold --at
+rate=20meg,1meg --at phase=1,-1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - na from vdd
+     - nb from vss
+     - dp − dn
+   * - in phase, 20 MHz
+     - 1.6 mVpp
+     - 1.0 mVpp
+     - 14 mVpp
+   * - in phase, 1 MHz
+     - 1.8 mVpp
+     - 1.6 mVpp
+     - 15 mVpp
+   * - antiphase, 20 MHz
+     - 70 mVpp
+     - 16 mVpp
+     - 15 mVpp
+   * - antiphase, 1 MHz
+     - 93 mVpp
+     - 25 mVpp
+     - 87 mVpp
+
+In antiphase na does not follow vdd, so every PMOS source of the reference and the
+driver sees its VSG swing by tens of millivolts, and nb is kicked by 16 mV to 25 mV
+against vss. At 20 MHz that averages out before it reaches dp and dn. With 500 ns per
+half period it does not, and dp − dn swings by 87 mV. The specification's bounce is
+20 MHz, and its rows hold with 4.4 mV to spare. The counter's higher bits switch at
+10 MHz, 5 MHz and below, though, so this is a weakness of the present reference: a
+capacitor from na to vdd is the obvious cure, and it is listed as
+``sizer:review:bounce_reference`` for the redesign that follows.
+
+The figure shows the search of the falling trip at ss_cold in antiphase, the case
+that moves, from ``python doc/bounce.py --corner ss_cold`` at commit a0a489a
+(``build/scratch/bounce_figure``). The upper plot shows four periods of
+the bounce at the pins; the lower one shows out at each level, two of which flip and
+two of which hold:
+
+.. image:: figures/bounce.png
+   :width: 100%
+
+Planted faults
+~~~~~~~~~~~~~~
+
+``tests/faults/input_width_halved.patch`` leaves out the via from the strip that M1's
+two lower fingers share to the dp track, and gives those fingers a drain net of their
+own in the sized pair, so schematic and layout agree and LVS matches. M1 then conducts
+through half its width. Its offset at tt moves from 0.79 mV to +35.9 mV, near
+n·UT·ln 2, and the [[fault]] entry holds it to offset_spread.
+
+``tests/faults/tail_resistor_bias.patch`` feeds the tail's mirror from a diode on its
+own net, supplied through 2.39 MΩ of res_xhigh_po from vdd, drawn in a block of its
+own. The tail current then follows the supply: 4.15 µA at 1.62 V, 4.84 µA at 1.80 V
+and 5.53 µA at 1.98 V, against 4.74 µA, 4.85 µA and 4.94 µA from the reference. Under
+the bounce bench it reads as the design does, 0.625 mV at ss_cold and 0.125 mV at the
+other corners, so the row does not catch it. The hysteresis of core B is set by
+RS/RF and out's swing, and the pair's offset in weak inversion does not depend on its
+current, so a tail that moves by ±12 % moves the trips by much less than a bracket,
+as Comparator sizing tool: architecture (Sign-off and CI) expected. The design is not changed to catch it, and the fault stands in
+``signoff/pending`` as ``comparator:faults:tail_resistor_bias``.

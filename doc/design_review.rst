@@ -584,8 +584,10 @@ fault or the oscillator.
      - A second RS (RSN) from inn to M2's gate gives both gates the same RC.
      - Fixed in the netlist. In the review's runs the shifts fell to at most 0.72 mV
        at ss_cold and 0.15 mV at ss_hot, with the quiet trip points unchanged. The
-       case with 2 kΩ at inp was not run. Planned: the bounce bench at ss_hot in
-       antiphase and at ss_cold with 2 kΩ at inp (``sizer:bench:bounce``).
+       case with 2 kΩ at inp was not run then. The bounce bench now runs both
+       phases at every corner after extraction, and at ss_cold with 2 kΩ at inp
+       (rows bounce_shift and bounce_shift_source_resistance): 0.125 mV at ss_hot
+       and 0.875 mV at ss_cold with 2 kΩ, in ``signoff run``.
    * - 25
      - At ss_cold and vcm of 1.03 V the systematic offset grows to about 2.3 mV, and
        40 samples gave a mean plus three sigma of 8.56 mV against 9 mV. With 40
@@ -738,3 +740,130 @@ and the analog vss through the substrate, so the strap separation can only be ju
 on the metal, which is what ``sizer/checks/layout.py`` does. It also notes that
 ngspice reads the xhigh_po segments without their temperature coefficient, as the
 core study found. It did not run delay, offset or bounce transients.
+
+Review of the bounce bench and the counter model
+------------------------------------------------
+
+The bounce bench and its counter model were reviewed before the long runs, by one
+reviewer who had no part in them, given the requirements, Comparator sizing tool: architecture, the bench, the
+configuration's rows and the first results. The reviewer worked cases by hand and with
+bounce runs of its own on the extracted comparator at ss_cold and tt, and with a
+stand-in comparator through the project's test runner. The first four rows are
+findings of the plan's review, numbered as in Design review of the comparator plan, with the
+cover this bench gives them; the reviewer's follow from 41.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Bounce and offset were measured only at vcm 0.95 V, where the oscillator
+       never trips. At ss_cold the bounce lifts the pair's window to within a few
+       millivolts of the range's lower end.
+     - serious
+     - Rows of our own at vcm 0.87 V and 1.03 V at ss_cold and ff_hot after
+       extraction for hysteresis and bounce. The 40-sample offset there is a
+       recorded run, to keep CI inside its time.
+     - hysteresis_range_ends (16.28 mV at worst) and bounce_shift_range_ends
+       (0.625 mV) in ``signoff run``; the offset run in the design document's
+       Bounce section (−7.22 mV to 7.54 mV against ±9 mV).
+   * - 18
+     - Core B's hysteresis grows with the source resistance at inp, about 1 mV per
+       kΩ, and the benches drove inp from an ideal source.
+     - serious
+     - The largest source resistance is 2 kΩ. Hysteresis at every corner, delay at
+       ss_cold and bounce at ss_cold run with 2 kΩ at inp after extraction.
+     - hysteresis_source_resistance (17.49 mV to 21.87 mV),
+       bounce_shift_source_resistance (0.875 mV); the two delay rows at 2 kΩ miss
+       as the delay rows do and are listed in ``signoff/pending``.
+   * - 37
+     - At ss_cold and vcm 0.87 V the in-phase bounce lifts vss by 55 mV for half of
+       every period, so the tail may leave saturation as the trip is decided.
+     - serious
+     - A row of our own, ss_cold at vcm 0.87 V with bounce in phase. The core is not
+       changed here.
+     - bounce_shift_in_phase_low_end: 0.125 mV, one search bracket, so the trip did
+       not move.
+   * - 40
+     - CI was over budget before the bounce bench and the width fault, which repeats
+       the offset row's 200 trip runs on one core.
+     - serious
+     - The trip bench's slow ramps step at 20 ns instead of 5 ns, which cut a trip
+       run from 13 s to about 6 s and moved no reading at tt by more than 0.036 mV
+       over all 41 runs. The bounce bench applies a replica of the counter's bit and
+       widens its search from the quiet trip, about 50 s a corner. The width fault
+       starts first among the faults.
+     - The clean-clone CI time on two cores in the design document's Bounce section
+       and in the closing record of this change; ``tests/test_benches.py`` holds the
+       coarser step to the finer within 0.1 mV.
+   * - 41
+     - A held level whose out left the rails (the res_xhigh_po model's false state)
+       counted as a flip, so a stand-in whose trip moved 5.75 mV read 3.75 mV.
+     - serious
+     - Every level now checks out against the rails widened by the bounce, repeats at
+       7 ns and 3 ns, and voids the run if out never stays inside.
+     - ``benches/bounce.sp``; no level of the runs since left the rails.
+   * - 42
+     - bounce_level could not fail on a wrong wave shape, and the counter's only check
+       was its frequency: a replica with edges 60 times too slow, and an earlier
+       deck that measured a 25 ns fall, both read 110 mVpp.
+     - moderate
+     - The counter's bit must settle within 10 % of rail to rail, toggle within 1 %
+       of 20 MHz and have edges under 1 ns, or the run is voided. Edges and levels
+       come from the settled plateaus.
+     - ``tests/test_bounce.py``: a case just inside and just outside each of the
+       three limits.
+   * - 43
+     - In live mode the bit was scaled by its peak-to-peak swing with the overshoot,
+       so its plateaus were only 96.8 mVpp at tt while the row read 107.4 mVpp, and
+       the replica was checked against a weaker wave where nothing moved.
+     - moderate
+     - Both modes now scale on the settled levels, ripple is read between plateaus,
+       and the replica is held against the flip-flops at 1 MHz, where the trips move
+       by several steps.
+     - The design document's Bounce section: equal at tt, within one step at
+       ss_cold.
+   * - 44
+     - The middle of the final bracket was printed, so a true shift of up to
+       5.125 mV could read 5.0 mV and pass.
+     - minor
+     - The far end of the bracket is printed, an upper bound.
+     - ``tests/test_bounce.py``: every reading lies between the stand-in's shift
+       and one bracket above it.
+   * - 45
+     - The replica's edges were 19 % to 29 % slower than the bit's, because the
+       10-90 % levels were taken from the swing with its overshoot.
+     - minor
+     - Levels from the settled plateaus.
+     - ``benches/bounce.sp``; the edges are in the design document.
+   * - 46
+     - The sign-off search applies a trapezoid fitted to the counter's bit, not the
+       running counter that Comparator sizing tool: architecture (Benches) names.
+     - minor
+     - Kept, for CI time. The flip-flops still run at every corner to fit it, and
+       ``live=1`` runs the search on them.
+     - The 1 MHz comparison in the design document.
+   * - 47
+     - The in-phase row at the low end repeats part of another row, while 2 kΩ at
+       inp at vcm 0.87 V in antiphase is in none.
+     - minor
+     - The in-phase row stays, as finding 37 asks; bounce with 2 kΩ now
+       also runs at vcm 0.87 V.
+     - bounce_shift_source_resistance at vcm 0.87 V: 0.875 mV.
+   * - 48
+     - The tail-resistor fault's expected shift of 0.12 mV to 0.2 mV lies inside the
+       first bracket, so any figure it gives is the bench's resolution.
+     - minor
+     - Recorded as such: the fault is listed as missed with the shift it reads.
+     - ``comparator:faults:tail_resistor_bias`` in ``signoff/pending``.
+
+The reviewer also ran a 6 µs hold at ss_cold and vcm 0.87 V, which read as the 2 µs
+hold does, search steps of 20 ns and 2 ns, which read alike, and the quiet search with
+the bounce at zero, which found the ramps' trips. A probe after the review found the
+case of ``sizer:review:bounce_reference``: at a 1 MHz antiphase bounce the falling trip
+at ss_cold moves 3.5 mV, because na does not follow vdd.

@@ -11,8 +11,10 @@ The comparator is not complete yet. What is built is the specification, gm/ID ta
 of both devices at the five corners with the kit's resistors and junctions beside
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
-holds them against ngspice, the comparator's schematic, its trip, delay and supply
-benches, and the comparator's layout. The layout is drawn from eleven sub-block cells
+holds them against ngspice, the comparator's schematic, its trip, delay, supply and
+bounce benches, and the comparator's layout. The bounce bench runs the kit's own
+sky130_fd_sc_hd flip-flops as the period counter's least significant bit, and rides a
+replica of that bit, scaled to 110 mVpp, on both supplies. The layout is drawn from eleven sub-block cells
 (the input pair, a common centroid, the resistors, the reference, the second stage and
 the driver), each signed off on its own as well, placed inside an N-well guard ring
 with the driver outside it and routed on met3 and met4. It passes the kit's DRC, LVS
@@ -42,6 +44,8 @@ against the plan's aim of 30 s and 10 runs. About 15 s of that is the SciPy sear
 
 `make layout-check` runs our guard ring and strap check on build/gds/comparator.gds.
 `python doc/floorplan.py` renders that GDS to doc/figures/comparator_floorplan.png.
+`python doc/bounce.py` runs the bounce bench at ss_cold through `signoff sim` and plots
+its search to doc/figures/bounce.png; it needs matplotlib (`pip install -e ".[doc]"`).
 
 `make prediction`, after `signoff run`, holds the engine's predictions against
 ngspice and against the `sizer:prediction:` rows of signoff/pending.
@@ -90,7 +94,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/build.py | builds the views into build/ |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
-| benches/ | trip, delay and supply decks run by signoff, and benches/studies |
+| benches/ | trip, delay, supply and bounce decks run by signoff, and benches/studies |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | design document and design review table |
 
