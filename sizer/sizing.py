@@ -500,7 +500,19 @@ def search(spec: ComparatorSpec, tables: Tables, passives: Passives) -> Result:
 
 # the correction pass
 
-_HYSTERESIS = re.compile(r"hysteresis_mv=([-+0-9.eE]+)")
+def read_hysteresis(text: str, corner: str) -> float:
+    """The hysteresis of the corner's own trip run in signoff sim's output.
+
+    The trip bench also runs at the range ends and with a source resistance, each on a line of
+    its own ("trip ss_cold vcm=0.87: ..."); only "trip CORNER: ..." is the plain run.
+    """
+    lines = [line for line in text.splitlines() if line.startswith(f"trip {corner}: ")]
+    if len(lines) != 1:
+        raise RuntimeError(f"{len(lines)} plain trip runs at {corner} in signoff sim's output, not 1")
+    found = re.findall(r"\bhysteresis_mv=([-+0-9.eE]+)(?:,|$)", lines[0])
+    if len(found) != 1:
+        raise RuntimeError(f"no single hysteresis_mv in the trip run at {corner}: {lines[0][:200]}")
+    return float(found[0])
 
 
 def measure_hysteresis(corner: str, root: Path, folder: Path, candidate: str) -> float:
@@ -511,10 +523,12 @@ def measure_hysteresis(corner: str, root: Path, folder: Path, candidate: str) ->
     finished = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
     text = finished.stdout + finished.stderr
     (folder / f"trip_{corner}.txt").write_text(text)
-    found = _HYSTERESIS.findall(text)
-    if finished.returncode not in (0, 1) or len(found) != 1:
+    if finished.returncode not in (0, 1):
         raise RuntimeError(f"correction run at {corner} gave no hysteresis, see {folder}/trip_{corner}.txt")
-    return float(found[0])
+    try:
+        return read_hysteresis(text, corner)
+    except RuntimeError as error:
+        raise RuntimeError(f"correction run: {error}, see {folder}/trip_{corner}.txt") from None
 
 
 def correct(result: Result, tables: Tables, passives: Passives, root: Path, folder: Path,

@@ -157,3 +157,31 @@ def test_low_supply_at_ff_hot_counts_reference_units(spec, evaluated):
     units = 2 + core.tail_units + core.second_tail_units
     expected = units * spec.reference.unit_current_ua * figures["reference_spread"]["ff_hot"]
     assert figures["supply_ua"]["low"] == pytest.approx(expected, rel=1e-9)
+
+
+# the correction pass reads the corner's plain trip run among the rows' other points
+
+TRIP_OUTPUT = """\
+trip ss_cold: out_start_v=0.00027957, coarse_rise_v=0.961, offset_mv=1.9856, hysteresis_mv=17.053
+trip ss_cold vcm=0.87: out_start_v=0.00025324, offset_mv=1.1752, hysteresis_mv=17.048
+trip ss_cold rsource=2000: out_start_v=0.00027935, offset_mv=2.1019, hysteresis_mv=18.362
+row hysteresis, met on the schematic: 17.053 mV (at least 14, at most 26) at ss_cold
+"""
+
+
+def test_correction_reads_the_plain_run_whichever_line_comes_first():
+    assert sizing.read_hysteresis(TRIP_OUTPUT, "ss_cold") == pytest.approx(17.053)
+    lines = TRIP_OUTPUT.splitlines()
+    reordered = "\n".join([lines[2], lines[1], lines[0], lines[3]])
+    assert sizing.read_hysteresis(reordered, "ss_cold") == pytest.approx(17.053)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TRIP_OUTPUT.replace("trip ss_cold: ", "trip ss_hot: "),
+    TRIP_OUTPUT.replace("hysteresis_mv=17.053", "hysteresis_mv=n/a"),
+    TRIP_OUTPUT + "trip ss_cold: hysteresis_mv=17.1\n",
+])
+def test_correction_refuses_a_missing_garbled_or_doubled_run(text):
+    with pytest.raises(RuntimeError):
+        sizing.read_hysteresis(text, "ss_cold")
