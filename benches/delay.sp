@@ -6,11 +6,14 @@ Delay of the comparator for 10 mV of overdrive past each trip point
 .param resolution=5u
 * Series resistance of the source at inp
 .param rsource=1m
+* 1 prints the times at which the inner nets move after each step (benches/studies, delay probe)
+.param probe=0
 
 .csparam rate={rate}
 .csparam resolution={resolution}
 .csparam supply={vdd}
 .csparam centre={vcm}
+.csparam probe={probe}
 
 * Supply ramps up with inp held far below, so out starts low
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -147,6 +150,10 @@ set rise_level = $&rise_level
 set fall_level = $&fall_level
 set rise_mid = $&rise_mid
 set fall_mid = $&fall_mid
+let rise_gate = 0.9*(rise_level - rise_slow_v)
+let fall_gate = 0.9*(fall_level - fall_slow_v)
+set rise_gate = $&rise_gate
+set fall_gate = $&fall_gate
 
 * Steps with a 1 ns edge, each after a 10 us hold outside the band
 * At the default reltol the delay moves by 15 % with the time step, so we tighten it here. With
@@ -185,6 +192,40 @@ meas tran fall_in_t when v(drive)=$fall_mid fall=1 from=$&s5 to=$&s7
 meas tran fall_out_t when v(out)=$&half fall=1 from=$&s5 to=$&s7
 let rise_ns = 1e9*(rise_out_t - rise_in_t)
 let fall_ns = 1e9*(fall_out_t - fall_in_t)
+
+* The probe: when g - gn crosses zero and reaches 90 % of the overdrive that the step leaves at the
+* pair's gates, how far the step kicks gn, when dp and dn cross, and when o1 and o2 cross vdd/2,
+* each from the midpoint of the step at the source
+if probe
+  let gates = v(xdut.g) - v(xdut.gn)
+  let split = v(xdut.dp) - v(xdut.dn)
+  meas tran rise_g0_t when gates=0 rise=1 from=$&s1 to=$&s3
+  meas tran rise_g90_t when gates=$rise_gate rise=1 from=$&s1 to=$&s3
+  meas tran rise_gn_top max v(xdut.gn) from=$&s1 to=$&s3
+  meas tran rise_split_t when split=0 fall=1 from=$&s1 to=$&s3
+  meas tran rise_o1_t when v(xdut.o1)=$&half rise=1 from=$&s1 to=$&s3
+  meas tran rise_o2_t when v(xdut.o2)=$&half fall=1 from=$&s1 to=$&s3
+  meas tran fall_g0_t when gates=0 fall=1 from=$&s5 to=$&s7
+  meas tran fall_g90_t when gates=$fall_gate fall=1 from=$&s5 to=$&s7
+  meas tran fall_gn_bottom min v(xdut.gn) from=$&s5 to=$&s7
+  meas tran fall_split_t when split=0 rise=1 from=$&s5 to=$&s7
+  meas tran fall_o1_t when v(xdut.o1)=$&half fall=1 from=$&s5 to=$&s7
+  meas tran fall_o2_t when v(xdut.o2)=$&half rise=1 from=$&s5 to=$&s7
+  let probe_rise_g0_ns = 1e9*(rise_g0_t - rise_in_t)
+  let probe_rise_g90_ns = 1e9*(rise_g90_t - rise_in_t)
+  let probe_rise_gn_kick_mv = 1e3*(rise_gn_top - centre)
+  let probe_rise_split_ns = 1e9*(rise_split_t - rise_in_t)
+  let probe_rise_o1_ns = 1e9*(rise_o1_t - rise_in_t)
+  let probe_rise_o2_ns = 1e9*(rise_o2_t - rise_in_t)
+  let probe_fall_g0_ns = 1e9*(fall_g0_t - fall_in_t)
+  let probe_fall_g90_ns = 1e9*(fall_g90_t - fall_in_t)
+  let probe_fall_gn_kick_mv = 1e3*(centre - fall_gn_bottom)
+  let probe_fall_split_ns = 1e9*(fall_split_t - fall_in_t)
+  let probe_fall_o1_ns = 1e9*(fall_o1_t - fall_in_t)
+  let probe_fall_o2_ns = 1e9*(fall_o2_t - fall_in_t)
+  print probe_rise_g0_ns probe_rise_g90_ns probe_rise_gn_kick_mv probe_rise_split_ns probe_rise_o1_ns probe_rise_o2_ns
+  print probe_fall_g0_ns probe_fall_g90_ns probe_fall_gn_kick_mv probe_fall_split_ns probe_fall_o1_ns probe_fall_o2_ns
+end
 echo "rise_level_v = $rise_level"
 echo "fall_level_v = $fall_level"
 print rise_ns fall_ns

@@ -6,11 +6,15 @@ Static supply current of the comparator, in both output states and parked beside
 .param resolution=5u
 * Series resistance of the source at inp
 .param rsource=1m
+* 1 splits the current at the points 0.25 mV beside each trip by stage, on the schematic only,
+* since it reads device currents (benches/studies, delay probe)
+.param probe=0
 
 .csparam rate={rate}
 .csparam resolution={resolution}
 .csparam supply={vdd}
 .csparam centre={vcm}
+.csparam probe={probe}
 
 * Supply ramps up with inp held far below, so out starts low
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -174,6 +178,9 @@ alter @vinp[pwl] = [ 0 $level0 $end0 $level0 $next0 $level1 $end1 $level1 $next1
 
 * Gear integration, because trap rings on the supply current for tens of us after out switches
 option method=gear
+if probe
+  save all @m.xdut.xmrp1_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmrp2_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xms1_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm6_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmpi_1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmpo_1.msky130_fd_pr__pfet_01v8[id]
+end
 foreach limit 100n 30n 10n
   tran 10n $&stop 0 $limit uic
   meas tran out_peak_v max v(out)
@@ -221,6 +228,35 @@ while k < 10
     print parked_fall_ua
   end
   let k = k + 1
+end
+
+* Stages at the points 0.25 mV beside each trip: the reference's PMOS, the second stage's mirror,
+* the first inverter's PMOS and the output inverter's PMOS, each from vdd; the rest is
+* the preamplifier's loads and the feedback resistors
+if probe
+  let reference = -(@m.xdut.xmrp1_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmrp2_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xms1_1.msky130_fd_pr__pfet_01v8[id])
+  let second = -(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xm6_1.msky130_fd_pr__pfet_01v8[id])
+  let first = -@m.xdut.xmpi_1.msky130_fd_pr__pfet_01v8[id]
+  let output = -@m.xdut.xmpo_1.msky130_fd_pr__pfet_01v8[id]
+  foreach k 4 9
+    let from = ends[$k] - average
+    let finish = ends[$k]
+    meas tran total_a avg i(vdd) from=$&from to=$&finish
+    meas tran reference_a avg reference from=$&from to=$&finish
+    meas tran second_a avg second from=$&from to=$&finish
+    meas tran first_a avg first from=$&from to=$&finish
+    meas tran output_a avg output from=$&from to=$&finish
+    meas tran o1_v avg v(xdut.o1) from=$&from to=$&finish
+    meas tran o2_v avg v(xdut.o2) from=$&from to=$&finish
+    let point = $k + 1
+    let stage_reference_ua = 1e6*abs(reference_a)
+    let stage_second_ua = 1e6*abs(second_a)
+    let stage_first_ua = 1e6*abs(first_a)
+    let stage_output_ua = 1e6*abs(output_a)
+    let stage_rest_ua = 1e6*abs(total_a) - stage_reference_ua - stage_second_ua - stage_first_ua - stage_output_ua
+    echo "point $&point"
+    print o1_v o2_v stage_reference_ua stage_second_ua stage_first_ua stage_output_ua stage_rest_ua
+  end
 end
 .endc
 

@@ -87,7 +87,7 @@ def specification() -> ComparatorSpec:
         ),
         driver=DriverSpec(
             limit_current_ua=1.0,
-            first=(Size("first_nfet", 0.42, 0.15), Size("first_pfet", 0.84, 0.15)),
+            first=(Size("first_nfet", 0.42, 0.15), Size("first_pfet", 0.84, 0.3)),
             output=(Size("output_nfet", 1.0, 0.15), Size("output_pfet", 2.0, 0.15)),
         ),
         core_a=CoreASpec(

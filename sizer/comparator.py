@@ -61,31 +61,38 @@ class Inverter:
     nfet_width_um: float
     pfet_width_um: float
     length_um: float
+    pfet_length_um: float | None = None
+
+    @property
+    def pfet_length(self) -> float:
+        """The PMOS's length, the NMOS's unless drawn otherwise."""
+        return self.length_um if self.pfet_length_um is None else self.pfet_length_um
 
 
 @dataclass(frozen=True)
 class Driver:
-    """A current-starved inverter from the decision node, then the output inverter into out.
+    """A first inverter whose pull-down is current-limited, then the output inverter into out.
 
-    The first inverter's current is held to limit_units of the reference's units
-    on each side, so that it draws little while its input sits at its threshold.
+    The first inverter's NMOS is held to limit_units of the reference's units, so that it
+    draws little while o1 sits near its threshold. Its PMOS, long and straight from vdd,
+    decides the threshold: o2 falls only where the PMOS carries less than the limit, at
+    about vdd - VSG, so o2 sits at vdd wherever o1 rests below that, and the output PMOS
+    is off (doc/comparator.rst, Driver).
     """
 
     first: Inverter
     output: Inverter
     limit_units: int
     nmos: Unit
-    pmos: Unit
     decision: str = "o1"
 
     def items(self) -> list:
         first, output = self.first, self.output
         groups = [
-            Group("MPS", PFET, "s1", "na", "vdd", "vdd", self.pmos.width_um, self.pmos.length_um, self.limit_units),
-            Group("MPI", PFET, "o2", self.decision, "s1", "vdd", first.pfet_width_um, first.length_um, 1),
+            Group("MPI", PFET, "o2", self.decision, "vdd", "vdd", first.pfet_width_um, first.pfet_length, 1),
             Group("MNI", NFET, "o2", self.decision, "t1", "vss", first.nfet_width_um, first.length_um, 1),
             Group("MNS", NFET, "t1", "nb", "vss", "vss", self.nmos.width_um, self.nmos.length_um, self.limit_units),
-            Group("MPO", PFET, "out", "o2", "vdd", "vdd", output.pfet_width_um, output.length_um, 1),
+            Group("MPO", PFET, "out", "o2", "vdd", "vdd", output.pfet_width_um, output.pfet_length, 1),
             Group("MNO", NFET, "out", "o2", "vss", "vss", output.nfet_width_um, output.length_um, 1),
         ]
         return _fingers(groups)

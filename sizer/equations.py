@@ -128,11 +128,10 @@ def size_driver(spec: ComparatorSpec, tables: Tables) -> Driver:
     first_n, first_p = driver.first
     output_n, output_p = driver.output
     return Driver(
-        first=Inverter(first_n.width_um, first_p.width_um, first_n.length_um),
+        first=Inverter(first_n.width_um, first_p.width_um, first_n.length_um, first_p.length_um),
         output=Inverter(output_n.width_um, output_p.width_um, output_n.length_um),
         limit_units=_units(driver.limit_current_ua, spec.reference.unit_current_ua, "driver limit"),
         nmos=unit(tables, spec.group("bias_n")),
-        pmos=unit(tables, spec.group("bias_p")),
     )
 
 

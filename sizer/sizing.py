@@ -696,12 +696,11 @@ class StateModel:
             devices["MNO"] = (NFET, feedback_current, 0.0, 0.0)
             devices["MPO"] = (PFET, 0.0, vdd, 0.0)
         else:
-            leak = self.current(PFET, first_inverter.length_um, first_inverter.pfet_width_um, vdd - o1, vdd, 0.0)
+            leak = self.current(PFET, first_inverter.pfet_length, first_inverter.pfet_width_um, vdd - o1, vdd, 0.0)
             devices["MNI"] = (NFET, leak, 0.0, 0.0)
             devices["MPI"] = (PFET, leak, vdd, 0.0)
             devices["MPO"] = (PFET, feedback_current, 0.0, 0.0)
             devices["MNO"] = (NFET, 0.0, vdd, 0.0)
-        devices["MPS"] = (PFET, leak / limit, 0.0, 0.0)
         devices["MNS"] = (NFET, leak / limit, 0.0, 0.0)
 
         return {"inp_v": inp, "inn_v": inn, "out": "high" if out_high else "low", "nodes": {

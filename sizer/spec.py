@@ -160,7 +160,10 @@ class ReferenceSpec:
 
 @dataclass(frozen=True)
 class DriverSpec:
-    """Current-starved first inverter and the output inverter."""
+    """First inverter with a current-limited pull-down, and the output inverter.
+
+    The first inverter's PMOS may be longer than its NMOS: its length sets the threshold.
+    """
 
     limit_current_ua: float
     first: tuple[Size, Size]
@@ -169,8 +172,10 @@ class DriverSpec:
     def __post_init__(self):
         _require_number("driver.limit_current_ua", self.limit_current_ua)
         for label, pair in (("first", self.first), ("output", self.output)):
-            if len(pair) != 2 or pair[0].length_um != pair[1].length_um:
-                raise SpecError(f"driver.{label}", "expected an nfet and a pfet of one length")
+            if len(pair) != 2:
+                raise SpecError(f"driver.{label}", "expected an nfet and a pfet")
+        if self.output[0].length_um != self.output[1].length_um:
+            raise SpecError("driver.output", "expected an nfet and a pfet of one length")
 
 
 @dataclass(frozen=True)
