@@ -290,21 +290,28 @@ foreach phase 1 -1
       alter @vinp[pwl] = [ 0 $far $approach $far $arrive $level $stop $level ]
 
       * A run that leaves the rails has landed in the res_xhigh_po model's false state, as in
-      * the quiet ramps, and is repeated with a shorter time step.
+      * the quiet ramps, and is repeated with a shorter time step. The false state can also hold
+      * out at the wrong rail from power-up, with the pair's drains below vss, so a run whose out
+      * is not in the state set from the far side is repeated the same way.
       foreach limit 20n 7n 3n
         tran $limit $stop 0 $limit uic
         meas tran peak_v max v(out) from=$approach to=$stop
         meas tran floor_v min v(out) from=$approach to=$stop
+        meas tran before_v find v(out) at=$approach
         let rails = peak_v lt $rail_ceiling and floor_v gt $rail_floor
-        if rails
+        if $sense > 0
+          let set_state = before_v lt $low_limit
+        else
+          let set_state = before_v gt $high_limit
+        end
+        if rails and set_state
           break
         end
-        echo "level $level V at a $limit step left the rails, from $&floor_v V to $&peak_v V"
+        echo "level $level V at a $limit step left the rails or the state, from $&floor_v V to $&peak_v V, $&before_v V before it"
       end
       if rails = 0
         echo "Error: out leaves the rails at the level $level V, from $&floor_v V to $&peak_v V"
       end
-      meas tran before_v find v(out) at=$approach
 
       * the bounce on each pin, from plateau to plateau; every value is judged
       meas tran vdd_first find v(vdd) at=$first

@@ -22,11 +22,18 @@ from sizer.passives import Passives
 from sizer.spec import ComparatorSpec, snap_up
 
 SEED = 7
-GENERATIONS = 12
+GENERATIONS = 30
 POPULATION = 6
 
 # rows the engine models, and how far a headroom excess counts against them
 HEADROOM_MARGIN_V = 0.05
+HEADROOM_CORNERS = ("ss_cold", "ss_hot")
+
+# the bounce bench's square wave on each rail
+BOUNCE_V = 0.11
+
+# the delay is slowest at the slow corners, one cold and one hot
+DELAY_CORNERS = ("ss_cold", "ss_hot")
 
 # The second pair's headroom reads 15 to 27 mV above the schematic's at the trip at ss_cold
 # (tests/test_headroom.py), so it is held that much further off.
@@ -34,7 +41,7 @@ SECOND_PAIR_ERROR_V = 0.03
 HEADROOM_SCALE_V = 0.1
 
 # how far each model may be off, from its first comparison with the schematic benches
-TOLERANCE = {"hysteresis": 0.03, "offset": 0.10, "delay": 0.35, "supply": 0.10, "area": 0.15}
+TOLERANCE = {"hysteresis": 0.03, "offset": 0.10, "delay": 0.10, "supply": 0.10, "area": 0.15}
 
 # The offset rows are judged on 40 samples. Their sigma reads up to 1.22 times the true one
 # and their mean up to 0.32 sigma off it, both at two standard errors, so the rows are held
@@ -58,15 +65,26 @@ RING_UM2 = 120.0
 XHIGH_MISMATCH_PCT_UM = 4.64
 XHIGH_WIDTH_UM = 0.35 - 0.056
 
-# Wiring on the nodes that set the delay, from the extraction of the first routed comparator
-# cell. dp counts its coupling to dn twice, because the two swing apart.
-WIRING_FF = {"dp": 15.5, "o1": 5.5, "o2": 3.3}
+# Wiring on the nets that set the delay, from Magic's extraction of the comparator at commit
+# a0a489a (doc/comparator.rst, Delay probe). g counts its coupling to gn twice and dp its coupling
+# to dn twice, because the two of each pair swing apart.
+WIRING_FF = {"g": 25.3, "dp": 18.0, "o1": 6.5, "o2": 3.3}
+
+# o2 starts to move while o1 is still short of the threshold: the probe of the extracted
+# comparator finds o2 at half the supply about half the limited slew after o1 there, on both edges
+DRIVER_OVERLAP = 2.0
+
+# the delay bench steps inp from 50 mV beyond the trip before it to 10 mV past it
+STEP_V = 0.05
+
+# the reference's two branches and its start-up, in units, from the supply probe at ff_hot
+REFERENCE_UNITS = 2.35
+
+# the output PMOS with o2 at vdd, at 125 C, from the same probe
+OUTPUT_LEAKAGE_UA = {"ff_hot": 0.55, "ss_hot": 0.2}
 
 # gate capacitance is read at a moderate inversion level, where cgg hardly moves with bias
 GATE_GM_ID = 12.0
-
-# a differential pair is fully steered at about 4 / (gm/ID) of input: 4 n UT in weak inversion
-STEER = 4.0
 
 
 class Unmeetable(RuntimeError):
@@ -100,7 +118,7 @@ class Choice:
         "pair_length_um": (1.0, 4.0),
         "tail_units": (2, 12),
         "load_drop_v": (0.35, 0.8),
-        "second_units": (1, 6),
+        "second_units": (1, 10),
         "second_gm_id": (8.0, 20.0),
         "mirror_gm_id": (8.0, 16.5),
         "ratio": (4, 12),
@@ -292,50 +310,117 @@ class Models:
 
     # delay at ss_cold, with the reference's current there
 
-    def delay_ns(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> float:
-        core, driver = comparator.core, comparator.driver
+    def delay_terms(self, comparator: Comparator, corner: str, spread: dict[str, float],
+                    source_ohm: float = 0.0) -> dict[str, dict[str, float]]:
+        return self._delay_terms(comparator, corner, spread, (source_ohm,))[source_ohm]
+
+    def _delay_terms(self, comparator: Comparator, corner: str, spread: dict[str, float],
+                     sources: tuple[float, ...]) -> dict[float, dict[str, dict[str, float]]]:
+        """Each edge's delay in the four steps that the probe of the extracted comparator shows, in ns.
+
+        gate: g - gn swings from the state before the step to the overdrive through RS and RSN
+        onto the pair's gate capacitance. The tail follows the common mode at once, so the
+        difference settles on the full gate capacitance, with Cgd multiplied by the preamplifier's
+        gain, and the tail's kick on gn is that slow difference seen from the other gate.
+        recovery: dp - dn relaxes on RL and the capacitance of dp from the tail's partial steering
+        before the step to zero, heading for A1 times the overdrive.
+        o1: the second stage, steered only by A1 times the overdrive, moves o1 from its rail to the
+        first inverter's threshold after dp - dn has built up for one RL time constant.
+        driver: o2 to half the supply on the first inverter's limit, then the output inverter into
+        the load. Near its threshold the PMOS gives about the limit either way, so both edges
+        move o2 on it.
+        """
+        core, driver, pair = comparator.core, comparator.driver, comparator.pair
         vdd = self.corners[corner].vdd
         unit = self.spec.reference.unit_current_ua * 1e-6 * spread[corner]
         side = core.tail_units * unit / 2
-        pair = comparator.pair
-
-        # preamplifier: dp and dn settle on RL until the second stage is steered
+        overdrive = self.spec.overdrive_mv * 1e-3
         load_ohm = core.load_segments * resistor_ohms(RES_XHIGH, core.load_length_um) \
             * self._xhigh(corner, core.load_length_um)
+        series = core.series_ohms * self._xhigh(corner, core.series_length_um)
         vsb = self._pair_source(pair, corner, side)
         pair_point = self.tables.at(NFET, corner, pair.length_um, vsb, 0.8, id_per_um=side / pair.device_width_um)
+        gain = pair_point.gm_id * side * load_ohm
+        gate_f = pair_point.cgg_per_um * pair.device_width_um + gain * pair_point.cgd_per_um * pair.device_width_um \
+            + self.node_f(comparator, "g", corner) + WIRING_FF["g"] * 1e-15
+        dp_f = self.node_f(comparator, "dp", corner) + WIRING_FF["dp"] * 1e-15
+        o1_f = self.node_f(comparator, "o1", corner) + WIRING_FF["o1"] * 1e-15
+        o2_f = self.node_f(comparator, "o2", corner) + WIRING_FF["o2"] * 1e-15
+        settle = load_ohm * dp_f
+        final = min(gain * overdrive, load_ohm * 2 * side)
+
         second_side = core.second_tail_units * unit / 2
         second_point = self.tables.at(NFET, corner, core.second_pair.length_um, 0.3, 0.3,
                                       id_per_um=second_side / core.second_pair.width_um)
-        node = self.node_f(comparator, "dp", corner) + WIRING_FF["dp"] * 1e-15
-        gain = pair_point.gm_id * side * load_ohm
-        overdrive = self.spec.overdrive_mv * 1e-3
-        steer = STEER / second_point.gm_id
-        target = min(steer / (gain * overdrive), 0.95)
-        preamplifier = load_ohm * node * -math.log(1 - target)
+        steered = 2 * second_side * math.tanh(second_point.gm_id * final / 2)
+        limit = driver.limit_units * unit
+        first = driver.first
+        threshold = vdd - self.tables.at(PFET, corner, first.pfet_length, 0.0, 0.5,
+                                         id_per_um=limit / first.pfet_width_um).vgs
+        load = self.spec.load_ff * 1e-15 * vdd / 2
+        output = {"rise": _on_current(self.tables, PFET, corner, driver.output.pfet_length, vdd)
+                  * driver.output.pfet_width_um,
+                  "fall": _on_current(self.tables, NFET, corner, driver.output.length_um, vdd)
+                  * driver.output.nfet_width_um}
 
-        # o1 slews half the supply on the second stage's current, o2 on the limited inverter's
-        second = (self.node_f(comparator, "o1", corner) + WIRING_FF["o1"] * 1e-15) * vdd / 2 / (2 * second_side)
-        first = (self.node_f(comparator, "o2", corner) + WIRING_FF["o2"] * 1e-15) * vdd / 2 / (driver.limit_units * unit)
-        on = _on_current(self.tables, NFET, corner, driver.output.length_um, vdd) * driver.output.nfet_width_um
-        output = self.spec.load_ff * 1e-15 * vdd / 2 / on
-        return (preamplifier + second + first + output) * 1e9
+        terms = {}
+        for source_ohm in sources:
+            rise_mv, fall_mv = self.trip_points_mv(comparator, corner, source_ohm)
+            terms[source_ohm] = {}
+            for edge, trip_mv, swing in (("rise", rise_mv, threshold), ("fall", -fall_mv, vdd - threshold)):
+                before = STEP_V + trip_mv * 1e-3
+                step = before + overdrive
+                initial = load_ohm * 2 * side * math.tanh(pair_point.gm_id * before / 2)
+                terms[source_ohm][edge] = {
+                    "gate": (series + source_ohm / 2) * gate_f * math.log(step / overdrive) * 1e9,
+                    "recovery": settle * math.log(1 + initial / final) * 1e9,
+                    "o1": (settle + o1_f * swing / steered) * 1e9,
+                    "driver": (o2_f * vdd / 2 / (DRIVER_OVERLAP * limit) + load / output[edge]) * 1e9,
+                }
+        return terms
 
-    # supply at the largest bench input
+    def delay_ns(self, comparator: Comparator, corner: str, spread: dict[str, float],
+                 source_ohm: float = 0.0) -> dict[str, float]:
+        return {edge: sum(terms.values())
+                for edge, terms in self.delay_terms(comparator, corner, spread, source_ohm).items()}
+
+    # supply: a ledger of each stage at each corner, held at the worst parked point
+
+    def ledger_ua(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> dict[str, float]:
+        """Each stage's current, and the two points parked 0.25 mV inside a trip.
+
+        Parked before the rising trip (out low), o1 rests below the first inverter's threshold,
+        its NMOS conducts the whole limit and o2 stands at vdd, so the output PMOS only leaks.
+        Parked before the falling trip (out high), the feedback resistors carry current from
+        vdd and the first inverter at most its limit.
+        """
+        core, reference = comparator.core, comparator.reference
+        vdd, vcm = self.corners[corner].vdd, self.corners[corner].vcm
+        unit = self.spec.reference.unit_current_ua * spread[corner]
+        feedback = (core.series_ohms + core.feedback_ohms) * self._xhigh(corner, core.feedback_length_um)
+        ledger = {
+            "reference": REFERENCE_UNITS * unit,
+            "core": core.tail_units * unit,
+            "second_stage": core.second_tail_units * unit,
+            "driver_static": 0.0,
+            "driver_parked": self.limit_ua(comparator, corner, spread),
+            "output_leakage": OUTPUT_LEAKAGE_UA.get(corner, 0.0),
+            "feedback": (vdd - vcm) / feedback * 1e6,
+        }
+        stages = ledger["reference"] + ledger["core"] + ledger["second_stage"]
+        ledger["parked_rise"] = stages + ledger["driver_parked"] + ledger["output_leakage"]
+        ledger["parked_fall"] = stages + ledger["driver_parked"] + ledger["feedback"]
+        return ledger
 
     def limit_ua(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> float:
-        """What the first inverter may add while o1 sits at its threshold."""
+        """What the first inverter draws while o1 rests near its threshold."""
         return comparator.driver.limit_units * self.spec.reference.unit_current_ua * spread[corner]
 
     def supply_ua(self, comparator: Comparator, corner: str, spread: dict[str, float], out_high: bool) -> float:
-        core = comparator.core
-        vdd, vcm = self.corners[corner].vdd, self.corners[corner].vcm
-        unit = self.spec.reference.unit_current_ua * spread[corner]
-        static = (2 + core.tail_units + core.second_tail_units) * unit
-        if out_high:
-            feedback = (core.series_ohms + core.feedback_ohms) * self._xhigh(corner, core.feedback_length_um)
-            static += (vdd - vcm - 0.1) / feedback * 1e6
-        return static
+        """Static supply current far from the trip, without the driver."""
+        ledger = self.ledger_ua(comparator, corner, spread)
+        static = ledger["reference"] + ledger["core"] + ledger["second_stage"]
+        return static + (ledger["feedback"] if out_high else 0.0)
 
     # area
 
@@ -356,9 +441,17 @@ class Models:
 
     # headroom at ss_cold and the lowest supply, at the trip
 
-    def headroom_v(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> dict[str, float]:
+    def headroom_v(self, comparator: Comparator, corner: str, spread: dict[str, float],
+                   bounce_v: float = 0.0) -> dict[str, float]:
+        """Room left at the trip in each device that must stay saturated, in V.
+
+        With bounce_v, vdd and vss stand that much closer in antiphase, each half of it from its
+        quiet level, while the inputs stay on the quiet ground; that low point is held without
+        the static margin (design review, finding 39).
+        """
         core = comparator.core
-        vdd = self.corners[corner].vdd
+        vdd = self.corners[corner].vdd - bounce_v
+        margin = HEADROOM_MARGIN_V if bounce_v == 0 else 0.0
         unit = self.spec.reference.unit_current_ua * 1e-6 * spread[corner]
         load_ohm = core.load_segments * resistor_ohms(RES_XHIGH, core.load_length_um) \
             * self._xhigh(corner, core.load_length_um)
@@ -375,22 +468,37 @@ class Models:
         tail_unit = comparator.reference.nmos
         tail = self.tables.at(NFET, corner, tail_unit.length_um, 0.0, 0.3,
                               id_per_um=unit / tail_unit.width_um)
-        low_vcm = self.spec.vcm_min_v
+        low_vcm = self.spec.vcm_min_v - bounce_v / 2
         pair = comparator.pair
         vsb = 0.3
         for _ in range(4):
             vgs = self.tables.at(NFET, corner, pair.length_um, vsb, 0.8, id_per_um=side / pair.device_width_um).vgs
             vsb = min(max(low_vcm - vgs, 0.0), 0.6)
-        # decided at vcm + 100 mV, the on side carries the whole tail through its load
-        steered = self.tables.at(NFET, corner, pair.length_um, 0.3, 0.3, id_per_um=2 * side / pair.device_width_um)
-        on_drain = vdd - 2 * side * load_ohm
-        on_source = self.spec.vcm_v + 0.1 - steered.vgs
+        # decided at vcm + 100 mV, the on side carries the whole tail through its load; under bounce
+        # the pair sits at its trip, each side with half the tail
+        share = 2 * side if bounce_v == 0 else side
+        beyond = 0.1 if bounce_v == 0 else 0.0
+        steered = self.tables.at(NFET, corner, pair.length_um, 0.3, 0.3, id_per_um=share / pair.device_width_um)
+        on_drain = vdd - share * load_ohm
+        on_source = self.spec.vcm_v - bounce_v / 2 + beyond - steered.vgs
         return {
-            "pair_drain": on_drain - on_source - steered.vdsat - HEADROOM_MARGIN_V,
-            "second_pair": (vdd - mirror.vgs) - t2 - point.vdsat - HEADROOM_MARGIN_V - SECOND_PAIR_ERROR_V,
-            "second_tail": t2 - tail.vdsat - HEADROOM_MARGIN_V,
-            "pair_tail": vsb - tail.vdsat - HEADROOM_MARGIN_V,
+            "pair_drain": on_drain - on_source - steered.vdsat - margin,
+            "second_pair": (vdd - mirror.vgs) - t2 - point.vdsat - margin - SECOND_PAIR_ERROR_V,
+            "second_tail": t2 - tail.vdsat - margin,
+            "pair_tail": vsb - tail.vdsat - margin,
         }
+
+    def worst_headroom_v(self, comparator: Comparator, spread: dict[str, float]) -> dict[str, float]:
+        """Each device's least room at the slow corners, quiet and at the bounce's low point.
+
+        The pair decided at vcm + 100 mV is held at ss_cold only. At ss_hot its on side runs into
+        triode there, which costs nothing once the output has switched.
+        """
+        cases = [(corner, bounce, self.headroom_v(comparator, corner, spread, bounce))
+                 for corner in HEADROOM_CORNERS for bounce in (0.0, BOUNCE_V)]
+        return {name: min(case[name] for corner, bounce, case in cases
+                          if not (name == "pair_drain" and bounce == 0 and corner != "ss_cold"))
+                for name in cases[0][2]}
 
     # every row at once
 
@@ -404,10 +512,15 @@ class Models:
         sigma = {name: self.offset_sigma_mv(comparator, name, spread) for name in corners}
         spreads = {name: abs((trips[name][0] + trips[name][1]) / 2) + (SAMPLED_MEAN + 3 * SAMPLED_SIGMA) * sigma[name]
                    for name in corners}
-        delay = self.delay_ns(comparator, "ss_cold", spread)
-        supply = {state: self.supply_ua(comparator, "ff_hot", spread, state == "high") for state in ("low", "high")}
+        delay = {}
+        for corner in DELAY_CORNERS:
+            for source_ohm, edges in self._delay_terms(comparator, corner, spread, (0.0, source)).items():
+                for edge, terms in edges.items():
+                    delay[f"{corner} {edge}" + (" rsource" if source_ohm else "")] = sum(terms.values())
+        ledger = {name: self.ledger_ua(comparator, name, spread) for name in corners}
+        supply = {name: max(entry["parked_rise"], entry["parked_fall"]) for name, entry in ledger.items()}
         area = self.area_um2(comparator)
-        headroom = self.headroom_v(comparator, "ss_cold", spread)
+        headroom = self.worst_headroom_v(comparator, spread)
 
         rows = self.rows
         limits = rows["hysteresis"]
@@ -419,15 +532,15 @@ class Models:
             "offset_sigma": 1 - (1 + TOLERANCE["offset"]) * SAMPLED_SIGMA * max(sigma.values())
             / rows["offset_sigma"].maximum,
             "offset_spread": 1 - (1 + TOLERANCE["offset"]) * max(spreads.values()) / rows["offset_spread"].maximum,
-            "delay": 1 - (1 + TOLERANCE["delay"]) * delay / rows["delay_rise"].maximum,
-            "supply": 1 - (1 + TOLERANCE["supply"]) * (max(supply.values()) + self.limit_ua(comparator, "ff_hot", spread))
-            / rows["supply_current"].maximum,
+            "delay": 1 - (1 + TOLERANCE["delay"]) * max(delay.values()) / rows["delay_rise"].maximum,
+            "supply": 1 - (1 + TOLERANCE["supply"]) * max(supply.values()) / rows["supply_current"].maximum,
             "area": 1 - (1 + TOLERANCE["area"]) * area / rows["area"].maximum,
         }
         margins.update({f"headroom_{name}": value / HEADROOM_SCALE_V for name, value in headroom.items()})
         figures = {"trip_mv": trips, "hysteresis_mv": dict(zip(corners, hysteresis)),
                    "hysteresis_source_mv": dict(zip(corners, sourced)), "offset_sigma_mv": sigma,
-                   "offset_spread_mv": spreads, "delay_ns": delay, "supply_ua": supply, "area_um2": area,
+                   "offset_spread_mv": spreads, "delay_ns": delay, "supply_ua": supply, "ledger_ua": ledger,
+                   "area_um2": area,
                    "headroom_v": headroom, "reference_spread": spread}
         return margins, figures
 
@@ -740,14 +853,15 @@ def predictions(result: Result, tables: Tables, passives: Passives, netlist_path
     states = StateModel(models, comparator)
     spread = models.reference_spread(result.choice.ratio)
     trips = {name: models.trip_points_mv(comparator, name) for name in models.corners}
-    delay = models.delay_ns(comparator, "ss_cold", spread)
+    delays = {corner: models.delay_ns(comparator, corner, spread) for corner in DELAY_CORNERS}
     return {
         "generator": "sizer/sizing.py",
         "netlist": netlist_path,
         "states": {"low": states.regions(False), "high": states.regions(True)},
         "trip_mv": {name: {"rise": round(rise, 4), "fall": round(fall, 4)} for name, (rise, fall) in trips.items()},
         "offset_sigma_mv": {"tt": round(models.offset_sigma_mv(comparator, "tt", spread), 4)},
-        "delay_ns": {"ss_cold": {"rise": round(float(delay), 3), "fall": round(float(delay), 3)}},
+        "delay_ns": {corner: {edge: round(float(value), 3) for edge, value in delay.items()}
+                     for corner, delay in delays.items()},
         "supply_ua": {"ff_hot": {state: round(models.supply_ua(comparator, "ff_hot", spread, state == "high"), 4)
                                  for state in ("low", "high")}},
     }

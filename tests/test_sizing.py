@@ -151,12 +151,159 @@ def test_hysteresis_at_tt_is_vdd_rs_over_rf(spec, evaluated):
     assert figures["hysteresis_mv"]["tt"] == pytest.approx(expected, rel=0.005)
 
 
-def test_low_supply_at_ff_hot_counts_reference_units(spec, evaluated):
+def test_ledger_at_ff_hot_counts_reference_units(spec, evaluated):
     comparator, _, figures = evaluated
     core = comparator.core
-    units = 2 + core.tail_units + core.second_tail_units
-    expected = units * spec.reference.unit_current_ua * figures["reference_spread"]["ff_hot"]
-    assert figures["supply_ua"]["low"] == pytest.approx(expected, rel=1e-9)
+    ledger = figures["ledger_ua"]["ff_hot"]
+    units = sizing.REFERENCE_UNITS + core.tail_units + core.second_tail_units
+    unit = spec.reference.unit_current_ua * figures["reference_spread"]["ff_hot"]
+    stages = ledger["reference"] + ledger["core"] + ledger["second_stage"]
+    assert stages == pytest.approx(units * unit, rel=1e-9)
+    assert ledger["parked_rise"] == pytest.approx(stages + ledger["driver_parked"] + ledger["output_leakage"])
+    assert ledger["parked_fall"] == pytest.approx(stages + ledger["driver_parked"] + ledger["feedback"])
+    assert figures["supply_ua"]["ff_hot"] == max(ledger["parked_rise"], ledger["parked_fall"])
+
+
+# the delay model: each edge at the slow corners, the worst taken
+
+def _delay_margin(models, comparator, choice, values):
+    """The delay margin with each (corner, source) giving fixed edge totals."""
+    def fake(comparator, corner, spread, sources):
+        return {source: {edge: {"gate": values[(corner, edge)] + (1.0 if source else 0.0)}
+                         for edge in ("rise", "fall")} for source in sources}
+    models._delay_terms = fake
+    margins, figures = models.evaluate(comparator, choice.ratio)
+    return margins["delay"], figures["delay_ns"]
+
+
+@pytest.mark.parametrize("worst", [("ss_cold", "rise"), ("ss_cold", "fall"), ("ss_hot", "rise"), ("ss_hot", "fall")])
+def test_delay_margin_takes_the_slowest_edge_and_corner(spec, tables, passives, worst):
+    choice = sizing.load_choice(ROOT / "build" / "sizing" / "choice.json")
+    comparator = sizing.sized(spec, tables, choice)
+    models = Models(spec, tables, passives)
+    values = {(corner, edge): 30.0 for corner in sizing.DELAY_CORNERS for edge in ("rise", "fall")}
+    values[worst] = 40.0
+    margin, delays = _delay_margin(models, comparator, choice, values)
+    assert max(delays.values()) == 41.0
+    assert margin == pytest.approx(1 - (1 + sizing.TOLERANCE["delay"]) * 41.0 / 50)
+
+
+def test_delay_margin_changes_sign_just_past_the_limit(spec, tables, passives):
+    choice = sizing.load_choice(ROOT / "build" / "sizing" / "choice.json")
+    comparator = sizing.sized(spec, tables, choice)
+    models = Models(spec, tables, passives)
+    edge = 50 / (1 + sizing.TOLERANCE["delay"]) - 1.0
+    inside = {(corner, side): edge - 0.01 for corner in sizing.DELAY_CORNERS for side in ("rise", "fall")}
+    outside = {key: edge + 0.01 for key in inside}
+    assert _delay_margin(models, comparator, choice, inside)[0] > 0
+    assert _delay_margin(models, comparator, choice, outside)[0] < 0
+
+
+def test_gate_term_is_the_rc_of_rs_on_the_pair(spec, tables, passives, evaluated):
+    """The gate step against a hand calculation at ss_cold: tau = RS C ln(step / overdrive)."""
+    comparator, _, figures = evaluated
+    models = Models(spec, tables, passives)
+    spread = figures["reference_spread"]
+    core, pair = comparator.core, comparator.pair
+    side = core.tail_units * spec.reference.unit_current_ua * 1e-6 * spread["ss_cold"] / 2
+    point = tables.at(sizing.NFET, "ss_cold", pair.length_um, models._pair_source(pair, "ss_cold", side), 0.8,
+                      id_per_um=side / pair.device_width_um)
+    load = core.load_segments * sizing.resistor_ohms(sizing.RES_XHIGH, core.load_length_um) \
+        * models._xhigh("ss_cold", core.load_length_um)
+    gain = point.gm_id * side * load
+    capacitance = (point.cgg_per_um + gain * point.cgd_per_um) * pair.device_width_um \
+        + models.node_f(comparator, "g", "ss_cold") + sizing.WIRING_FF["g"] * 1e-15
+    resistance = core.series_ohms * models._xhigh("ss_cold", core.series_length_um)
+    rise_mv, _ = models.trip_points_mv(comparator, "ss_cold")
+    step = sizing.STEP_V + rise_mv * 1e-3 + 0.01
+    expected = resistance * capacitance * math.log(step / 0.01) * 1e9
+    terms = models.delay_terms(comparator, "ss_cold", spread)
+    assert terms["rise"]["gate"] == pytest.approx(expected, rel=1e-6)
+    # the probe of the extracted comparator at ss_cold put g - gn through zero 7.2 ns after the
+    # step with RS halved; the term must land within a factor of 1.5 of it
+    assert 7.2 / 1.5 < terms["rise"]["gate"] < 7.2 * 1.5
+
+
+def test_recovery_term_is_rl_c_log_of_the_swing(spec, tables, passives, evaluated):
+    comparator, _, figures = evaluated
+    models = Models(spec, tables, passives)
+    spread = figures["reference_spread"]
+    core, pair = comparator.core, comparator.pair
+    side = core.tail_units * spec.reference.unit_current_ua * 1e-6 * spread["ss_cold"] / 2
+    point = tables.at(sizing.NFET, "ss_cold", pair.length_um, models._pair_source(pair, "ss_cold", side), 0.8,
+                      id_per_um=side / pair.device_width_um)
+    load = core.load_segments * sizing.resistor_ohms(sizing.RES_XHIGH, core.load_length_um) \
+        * models._xhigh("ss_cold", core.load_length_um)
+    dp = models.node_f(comparator, "dp", "ss_cold") + sizing.WIRING_FF["dp"] * 1e-15
+    _, fall_mv = models.trip_points_mv(comparator, "ss_cold")
+    before = sizing.STEP_V - fall_mv * 1e-3
+    initial = load * 2 * side * math.tanh(point.gm_id * before / 2)
+    final = point.gm_id * side * load * 0.01
+    expected = load * dp * math.log(1 + initial / final) * 1e9
+    assert models.delay_terms(comparator, "ss_cold", spread)["fall"]["recovery"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_delay_model_refuses_a_length_outside_the_tables(spec, tables, passives, evaluated):
+    comparator, _, figures = evaluated
+    driver = replace(comparator.driver, first=replace(comparator.driver.first, pfet_length_um=100.0))
+    short = replace(comparator, driver=driver)
+    with pytest.raises((sizing.OutsideTable, sizing.TableError)):
+        Models(spec, tables, passives).delay_terms(short, "ss_cold", figures["reference_spread"])
+
+
+# supply: the worst parked point, either one
+
+@pytest.mark.parametrize("larger", ["parked_rise", "parked_fall"])
+def test_supply_margin_takes_the_worse_parked_point(spec, tables, passives, larger):
+    choice = sizing.load_choice(ROOT / "build" / "sizing" / "choice.json")
+    comparator = sizing.sized(spec, tables, choice)
+    models = Models(spec, tables, passives)
+    real = models.ledger_ua
+
+    def fake(comparator, corner, spread):
+        ledger = real(comparator, corner, spread)
+        ledger["parked_rise"] = ledger["parked_fall"] = 10.0
+        ledger[larger] = 19.0 if corner == "ff_hot" else 10.0
+        return ledger
+    models.ledger_ua = fake
+    margins, figures = models.evaluate(comparator, choice.ratio)
+    assert figures["supply_ua"]["ff_hot"] == 19.0
+    assert margins["supply"] == pytest.approx(1 - (1 + sizing.TOLERANCE["supply"]) * 19.0 / 20)
+
+
+# headroom: quiet and at the bounce's low point, at both slow corners
+
+def test_bounce_low_point_takes_the_supply_down_by_the_bounce(spec, tables, passives, evaluated):
+    comparator, _, figures = evaluated
+    models = Models(spec, tables, passives)
+    spread = figures["reference_spread"]
+    quiet = models.headroom_v(comparator, "ss_cold", spread)
+    bounced = models.headroom_v(comparator, "ss_cold", spread, sizing.BOUNCE_V)
+    # the second tail loses the whole bounce and gets the static margin back
+    assert bounced["second_tail"] == pytest.approx(quiet["second_tail"] - sizing.BOUNCE_V
+                                                   + sizing.HEADROOM_MARGIN_V, abs=0.03)
+
+
+@pytest.mark.parametrize("worst", [("ss_cold", 0.0), ("ss_hot", 0.0), ("ss_cold", sizing.BOUNCE_V),
+                                   ("ss_hot", sizing.BOUNCE_V)])
+def test_worst_headroom_takes_the_least_of_every_case(spec, tables, passives, worst):
+    models = Models(spec, tables, passives)
+
+    def fake(comparator, corner, spread, bounce_v=0.0):
+        value = -0.01 if (corner, bounce_v) == worst else 0.2
+        return {"pair_drain": 0.3, "second_pair": 0.2, "second_tail": value, "pair_tail": 0.2}
+    models.headroom_v = fake
+    assert models.worst_headroom_v(None, {})["second_tail"] == -0.01
+
+
+def test_pair_drain_quiet_is_held_at_ss_cold_only(spec, tables, passives):
+    models = Models(spec, tables, passives)
+
+    def fake(comparator, corner, spread, bounce_v=0.0):
+        value = -0.5 if (corner, bounce_v) == ("ss_hot", 0.0) else 0.1
+        return {"pair_drain": value, "second_pair": 0.2, "second_tail": 0.2, "pair_tail": 0.2}
+    models.headroom_v = fake
+    assert models.worst_headroom_v(None, {})["pair_drain"] == 0.1
 
 
 # the correction pass reads the corner's plain trip run among the rows' other points

@@ -39,7 +39,7 @@ STATE_KEYS = ("corner", "vdd_v", "inp_v", "inn_v", "out", "devices")
 FIGURES = {
     "trip_mv": ("trip", "mV", CORNERS, ("rise", "fall")),
     "offset_sigma_mv": ("offset_sigma", "mV", ("tt",), None),
-    "delay_ns": ("delay", "ns", ("ss_cold",), ("rise", "fall")),
+    "delay_ns": ("delay", "ns", ("ss_cold", "ss_hot"), ("rise", "fall")),
     "supply_ua": ("supply", "uA", ("ff_hot",), ("low", "high")),
 }
 
@@ -412,8 +412,8 @@ def measure_signoff(signoff: Path) -> tuple[dict[str, float], list[str]]:
     readings = [(f"trip_{side}_{corner}", last_value, (spec / "trip" / corner, f"trip_{side}_mv"))
                 for corner in CORNERS for side in ("rise", "fall")]
     readings.append(("offset_sigma_tt", offset_sigma_mv, (spec / "trip",)))
-    readings += [(f"delay_{side}_ss_cold", last_value, (spec / "delay" / "ss_cold", f"{side}_ns"))
-                 for side in ("rise", "fall")]
+    readings += [(f"delay_{side}_{corner}", last_value, (spec / "delay" / corner, f"{side}_ns"))
+                 for corner in ("ss_cold", "ss_hot") for side in ("rise", "fall")]
     readings += [(f"supply_{state}_ff_hot", supply_ua, (spec / "supply" / "ff_hot", state)) for state in STATES]
 
     measured, problems = {}, []
