@@ -51,7 +51,7 @@ committed: views
 # our own check of the comparator's guard ring and supply straps; the driver's transistors stand outside the ring
 layout-check: views
 	$(RUN) -m sizer.checks.layout build/gds/comparator.gds --cell comparator \
-		--driver-devices $$(grep -cE '^XM(PS|PI|NI|NS|PO|NO)_' build/netlist/comparator.spice)
+		--driver-devices $$(grep -cE '^XM(PI|NI|NS|PO|NO)_' build/netlist/comparator.spice)
 
 test: views
 	$(RUN) -m pytest -q $(PYTEST_FLAGS) tests

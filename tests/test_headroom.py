@@ -41,12 +41,12 @@ DECIDED = {
     0.85: {
         "MNI": "off", "MPO": "off",
         "MT2": "triode", "M4": "triode", "MNO": "triode",
-        "MPI": "idle", "MPS": "idle", "MNS": "idle",
+        "MPI": "idle", "MNS": "idle",
     },
     1.05: {
         "MPI": "off", "MNO": "off", "M4": "off",
         "M3": "triode", "MPO": "triode",
-        "M6": "idle", "MNI": "idle", "MPS": "idle", "MNS": "idle",
+        "M6": "idle", "MNI": "idle", "MNS": "idle",
     },
 }
 
@@ -56,7 +56,7 @@ def designed(inp_v, name):
     return DECIDED[inp_v].get(name.rsplit("_", 1)[0], "saturated")
 
 # at the instant o1 crosses vdd/2 on a slow ramp every stage ahead of the driver amplifies
-DRIVER = re.compile(r"^M(PI|NI|PS|NS|PO|NO)_")
+DRIVER = re.compile(r"^M(PI|NI|NS|PO|NO)_")
 RAMP_FROM_V = 0.93
 RAMP_TO_V = 0.97
 RAMP_START_S = 10e-6

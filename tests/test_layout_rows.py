@@ -132,7 +132,7 @@ def _drawn_sizes(fingers):
 def test_driver_draws_every_device_at_its_size(comparator):
     shapes = driver.driver_layout(comparator)
     fingers = driver.driver_fingers(comparator)
-    assert len(fingers) == 8
+    assert len(fingers) == 6
     assert _gate_sizes(shapes) == _drawn_sizes(fingers)
     assert _region(shapes, NWELL).count() == 1
     assert [label.text for label in shapes.labels] == list(driver.DRIVER_PORTS)
@@ -146,15 +146,38 @@ def test_driver_fits_its_column(comparator):
     assert all(right - left >= 700 for left, right in zip(xs, xs[1:]))
 
 
-def test_driver_refuses_longer_current_sources_that_overflow_the_column(comparator, monkeypatch):
-    items = [replace(item, length_um=3.0) if item.name[:3] in ("MPS", "MNS") else item for item in comparator.items()]
+def _gate(shapes, finger):
+    gates = _region(shapes, DIFF) & _region(shapes, POLY)
+    size = (round(finger.width_um * 1000), round(finger.length_um * 1000))
+    (box,) = [polygon.bbox() for polygon in gates.each() if (polygon.bbox().height(), polygon.bbox().width()) == size]
+    return box
+
+
+def test_driver_input_gates_share_a_centre(comparator):
+    shapes = driver.driver_layout(comparator)
+    fingers = {finger.name: finger for finger in driver.driver_fingers(comparator)}
+    assert fingers["MPI_1"].length_um != fingers["MNI_1"].length_um
+    assert _gate(shapes, fingers["MPI_1"]).center().x == _gate(shapes, fingers["MNI_1"]).center().x
+
+
+def test_driver_draws_a_third_limit_finger(comparator, monkeypatch):
+    extra = replace(next(item for item in comparator.items() if item.name == "MNS_2"), name="MNS_3")
+    items = comparator.items() + [extra]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    shapes = driver.driver_layout(comparator)
+    assert _gate_sizes(shapes) == _drawn_sizes(driver.driver_fingers(comparator))
+    assert [label.text for label in shapes.labels] == list(driver.DRIVER_PORTS)
+
+
+def test_driver_refuses_a_longer_limit_that_overflows_the_column(comparator, monkeypatch):
+    items = [replace(item, length_um=4.5) if item.name.startswith("MNS_") else item for item in comparator.items()]
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError, match="wide"):
         driver.driver_layout(comparator)
 
 
-def test_driver_refuses_a_third_current_source(comparator, monkeypatch):
-    extra = replace(next(item for item in comparator.items() if item.name == "MPS_2"), name="MPS_3")
+def test_driver_refuses_a_second_input_pmos(comparator, monkeypatch):
+    extra = replace(next(item for item in comparator.items() if item.name == "MPI_1"), name="MPI_2")
     items = comparator.items() + [extra]
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):

@@ -1,20 +1,23 @@
-"""Layout and schematic of the comparator's driver: a current-starved inverter and the output inverter."""
+"""Layout and schematic of the comparator's driver: a first inverter with a limited pull-down, the output inverter."""
 
 from __future__ import annotations
 
 from sizer.circuit import NFET, PFET, Finger
-from sizer.layout.geometry import Box, LayoutError, Shapes, grid_down
-from sizer.layout.layers import DIFF, MET1, MET2, NWELL, Layer
-from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, TapKind, stack
-from sizer.layout.rows import LANDING, SOURCE, Strip, _rail_below, _schematic, _track, diffusion, place
+from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
+from sizer.layout.layers import DIFF, MET1, MET2, NWELL, VIA, Layer
+from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, stack, tap
+from sizer.layout.routing import PITCH
+from sizer.layout.rows import LANDING, SOURCE, Diffusion, Strip, _rail_below, _schematic, diffusion
 
-DRIVER_PORTS = ("na", "nb", "o1", "out", "vdd", "vss")
+DRIVER_PORTS = ("nb", "o1", "out", "vdd", "vss")
 MAX_WIDTH_UM = 9.0
 
-# drain, gate, source and body of each group, and how many fingers the drawing takes
-GROUPS = {"MPS": (("s1", "na", "vdd", "vdd"), 2), "MPI": (("o2", "o1", "s1", "vdd"), 1),
-          "MNI": (("o2", "o1", "t1", "vss"), 1), "MNS": (("t1", "nb", "vss", "vss"), 2),
-          "MPO": (("out", "o2", "vdd", "vdd"), 1), "MNO": (("out", "o2", "vss", "vss"), 1)}
+# drain, gate, source and body of each group
+GROUPS = {"MPI": ("o2", "o1", "vdd", "vdd"), "MNI": ("o2", "o1", "t1", "vss"), "MNS": ("t1", "nb", "vss", "vss"),
+          "MPO": ("out", "o2", "vdd", "vdd"), "MNO": ("out", "o2", "vss", "vss")}
+
+# the one group drawn with as many fingers as the comparator gives it
+LIMIT = "MNS"
 
 PIN = 100
 WIRE = 170
@@ -24,50 +27,22 @@ def driver_fingers(comparator) -> list[Finger]:
     fingers = [item for item in comparator.items()
                if isinstance(item, Finger) and item.name.rsplit("_", 1)[0] in GROUPS]
     names = sorted(finger.name for finger in fingers)
-    expected = sorted(f"{group}_{index}" for group, (_, count) in GROUPS.items() for index in range(1, count + 1))
+    counts = {group: 1 for group in GROUPS}
+    counts[LIMIT] = max(1, sum(1 for finger in fingers if finger.name.rsplit("_", 1)[0] == LIMIT))
+    expected = sorted(f"{group}_{index}" for group, count in counts.items() for index in range(1, count + 1))
     if names != expected:
         raise LayoutError(f"driver: devices {', '.join(names)} are not {', '.join(expected)}")
     for finger in fingers:
         group = finger.name.rsplit("_", 1)[0]
-        nets, _ = GROUPS[group]
+        nets = GROUPS[group]
         if (finger.drain, finger.gate, finger.source, finger.body) != nets:
             raise LayoutError(f"driver: {finger.name} is wired {finger.drain}/{finger.gate}/{finger.source}, "
                               f"not {'/'.join(nets[:3])}")
         if finger.model != (PFET if group.startswith("MP") else NFET):
             raise LayoutError(f"driver: {finger.name} is a {finger.model}")
-    for group in ("MPS", "MNS"):
-        if len({(finger.width_um, finger.length_um) for finger in fingers if finger.name.startswith(group)}) != 1:
-            raise LayoutError(f"driver: the two {group} fingers differ in size")
+    if len({(finger.width_um, finger.length_um) for finger in fingers if finger.name.startswith(LIMIT + "_")}) != 1:
+        raise LayoutError(f"driver: the {LIMIT} fingers differ in size")
     return fingers
-
-
-def _half(kind: MosKind, tap_kind: TapKind, fingers: dict[str, Finger]):
-    """Output device, the two current sources and the input device of one half, left to right, rail below."""
-    letter = "P" if kind is PFET_01V8 else "N"
-    output, source, inner = (fingers[f"M{letter}{role}_1"] for role in "OSI")
-    supply, middle, bias = output.source, source.drain, source.gate
-    parts = [diffusion(kind, output.width_um, output.length_um, ["out", supply], ["o2"]),
-             diffusion(kind, source.width_um, source.length_um, [supply, middle, supply], [bias, bias]),
-             diffusion(kind, inner.width_um, inner.length_um, [middle, "o2"], ["o1"])]
-    shapes, strips, bars = place(parts)
-
-    # implant between neighbours up to the lower one, to keep the gate contacts of short devices out of it
-    boxes = shapes.on(DIFF)
-    for left, right in zip(boxes, boxes[1:]):
-        shapes.add(kind.implant, Box(left.x1, max(left.y0, right.y0) - R.IMPLANT_ENCLOSE_DIFF, right.x0,
-                                     min(left.y1, right.y1) + R.IMPLANT_ENCLOSE_DIFF))
-    rail = _rail_below(shapes, strips, tap_kind, supply)
-    if kind.well is not None:
-        shapes.add(NWELL, shapes.bounds(NWELL))
-
-    # the current sources' middle strip to the input device's source, on met2 at the rail end
-    columns = [strip.metal for strip in strips if strip.net == middle]
-    half_x, half_y = LANDING[MET1]
-    y = columns[-1].y0 + half_y
-    for column in columns:
-        shapes.add(MET1, Box(_center(column) - half_x, y - half_y, _center(column) + half_x, y + half_y))
-    _track(shapes, columns, y)
-    return shapes, strips, bars, rail
 
 
 def _landing(shapes: Shapes, net: str, x: int, y: int, layer: Layer = MET1) -> None:
@@ -84,45 +59,159 @@ def _middle(box: Box) -> int:
     return grid_down((box.y0 + box.y1) // 2)
 
 
+def _moved(part: Diffusion, dx: int, dy: int = 0) -> Diffusion:
+    return Diffusion(part.shapes.moved(dx, dy), [Strip(strip.net, strip.metal.moved(dx, dy)) for strip in part.strips],
+                     [Strip(bar.net, bar.metal.moved(dx, dy)) for bar in part.bars])
+
+
+def _flipped(part: Diffusion) -> Diffusion:
+    """The diffusion mirrored about y = 0."""
+    return Diffusion(part.shapes.flipped(), [Strip(strip.net, strip.metal.flipped()) for strip in part.strips],
+                     [Strip(bar.net, bar.metal.flipped()) for bar in part.bars])
+
+
+def _row(kind: MosKind, parts: list[Diffusion]) -> Diffusion:
+    """Diffusions already in place as one row."""
+    shapes, strips, bars = Shapes(), [], []
+    for part in parts:
+        shapes.extend(part.shapes)
+        strips += part.strips
+        bars += part.bars
+
+    # implant between neighbours up to the lower one, to keep the gate contacts of short devices out of it
+    boxes = sorted(shapes.on(DIFF), key=lambda box: box.x0)
+    for left, right in zip(boxes, boxes[1:]):
+        shapes.add(kind.implant, Box(left.x0, max(left.y0, right.y0) - R.IMPLANT_ENCLOSE_DIFF, right.x0,
+                                     min(left.y1, right.y1) + R.IMPLANT_ENCLOSE_DIFF))
+    return Diffusion(shapes, strips, bars)
+
+
+def _inverters(fingers: dict[str, Finger]) -> tuple[Diffusion, Diffusion]:
+    """The NMOS and the PMOS row of both inverters, output device left, input device right, gates up."""
+    rows = []
+    for kind, letter, supply in ((NFET_01V8, "N", "vss"), (PFET_01V8, "P", "vdd")):
+        output, inner = fingers[f"M{letter}O_1"], fingers[f"M{letter}I_1"]
+        rows.append((kind, diffusion(kind, output.width_um, output.length_um, ["out", supply], ["o2"]),
+                     diffusion(kind, inner.width_um, inner.length_um, [inner.source, "o2"], ["o1"])))
+
+    # One centre for both o1 bars, clear of both output devices, and two label pitches right of out's
+    # strip so that vdd's label fits between them.
+    gate_x = _center(rows[0][1].strips[0].metal) + 2 * PITCH
+    for _, output, inner in rows:
+        offset = _center(inner.bars[0].metal) - inner.shapes.bounds(DIFF).x0
+        gate_x = max(gate_x, output.shapes.bounds(DIFF).x1 + R.DIFF_SPACE + offset)
+    nmos, pmos = (_row(kind, [output, _moved(inner, gate_x - _center(inner.bars[0].metal))])
+                  for kind, output, inner in rows)
+    return nmos, pmos
+
+
+def _rail_clearance(row: Diffusion) -> int:
+    """How far below a row's diffusion its rail's tap must end, as rows._rail_below keeps it."""
+    bottom = row.shapes.bounds(DIFF).y0
+    low = min(strip.metal.y0 for strip in row.strips)
+    return max(R.DIFF_SPACE + R.IMPLANT_ENCLOSE_TAP, bottom - low + R.M1_SPACE + R.LI_SPACE)
+
+
+def _limit(fingers: dict[str, Finger]) -> Diffusion:
+    """The MNS fingers on one diffusion, t1 and vss strips alternating, vss at the right end."""
+    units = [finger for name, finger in fingers.items() if name.startswith(LIMIT + "_")]
+    strips = ["vss" if (len(units) - index) % 2 == 0 else "t1" for index in range(len(units) + 1)]
+    return diffusion(NFET_01V8, units[0].width_um, units[0].length_um, strips, ["nb"] * len(units))
+
+
+def _nmos(inverters: Diffusion, limit: Diffusion) -> tuple[Shapes, Diffusion, Diffusion, Box]:
+    """One vss rail with the inverters' row above it and the limit's row mirrored below it.
+
+    Each row keeps the distance from the rail that rows._rail_below gives it. Returns the shapes,
+    both rows moved into place and the rail's met1.
+    """
+    height = R.LICON_SIZE + 2 * R.LICON_TAP_ENCLOSE_END
+    inverters = _moved(inverters, 0, height + _rail_clearance(inverters) - inverters.shapes.bounds(DIFF).y0)
+    limit = _flipped(_moved(limit, 0, _rail_clearance(limit) - limit.shapes.bounds(DIFF).y0))
+    shapes = Shapes()
+    shapes.extend(inverters.shapes)
+    shapes.extend(limit.shapes)
+
+    left = min(inverters.shapes.bounds(DIFF).x0, limit.shapes.bounds(DIFF).x0)
+    right = max(inverters.shapes.bounds(DIFF).x1, limit.shapes.bounds(DIFF).x1)
+    rail = tap(SUBSTRATE_TAP, Box(left, 0, right, height))
+    shapes.extend(rail)
+    metal = rail.on(MET1)[0]
+    risers = [shapes.add(MET1, Box(strip.metal.x0, metal.y0, strip.metal.x1, strip.metal.y1))
+              for strip in inverters.strips if strip.net == "vss"]
+    risers += [shapes.add(MET1, Box(strip.metal.x0, strip.metal.y0, strip.metal.x1, metal.y1))
+               for strip in limit.strips if strip.net == "vss"]
+
+    # The rail's met1 stops short of the tap's ends, so it is carried out over risers at the ends.
+    shapes.add(MET1, Box(min(box.x0 for box in risers + [metal]), metal.y0, max(box.x1 for box in risers + [metal]),
+                         metal.y1))
+    return shapes, inverters, limit, metal
+
+
+def _t1(shapes: Shapes, inverters: Diffusion, limit: Diffusion) -> None:
+    """MNI's source down across the vss rail to the t1 strips of the limit, on met2."""
+    source = next(strip.metal for strip in inverters.strips if strip.net == "t1")
+    columns = [strip.metal for strip in limit.strips if strip.net == "t1"]
+    half_x, half_y = LANDING[MET1]
+    x, y = _center(source), source.y0 + half_y
+    shapes.add(MET1, Box(x - half_x, source.y0, x + half_x, source.y0 + 2 * half_y))
+    shapes.add(VIA, cut(x, y, R.VIA_SIZE))
+
+    track = _middle(limit.shapes.bounds(DIFF))
+    for column in columns:
+        shapes.add(VIA, cut(_center(column), track, R.VIA_SIZE))
+    side = R.VIA_SIZE // 2 + R.M2_ENCLOSE_VIA
+    end = R.VIA_SIZE // 2 + R.M2_ENCLOSE_VIA_END
+    xs = [x] + [_center(column) for column in columns]
+    shapes.add(MET2, Box(min(xs) - end, track - side, max(xs) + end, track + side))
+    shapes.add(MET2, Box(x - side, track - side, x + side, y + end))
+
+
 def driver_layout(comparator) -> Shapes:
     fingers = {finger.name: finger for finger in driver_fingers(comparator)}
-    lower, lower_strips, lower_bars, vss_rail = _half(NFET_01V8, SUBSTRATE_TAP, fingers)
-    upper, upper_strips, upper_bars, vdd_rail = _half(PFET_01V8, WELL_TAP, fingers)
+    nmos, pmos = _inverters(fingers)
+    lower, inverters, limit, vss_rail = _nmos(nmos, _limit(fingers))
+    upper = pmos.shapes
+    vdd_rail = _rail_below(upper, pmos.strips, WELL_TAP, "vdd")
+    upper.add(NWELL, upper.bounds(NWELL))
+    lower_bars = inverters.bars
 
-    # PMOS mirrored above the NMOS: rails outside, gates facing each other across a channel that holds
-    # the bias labels' pads and the o2 wire between them
-    overhang = LANDING[MET1][1] - lower_bars[0].metal.height // 2
+    # PMOS mirrored above the NMOS inverters: rails outside, gates facing each other across a channel
+    # that holds the o2 wire between the via pads on the o1 bars
+    overhang = (R.VIA_SIZE + 2 * R.M1_ENCLOSE_VIA - lower_bars[0].metal.height) // 2
     bar_gap = 2 * (overhang + R.M1_SPACE) + WIRE
     lift = max(lower.bounds().y1 + R.NPC_SPACE + upper.bounds().y1,
-               max(bar.metal.y1 for bar in lower_bars) + bar_gap + max(bar.metal.y1 for bar in upper_bars))
+               max(bar.metal.y1 for bar in lower_bars) + bar_gap + max(bar.metal.y1 for bar in pmos.bars))
     upper = upper.flipped().moved(0, lift)
-    upper_strips = [Strip(strip.net, strip.metal.flipped().moved(0, lift)) for strip in upper_strips]
-    upper_bars = [Strip(bar.net, bar.metal.flipped().moved(0, lift)) for bar in upper_bars]
+    upper_strips = [Strip(strip.net, strip.metal.flipped().moved(0, lift)) for strip in pmos.strips]
+    upper_bars = [Strip(bar.net, bar.metal.flipped().moved(0, lift)) for bar in pmos.bars]
     vdd_rail = vdd_rail.flipped().moved(0, lift)
     shapes = Shapes()
     shapes.extend(lower)
     shapes.extend(upper)
 
-    # the halves are joined straight across, so they must line up
+    # the output inverter's halves are joined straight across, so they must line up; the input gates share a centre
     bottom_bars = {bar.net: bar.metal for bar in lower_bars}
     top_bars = {bar.net: bar.metal for bar in upper_bars}
-    bottom_strips = {strip.net: strip.metal for strip in lower_strips if strip.net in ("out", "o2")}
+    bottom_strips = {strip.net: strip.metal for strip in inverters.strips if strip.net in ("out", "o2")}
     top_strips = {strip.net: strip.metal for strip in upper_strips if strip.net in ("out", "o2")}
-    for net, low, high in (("o1", bottom_bars["o1"], top_bars["o1"]), ("o2", bottom_bars["o2"], top_bars["o2"]),
-                           ("out", bottom_strips["out"], top_strips["out"]),
-                           ("o2", bottom_strips["o2"], top_strips["o2"])):
+    for net, low, high in (("o2", bottom_bars["o2"], top_bars["o2"]), ("out", bottom_strips["out"], top_strips["out"])):
         if (low.x0, low.x1) != (high.x0, high.x1):
             raise LayoutError(f"driver: the NMOS and PMOS {net} do not line up")
-    channel = grid_down((bottom_bars["nb"].y1 + top_bars["na"].y0) // 2)
+    if _center(bottom_bars["o1"]) != _center(top_bars["o1"]):
+        raise LayoutError("driver: the o1 bars of MNI and MPI do not share a centre")
+    channel = grid_down((max(bar.y1 for bar in bottom_bars.values()) + min(bar.y0 for bar in top_bars.values())) // 2)
 
     # out and o2's drains: the end strips of each side joined outside the gate bars beside them
     gates, inputs = bottom_bars["o2"], bottom_bars["o1"]
-    left, right = gates.x0 - R.M1_SPACE, inputs.x1 + R.M1_SPACE
+    left = gates.x0 - R.M1_SPACE
+    right = max(inputs.x1, top_bars["o1"].x1) + R.M1_SPACE
     outer = {"out": Box(left - WIRE, bottom_strips["out"].y0, left, top_strips["out"].y1),
              "o2": Box(right, bottom_strips["o2"].y0, right + WIRE, top_strips["o2"].y1)}
     for net, wire in outer.items():
-        if not (wire.x0 < bottom_strips[net].x1 and bottom_strips[net].x0 < wire.x1):
-            raise LayoutError(f"driver: no room for {net} beside the gates")
+        for strip in (bottom_strips[net], top_strips[net]):
+            if not (wire.x0 < strip.x1 and strip.x0 < wire.x1):
+                raise LayoutError(f"driver: no room for {net} beside the gates")
         shapes.add(MET1, wire)
 
     # o2: the output gates, and across the channel to the drains
@@ -136,18 +225,21 @@ def driver_layout(comparator) -> Shapes:
     half = LANDING[MET2][0]
     shapes.add(MET2, Box(x - half, _middle(inputs), x + half, _middle(top_bars["o1"])))
 
+    _t1(shapes, inverters, limit)
+
     # Labels sit on pads of the via stack's size, clear of other nets, and at least 0.7 um apart in x
     # so that the met3 verticals dropped on them stay apart. Labels on met1 keep met2 clear as well.
-    middle = next(strip.metal for strip in upper_strips if strip.net == "s1")
-    bias_top, bias_bottom = top_bars["na"], bottom_bars["nb"]
+    # vss takes the rail over the middle of the last MNS gate, away from the risers, and nb the gate bar
+    # one pitch further right.
+    columns = [_center(strip.metal) for strip in limit.strips]
+    bar = limit.bars[0].metal
     out_x = _center(top_strips["out"])
-    na_x = grid_down(bias_top.x0 + bias_top.width // 4)
-    _landing(shapes, "na", na_x, _middle(bias_top))
-    _landing(shapes, "nb", grid_down(bias_bottom.x1 - bias_bottom.width // 4), _middle(bias_bottom))
+    vss_x = grid_down((columns[-2] + columns[-1]) // 2)
+    _landing(shapes, "nb", min(vss_x + PITCH, bar.x1 - LANDING[MET1][0]), _middle(bar))
     _landing(shapes, "o1", x, channel, MET2)
     _landing(shapes, "out", out_x, _middle(top_strips["out"]))
-    _landing(shapes, "vdd", _center(middle), vdd_rail.y0 + LANDING[MET1][1])
-    _landing(shapes, "vss", grid_down((out_x + na_x) // 2), vss_rail.y1 - LANDING[MET1][1])
+    _landing(shapes, "vdd", out_x + PITCH, vdd_rail.y0 + LANDING[MET1][1])
+    _landing(shapes, "vss", vss_x, vss_rail.y1 - LANDING[MET1][1])
 
     width = shapes.bounds().width
     if width > round(MAX_WIDTH_UM * 1000):
