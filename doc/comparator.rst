@@ -77,10 +77,15 @@ reference's units (bias_n, W = 2.26 µm, L = 2 µm, and bias_p, W = 2.69 µm, L 
 Driver
 ~~~~~~
 
-The decision node o1 drives a current-starved inverter (MPI, MNI, 0.84 µm and 0.42 µm
-by 0.15 µm) whose current is held by two bias units on each side (MPS, MNS), so it
-draws at most about 1 µA while o1 sits at its threshold. Its output o2 drives the
-output inverter (MPO, MNO, 2 µm and 1 µm by 0.15 µm) into out.
+The decision node o1 drives a first inverter whose pull-down is limited by two bias
+units (MNI, 0.42 µm by 0.15 µm, over MNS) and whose PMOS (MPI, 0.84 µm by 0.3 µm)
+runs straight from vdd. Its output o2 drives the output inverter (MPO, MNO, 2 µm and
+1 µm by 0.15 µm) into out. The PMOS decides the threshold: o2 falls only where MPI
+carries less than the limit, at about vdd minus its VSG at that current (0.75 V at
+ss_cold, 1.5 V at ff_hot). Wherever o1 rests below that, MPI is far on, o2 stands at
+vdd and the output PMOS is off. The limit holds the crowbar current to two units
+while o1 passes the threshold, and the 0.3 µm length moves the threshold down towards
+the middle of o1's swing, which the rising edge needs (Delay redesign).
 
 Core B (chosen)
 ~~~~~~~~~~~~~~~
@@ -132,7 +137,11 @@ hysteresis depend on the source resistance at inp. We state a largest source
 resistance of 2 kΩ. RF is chosen so that the smallest hysteresis (1.62 V, no source
 resistance) and the largest (1.98 V, 2 kΩ) sit equally far inside the hysteresis row,
 17.1 mV and 22.9 mV by hand. The trip and delay benches run at both ends (``--at
-rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp.
+rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp. These are
+the hand sizing's figures. The engine's redesigned sizing (Delay redesign) halves RS
+and RF, so the current at inp doubles to about ±1.2 µA and each kΩ at inp adds about
+2.2 mV at 1.98 V. A trip run at ff_cold with 3.5 kΩ at inp reads 26.78 mV, past the
+row, so 2 kΩ stays the largest source resistance with room to about 3 kΩ.
 
 The hand equations give a preamplifier gain of 13.2 (gm/ID of 22 /V at 1 µA into
 600 kΩ) and an offset sigma of 1.56 mV: the pair's threshold term of 1.31 mV, the
@@ -1027,6 +1036,175 @@ than more current. The delay rows stay in ``signoff/pending`` as missed, with th
 best figures.
 
 The bounce row was added to this table later, from the run of Bounce below.
+
+Delay redesign
+--------------
+
+The first extracted comparator missed both delay rows (52.3 ns rise at ss_hot, 54.1 ns
+fall at ss_cold), so its time constants and its driver were reworked. The probe, the
+single changes and the new figures below are what that work measured.
+
+Probe of the extracted comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay bench takes ``probe=1`` and then prints, for each step, when g - gn crosses
+zero, how far the step kicks gn, when dp and dn cross, and when o1 and o2 cross vdd/2,
+all from the midpoint of the step at the source. The supply bench takes ``probe=1`` on
+the schematic and splits the current at the points 0.25 mV inside each trip by stage.
+``signoff sim signoff/comparator.toml delay --samples 0 --at probe=1`` on the layout of
+commit a0a489a (the comparator before this redesign) gave, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, edge
+     - g - gn at zero
+     - kick on gn
+     - dp = dn
+     - o1 at vdd/2
+     - o2 at vdd/2
+     - out at vdd/2
+   * - ss_cold, rise
+     - 15.4
+     - 10.5 mV
+     - 31.5
+     - 42.1
+     - 46.1
+     - 49.95
+   * - ss_cold, fall
+     - 16.0
+     - 13.9 mV
+     - 31.6
+     - 47.5
+     - 52.0
+     - 54.14
+   * - ss_hot, rise
+     - 16.7
+     - 11.9 mV
+     - 33.5
+     - 45.3
+     - 50.6
+     - 52.31
+   * - ss_hot, fall
+     - 17.3
+     - 13.3 mV
+     - 33.2
+     - 49.6
+     - 52.3
+     - 54.12
+
+The waveform at ss_cold explains the first step. g itself settles in about 4 ns, but
+the tail follows the common mode of the step at once and drags gn with it through
+M2's gate capacitance, by 13.6 mV at 6 ns on the falling step. The difference g - gn
+settles on the full gate capacitance of the pair (about 240 fF with the Miller part of
+its Cgd) through RS and RSN, with a time constant near 8 ns, so the pair sees no
+overdrive for 16 ns. The extraction adds 6.0 fF between g and gn, which the router
+ran side by side. dp and dn then relax on the loads from the tail's partial steering
+(598 mV apart at 50 mV of input) towards A1 times the overdrive, and the second stage,
+steered only by that (77 mV at ss_cold), slews o1 on about half its tail current.
+
+At ff_hot, parked 0.25 mV before the rising trip (``signoff sim ... supply --schematic
+--corner ff_hot --at probe=1``), o1 rested at 0.78 V and o2 at 1.78 V, and the current
+split into 1.72 µA in the reference, 7.11 µA in the loads and the feedback resistors,
+4.32 µA in the second stage, 1.38 µA in the first inverter and 3.24 µA in the output
+PMOS, 17.77 µA in all. The first inverter's two limits were equal, so neither side
+won near the threshold and o2 stood where the two mirrored currents met.
+
+Single changes
+~~~~~~~~~~~~~~
+
+Each change below was made by hand to a copy of that extraction and to the matching
+schematic, and run through ``signoff sim`` of the delay bench at ss_cold and ss_hot
+(the extraction is compared with the schematic first, so both copies carry the same
+devices). Times are in ns, worst of the two corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - rise
+     - fall
+   * - none
+     - 52.31
+     - 54.14
+   * - RS, RSN and RF halved
+     - 43.63
+     - 46.03
+   * - output inverter at 0.35 µm (1 µm and 0.5 µm wide), PMOS limit doubled
+     - 56.43
+     - 53.20
+   * - output inverter at 0.25 µm, PMOS limit doubled
+     - 55.11
+     - 53.21
+   * - RS, RSN and RF halved, two more second-stage units
+     - 42.48
+     - 44.00
+   * - the same with the PMOS limit doubled
+     - 42.84
+     - 41.92
+   * - the same with the PMOS limit four times
+     - 43.20
+     - 41.10
+   * - the same with no PMOS limit, MPI at 0.15 µm
+     - 43.71
+     - 40.62
+   * - the same with no PMOS limit, MPI at 0.3 µm
+     - 41.23
+     - 42.82
+   * - the same with no PMOS limit, MPI at 0.5 µm
+     - 41.15
+     - 44.16
+   * - the same, 0.3 µm, four more second-stage units in place of two
+     - 40.61
+     - 41.46
+   * - the same, 0.3 µm, two more units and RS at 0.4 times
+     - 39.68
+     - 41.39
+
+A longer output inverter cuts its leakage but slows the rising edge by 4 ns to 8 ns,
+since o2 falls only on the first inverter's limit and a weaker output PMOS turns on
+later in that fall. Dropping the PMOS limit instead lets MPI take o2 to vdd (1.949 V
+at the parked point at ff_hot, against 1.78 V), and the output PMOS then draws 0.53 µA
+there instead of 3.24 µA. Two more tail units with the loads unchanged (not in the
+table) gave 57.3 ns on the rising edge at ss_hot. The loads' drop grows with the tail
+current, so the engine resizes the loads with it.
+
+The engine
+~~~~~~~~~~
+
+``Models.delay_terms`` gives each edge at ss_cold and ss_hot, with and without 2 kΩ at
+inp, as the sum of four steps that follow the probe:
+
+* gate: RS (with half the source resistance) times the pair's gate capacitance from
+  the tables, its Cgd multiplied by A1, and the measured wiring of g, times the
+  logarithm of the step at the gates over the overdrive;
+* recovery: RL times the capacitance of dp, times ln(1 + V0/Vf), with V0 the
+  partial steering of the tail before the step (tanh of the input over 2 n UT) and
+  Vf = A1 times the overdrive;
+* o1: one RL time constant for dp - dn to build, then o1's capacitance times its
+  swing to the first inverter's threshold over the current that Vf steers in the
+  second stage;
+* driver: o2's capacitance times vdd/2 over twice the limit (o2 starts to move
+  while o1 is still short of the threshold), and the output inverter into the load.
+
+The wiring allowance is the extraction's: g 25.3 fF and dp 18.0 fF, each with its
+coupling to its partner counted twice, o1 6.5 fF and o2 3.3 fF. The delay margin is
+held at 10 % below 50 ns, which is the design's 45 ns. The supply row is held against
+a ledger (``Models.ledger_ua``) of the reference, the core, the second stage, the
+driver's limit and the output PMOS's leakage at 125 °C (0.55 µA at ff_hot, from the
+supply probe), at both parked points of every corner: parked before the rising trip
+with the output PMOS leaking, and before the falling trip with the feedback current.
+The headroom of every device that must stay saturated is held at ss_cold and ss_hot,
+and at both again with vdd and vss 110 mV closer (the antiphase low point of the
+bounce), there without the static 50 mV margin. The pair decided at vcm + 100 mV is
+held at ss_cold only: at ss_hot its on side runs into triode there, which costs
+nothing once out has switched.
+
+The tighter feasible region needed 30 generations of the search instead of 12. The
+engine chose RS = 10.0 kΩ, seven second-stage units, a reference ratio of 9 and an
+input pair of 2.945 µm fingers at a gm/ID of 19.7, at a common margin of 1.9 %
+(``build/sizing/choice.json``).
+
 
 Bounce
 ------

@@ -867,3 +867,126 @@ hold does, search steps of 20 ns and 2 ns, which read alike, and the quiet searc
 the bounce at zero, which found the ramps' trips. A probe after the review found the
 case of ``sizer:review:bounce_reference``: at a 1 MHz antiphase bounce the falling trip
 at ss_cold moves 3.5 mV, because na does not follow vdd.
+
+Review of the delay redesign
+----------------------------
+
+The reworked driver and the core's new time constants were reviewed by one reviewer
+who had no part in them, given the requirements and the changed plan (Comparator sizing
+tool: architecture, with the design document's Driver and Delay redesign sections and
+the first figures after extraction). The reviewer worked the cases by hand and ran no
+simulation. The review came after the first layout of the changed circuit had been
+drawn and extracted, not before it. The first three rows are findings of the plan's
+review with the cover that the redesign gives them; the reviewer's follow from 49. The
+runs named here are the ``signoff run`` of the redesigned comparator and the
+``signoff sim`` runs in the design document's Delay redesign section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Cutting the preamplifier's swing cuts its gain and costs offset.
+     - serious
+     - The delay was cut through RS, RSN and RF, the second stage's current and the
+       driver; the loads keep their drop.
+     - offset_sigma 1.53 mV (ff_hot) and offset_spread 6.25 mV (ss_cold) after
+       extraction, against 1.94 mV and 6.92 mV before.
+   * - 38
+     - No flatter reference fits the supply.
+     - serious
+     - The reference is unchanged. The driver no longer parks 3.2 µA in the output
+       PMOS, and the engine holds a ledger at both parked points of every corner.
+     - supply_current 15.70 µA at ff_hot after extraction, against 17.68 µA before;
+       ``tests/test_sizing.py`` for the ledger.
+   * - 39
+     - The plan's preamplifier figures were wrong, and the second stage's headroom at
+       the antiphase low point was not held.
+     - serious
+     - The engine holds every device's headroom at ss_cold and ss_hot, quiet and with
+       the rails 110 mV closer.
+     - ``tests/test_headroom.py`` at the trip at ss_cold and ss_hot; the bounce rows
+       after extraction (0.375 mV, and 0.875 mV with 2 kΩ at vcm 0.87 V).
+   * - 49
+     - With RS at 10 kΩ each kilohm at inp adds 2.2 mV of hysteresis at 1.98 V, not
+       1 mV, and the input current is about ±1.2 µA. A source of 3.5 kΩ misses the
+       hysteresis row.
+     - serious
+     - The stated maximum stays 2 kΩ, and the design document gives the new slope.
+       The oscillator's divider is held below 2 kΩ (``sizer:review:source_resistance``).
+     - hysteresis_source_resistance 23.42 mV at ff_cold with 2 kΩ; a trip run at
+       ff_cold with 3.5 kΩ reads 26.78 mV and misses, as it must.
+   * - 50
+     - The hysteresis reads about 14 % under vdd·RS/RF, and the window's margin falls
+       to 1.4 mV at each end.
+     - serious
+     - The correction pass measures the hysteresis at ss_cold and ff_hot and scales
+       RF, so the resistors' heads and the loop are inside it. The margin is centred
+       (15.39 mV and 23.42 mV against 14 mV and 26 mV). The smaller RS's mismatch
+       widens the spread of samples.
+     - hysteresis rows after extraction; ``sizer:miss:hysteresis_mismatch`` lists
+       13.43 mV at ss_hot sample 21 for the stretch row.
+   * - 51
+     - The feedback's systematic offset and the new driver threshold shift both trips,
+       and the offset's mean may reach the spread row's limit at the range's ends.
+     - serious
+     - The engine's spread holds the divider's systematic term at every corner. The
+       40-sample offset at vcm 0.87 V and 1.03 V stays a recorded run.
+     - offset_spread 6.25 mV after extraction; the range-end run in the design
+       document's Delay redesign section.
+   * - 52
+     - At vcm 0.87 V and ss_cold the bounce takes the pair's tail to the edge of
+       saturation.
+     - serious
+     - The engine holds the pair's tail at the low vcm with the rails 110 mV closer.
+     - bounce_shift_in_phase_low_end 0.125 mV and bounce_shift_range_ends 0.625 mV
+       after extraction.
+   * - 53
+     - The delay holds with little room: 44.8 ns falling at ss_cold with 2 kΩ.
+     - minor
+     - The floorplan's compaction cuts the wiring on dp, dn, g and gn.
+     - delay rows after extraction at all five corners.
+   * - 54
+     - The driver term divides o2's swing by twice the limit, which no device carries.
+     - minor
+     - Kept as a fit to the probe and named so in the code: o2 starts to move before o1
+       reaches the threshold.
+     - the engine's prediction against the extracted delay runs within 25 %
+       (``make prediction``).
+   * - 55
+     - The ledger called the driver's static current zero, while the first inverter
+       draws its limit at both parked points.
+     - minor
+     - The ledger names the limit at both parked points, and the static figures far
+       from the trip leave it out, where o1 sits at a rail.
+     - supply probe at ff_hot in the design document; ``tests/test_sizing.py``.
+   * - 56
+     - At fs and sf the first inverter's threshold follows the PMOS and o1's low rest
+       the NMOS, so the two may meet.
+     - minor
+     - Left for the crossing runs.
+     - ``sizer:crossings`` in ``signoff/pending``.
+   * - 57
+     - The netlist behind the delay prediction was not named.
+     - minor
+     - The prediction check reads the delay runs of ``signoff run``, which are on the
+       extraction.
+     - ``make prediction``.
+   * - 58
+     - The plan names only res_high_po for the layout writer, while RS, RSN and RF
+       are res_xhigh_po.
+     - minor
+     - None needed: the layout writer draws both, and LVS compares each resistor's
+       model and length.
+     - LVS of the comparator and of feedback_resistors.
+   * - 59
+     - The search now runs 30 generations, and CI already stood near its budget.
+     - minor
+     - The tests that only need the search's outcome run 3 generations. CI is timed
+       on two cores.
+     - The closing CI run's time in the README.

@@ -80,8 +80,8 @@ STEP_V = 0.05
 # the reference's two branches and its start-up, in units, from the supply probe at ff_hot
 REFERENCE_UNITS = 2.35
 
-# the output PMOS with o2 at vdd, at 125 C, from the same probe
-OUTPUT_LEAKAGE_UA = {"ff_hot": 0.55, "ss_hot": 0.2}
+# the output PMOS with o2 about 30 mV under vdd, at 125 C, from the same probe
+OUTPUT_PMOS_UA = {"ff_hot": 0.55, "ss_hot": 0.2}
 
 # gate capacitance is read at a moderate inversion level, where cgg hardly moves with bias
 GATE_GM_ID = 12.0
@@ -389,12 +389,12 @@ class Models:
     def ledger_ua(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> dict[str, float]:
         """Each stage's current, and the two points parked 0.25 mV inside a trip.
 
-        Parked before the rising trip (out low), o1 rests below the first inverter's threshold,
-        its NMOS conducts the whole limit and o2 stands at vdd, so the output PMOS only leaks.
-        Parked before the falling trip (out high), the feedback resistors carry current from
-        vdd and the first inverter at most its limit.
+        Parked beside a trip, o1 rests near the first inverter's threshold, above its NMOS's,
+        so that inverter draws its whole limit. Before the rising trip o2 stands about 30 mV
+        under vdd, where the output PMOS still conducts a little at 125 C; before the falling
+        trip the feedback resistors carry current from vdd.
         """
-        core, reference = comparator.core, comparator.reference
+        core = comparator.core
         vdd, vcm = self.corners[corner].vdd, self.corners[corner].vcm
         unit = self.spec.reference.unit_current_ua * spread[corner]
         feedback = (core.series_ohms + core.feedback_ohms) * self._xhigh(corner, core.feedback_length_um)
@@ -402,14 +402,13 @@ class Models:
             "reference": REFERENCE_UNITS * unit,
             "core": core.tail_units * unit,
             "second_stage": core.second_tail_units * unit,
-            "driver_static": 0.0,
-            "driver_parked": self.limit_ua(comparator, corner, spread),
-            "output_leakage": OUTPUT_LEAKAGE_UA.get(corner, 0.0),
+            "driver": self.limit_ua(comparator, corner, spread),
+            "output_pmos": OUTPUT_PMOS_UA.get(corner, 0.0),
             "feedback": (vdd - vcm) / feedback * 1e6,
         }
-        stages = ledger["reference"] + ledger["core"] + ledger["second_stage"]
-        ledger["parked_rise"] = stages + ledger["driver_parked"] + ledger["output_leakage"]
-        ledger["parked_fall"] = stages + ledger["driver_parked"] + ledger["feedback"]
+        stages = ledger["reference"] + ledger["core"] + ledger["second_stage"] + ledger["driver"]
+        ledger["parked_rise"] = stages + ledger["output_pmos"]
+        ledger["parked_fall"] = stages + ledger["feedback"]
         return ledger
 
     def limit_ua(self, comparator: Comparator, corner: str, spread: dict[str, float]) -> float:
@@ -417,10 +416,10 @@ class Models:
         return comparator.driver.limit_units * self.spec.reference.unit_current_ua * spread[corner]
 
     def supply_ua(self, comparator: Comparator, corner: str, spread: dict[str, float], out_high: bool) -> float:
-        """Static supply current far from the trip, without the driver."""
+        """Supply current 100 mV from the trip, where o1 sits at a rail and the driver draws nothing."""
         ledger = self.ledger_ua(comparator, corner, spread)
-        static = ledger["reference"] + ledger["core"] + ledger["second_stage"]
-        return static + (ledger["feedback"] if out_high else 0.0)
+        stages = ledger["reference"] + ledger["core"] + ledger["second_stage"]
+        return stages + (ledger["feedback"] if out_high else 0.0)
 
     # area
 
@@ -875,6 +874,9 @@ def choice_record(result: Result) -> dict:
         "choice": {name: getattr(result.choice, name) for name in list(Choice.BOUNDS) + ["hysteresis_correction"]},
         "margins": {name: round(float(value), 4) for name, value in result.margins.items()},
         "common_margin": round(float(result.common_margin), 4),
+        "delay_ns": {name: round(float(value), 2) for name, value in result.figures["delay_ns"].items()},
+        "ledger_ua": {corner: {name: round(float(value), 3) for name, value in entry.items()}
+                      for corner, entry in result.figures["ledger_ua"].items()},
         "correction": result.correction,
         "seconds": round(result.seconds, 2),
         "ngspice_runs": result.runs,
@@ -951,6 +953,11 @@ def main() -> int:
           f"{result.runs} ngspice runs")
     for name, value in sorted(result.margins.items(), key=lambda item: item[1]):
         print(f"  {name:24s} {value * 100:+7.1f} %")
+    ledger = result.figures["ledger_ua"]
+    names = list(next(iter(ledger.values())))
+    print("  current ledger, uA: " + " ".join(f"{name:>12s}" for name in names))
+    for corner, entry in ledger.items():
+        print(f"  {corner:20s}" + " ".join(f"{entry[name]:12.2f}" for name in names))
     if result.correction:
         correction = result.correction
         print(f"  correction: hysteresis {correction['measured_mv']} mV measured against "

@@ -86,3 +86,30 @@ def test_patched_build_differs(patch, tables, tmp_path):
     _build(clean, view)
     _build(planted, view)
     assert _view(clean / "build" / built) != _view(planted / "build" / built)
+
+
+# The signoff fault for the halved input device holds it to offset_spread, 200 trip runs in
+# series, which CI on two cores can't finish, so signoff runs it with --release. Here the same
+# patch is held to the trip bench at tt without mismatch, where its offset alone leaves the row.
+
+def _offset_mv(project: Path, folder: Path) -> float:
+    from bench_runner import TYPICAL, assemble, bench_text, figure, figures, run
+    netlist = project / "build" / "netlist" / "comparator.spice"
+    folder.mkdir()
+    deck = assemble(bench_text("trip"), TYPICAL, cells=f'.include "{netlist}"')
+    return figure(figures(run(folder, deck)), "offset_mv")
+
+
+def test_halved_input_device_moves_the_offset_past_the_row(tables, tmp_path):
+    patch = ROOT / "tests" / "faults" / "input_width_halved.patch"
+    clean = _copy_project(tmp_path / "clean", tables)
+    planted = _copy_project(tmp_path / "planted", tables)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=planted, check=True)
+    for project in (clean, planted):
+        _build(project, "netlist")
+
+    limit = 9.0
+    clean_mv = _offset_mv(clean, tmp_path / "clean_run")
+    planted_mv = _offset_mv(planted, tmp_path / "planted_run")
+    assert abs(clean_mv) < limit
+    assert abs(planted_mv) > limit, f"offset {planted_mv:.2f} mV with half of M1"

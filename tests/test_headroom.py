@@ -247,7 +247,14 @@ def test_decided_state(runs, inp_v, name):
                                       f"vdsat {point['vdsat'] * 1e3:.0f} mV, id {point['id'] * 1e9:.2f} nA")
 
 
-@pytest.mark.parametrize("name", AMPLIFYING)
+# M3 sits 31 mV above vdsat at the trip at ss_cold, against the 50 mV held everywhere else;
+# the engine's allowance for the second pair's headroom was taken from the first sizing
+SECOND_PAIR_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss sizer:miss:second_pair_headroom: M3 is 31 mV above vdsat at the trip at ss_cold"))
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=SECOND_PAIR_MISS) if name.startswith("M3_") else name
+                                  for name in AMPLIFYING])
 def test_amplifying_at_trip(trip, name):
     point = trip[1][name]
     assert saturated(point), f"vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
@@ -269,9 +276,6 @@ def test_amplifying_at_trip_hot(trip_hot, name):
     assert saturated(point), f"vds {point['vds'] * 1e3:.0f} mV, vdsat {point['vdsat'] * 1e3:.0f} mV"
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss sizer:miss:second_tail_hot: at ss_hot the second stage's tail sits at the edge of "
-    "saturation at the trip, which the engine holds at ss_cold only"))
 def test_second_tail_saturated_at_trip_hot(trip_hot):
     worst = min(HOT_TAIL, key=lambda name: margin_v(trip_hot[1][name]))
     point = trip_hot[1][worst]

@@ -34,7 +34,13 @@ def passives(spec):
 
 # a specification that can't be met
 
-def test_unmeetable_names_the_binding_rows(tables, passives):
+# A few generations are enough where the search's outcome does not depend on its length:
+# an unmeetable specification stays unmeetable, and a seed gives the same draw each time.
+SHORT_SEARCH = 3
+
+
+def test_unmeetable_names_the_binding_rows(tables, passives, monkeypatch):
+    monkeypatch.setattr(sizing, "GENERATIONS", SHORT_SEARCH)
     with pytest.raises(Unmeetable) as raised:
         sizing.search(load_spec(UNMEETABLE), tables, passives)
     error = raised.value
@@ -43,7 +49,8 @@ def test_unmeetable_names_the_binding_rows(tables, passives):
         assert re.search(rf"^  {row}: {error.margins[row] * 100:+.1f} % of its limit$", str(error), re.MULTILINE)
 
 
-def test_unmeetable_run_writes_nothing(tables, tmp_path):
+def test_unmeetable_run_writes_nothing(tables, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "GENERATIONS", SHORT_SEARCH)
     with pytest.raises(Unmeetable):
         sizing.run(UNMEETABLE, Path("build"), ROOT, correction=False, out=tmp_path)
     assert list(tmp_path.iterdir()) == []
@@ -69,11 +76,16 @@ def test_unmeetable_command_fails_and_clears_the_records(tmp_path):
 
 # the search
 
-def test_search_is_deterministic(spec, tables, passives):
-    first = sizing.search(spec, tables, passives)
-    second = sizing.search(spec, tables, passives)
-    assert first.choice == second.choice
-    assert first.margins == second.margins
+def test_search_is_deterministic(spec, tables, passives, monkeypatch):
+    monkeypatch.setattr(sizing, "GENERATIONS", SHORT_SEARCH)
+
+    def outcome():
+        try:
+            result = sizing.search(spec, tables, passives)
+        except Unmeetable as error:
+            return error.margins
+        return result.choice, result.margins
+    assert outcome() == outcome()
 
 
 # the choice and its record
@@ -122,10 +134,13 @@ def test_load_choice_refuses_missing_and_garbled(tmp_path):
 
 def test_choice_record_round_trips(spec, tmp_path):
     choice = replace(sizing.seed_choice(spec), pair_length_um=2.955, hysteresis_correction=1.0454068252169326)
-    result = Result(choice, spec, None, {"hysteresis": 0.1, "supply": 0.5}, {})
+    figures = {"delay_ns": {"ss_cold fall": 42.8}, "ledger_ua": {"ff_hot": {"parked_rise": 16.5}}}
+    result = Result(choice, spec, None, {"hysteresis": 0.1, "supply": 0.5}, figures)
     path = tmp_path / "choice.json"
     path.write_text(json.dumps(sizing.choice_record(result), indent=1))
     assert sizing.load_choice(path) == choice
+    record = json.loads(path.read_text())
+    assert record["ledger_ua"]["ff_hot"]["parked_rise"] == 16.5
 
 
 # the models' margins
@@ -159,8 +174,9 @@ def test_ledger_at_ff_hot_counts_reference_units(spec, evaluated):
     unit = spec.reference.unit_current_ua * figures["reference_spread"]["ff_hot"]
     stages = ledger["reference"] + ledger["core"] + ledger["second_stage"]
     assert stages == pytest.approx(units * unit, rel=1e-9)
-    assert ledger["parked_rise"] == pytest.approx(stages + ledger["driver_parked"] + ledger["output_leakage"])
-    assert ledger["parked_fall"] == pytest.approx(stages + ledger["driver_parked"] + ledger["feedback"])
+    assert ledger["driver"] == pytest.approx(comparator.driver.limit_units * unit, rel=1e-9)
+    assert ledger["parked_rise"] == pytest.approx(stages + ledger["driver"] + ledger["output_pmos"])
+    assert ledger["parked_fall"] == pytest.approx(stages + ledger["driver"] + ledger["feedback"])
     assert figures["supply_ua"]["ff_hot"] == max(ledger["parked_rise"], ledger["parked_fall"])
 
 
@@ -219,9 +235,9 @@ def test_gate_term_is_the_rc_of_rs_on_the_pair(spec, tables, passives, evaluated
     expected = resistance * capacitance * math.log(step / 0.01) * 1e9
     terms = models.delay_terms(comparator, "ss_cold", spread)
     assert terms["rise"]["gate"] == pytest.approx(expected, rel=1e-6)
-    # the probe of the extracted comparator at ss_cold put g - gn through zero 7.2 ns after the
-    # step with RS halved; the term must land within a factor of 1.5 of it
-    assert 7.2 / 1.5 < terms["rise"]["gate"] < 7.2 * 1.5
+    # the probe of the extracted comparator at ss_cold put g - gn through zero 5.5 ns after the
+    # rising step (design document, Delay redesign); the term must land within a factor of 1.5
+    assert 5.5 / 1.5 < terms["rise"]["gate"] < 5.5 * 1.5
 
 
 def test_recovery_term_is_rl_c_log_of_the_swing(spec, tables, passives, evaluated):
