@@ -789,22 +789,28 @@ Comparator layout
 -----------------
 
 The comparator cell (``sizer/layout/floorplan.py``) places the sub-block cells flat
-in four columns inside one N-well guard ring, with the driver outside the ring on
-the right. ``python doc/floorplan.py`` renders the built GDS:
+inside one N-well guard ring, with the driver outside the ring on the right.
+``python doc/floorplan.py`` renders the built GDS:
 
 .. image:: figures/comparator_floorplan.png
    :width: 100%
 
-From left to right the columns hold the feedback resistors (RF, RS and RSN in one
-substrate ring), the reference resistor, the MOS column and the second stage. The
-MOS column has the reference sinks and the bias sinks at the bottom, the input pair
-above them, then the bias filter and the start-up source. The last column holds the
-load resistors, the second pair and the PMOS loads, so that dp, dn and o1 run only
-from the pair to its neighbours and on to the driver, which stands level with the o1
-pins. Blocks are 0.5 µm apart, or 1.3 µm where both carry n-well (nwell.2a is
-1.27 µm), and 0.6 µm from the ring. Where a block's well would come closer than
-1.27 µm to the ring's well it is bridged into it, as for the start-up source at the
-top.
+``COLUMNS`` lists the columns from left to right, each from the bottom up with the
+blocks of a row side by side, and a list inside a row is a stack of its own. The
+reference resistor fills the first column. The feedback resistors (RF, RS and RSN in
+one substrate ring) stand under the bias filter in the second, so that the heads of
+RS and RSN sit level with the input pair's gate links. The third column has the
+reference sinks and the bias sinks along the bottom and one row of three above them:
+the input pair with the start-up source on top, the second pair with the load
+resistors over it, and the PMOS loads. dp and dn leave the pair at its right end and
+reach the load resistors and the second pair within a few µm, and o1 runs straight
+from the second pair past the PMOS loads to the driver, which stands level with the
+o1 pins. The reference resistor and the load resistors are drawn upside down, and
+the load resistors, the PMOS loads and the start-up source mirrored, so that their
+pins face the nets they join (``FLIPPED`` and ``MIRRORED``). Blocks are 0.5 µm apart,
+or 1.3 µm where both carry n-well (nwell.2a is 1.27 µm), and 0.6 µm from the ring.
+Where a block's well would come closer than 1.27 µm to the ring's well it is bridged
+into it, as for the PMOS loads on the right.
 
 Supplies
 ~~~~~~~~
@@ -812,13 +818,15 @@ Supplies
 The guard ring's met1 is the analog vdd strap. Every analog vdd and vss port is
 routed to it or to the analog vss net. The driver has its own vdd and vss rails. Its
 vdd rail reaches the ring's right side through one met1 bar and its vss rail reaches
-an analog vss point just inside the ring through one met2 bar. The vdd and vss pins
-sit on those bars in the gap between the ring and the driver, each pin box as tall
-as its bar, so cutting the box leaves the analog and driver straps apart.
+an analog vss point just inside the ring through one met2 bar. Each supply's pin is a
+0.5 µm strip in the gap between the ring and the driver that crosses its bar and runs
+on to the cell's edge, vdd on met1 up to the top edge and vss on met2 down to the
+bottom edge, where a parent's straps meet them. Each pin box covers its bar's whole
+width, so cutting the box leaves the analog and driver straps apart.
 ``make layout-check`` runs our check on the built GDS, and CI runs it after the
 tests. On this cell it reports::
 
-    layout check: pass (comparator: guard ring holds 45 of 53 transistors, vdd straps 1 analog and 1 driver, vss straps 1 analog and 1 driver)
+    layout check: pass (comparator: guard ring holds 50 of 56 transistors, vdd straps 1 analog and 1 driver, vss straps 1 analog and 1 driver)
 
 Two planted faults guard it. ``tests/faults/guard_ring_missing.patch`` leaves out the
 tap of the ring's right side, and the check says "guard ring not found".
@@ -832,27 +840,50 @@ Routing
 ~~~~~~~
 
 The sub-blocks use li1, met1 and met2 only, so the top cell routes above them
-(``sizer/layout/routing.py``). Every port gets a via1 and via2 stack, moved along its
-own metal or to the end of a short met2 jog where other metal is too close, and rises
-onto a grid of 0.7 µm pitch. met3 runs along y and met4 along x, each grid node
-belongs to one net, and the nets are joined one at a time by a cheapest-path search.
-The pitch keeps two wire ends on neighbouring nodes 0.32 µm apart (m3.2 asks for
-0.3 µm). The high-impedance nets dp, dn, g, gn and o1 are routed first, and a path
-pays extra for running on a node next to another net when either of them is one of
-these. A net that finds no free way stops the build with its name.
+(``sizer/layout/routing.py``). Each pin of a signal net first moves along its block's
+metal, met1 and the met2 joined to it through via1, to the point nearest another pin of
+its net. dp leaves the input pair from the right end of its met2 track in the upper
+row, beside the dn link, instead of from its label on the left link. The next nearest
+points and the label's own point stay behind as fallbacks. Every pin then gets a via1
+and via2 stack, moved along its own metal or to the end of a short met2 jog where other
+metal is too close, and rises onto a grid of 0.7 µm pitch. met3 runs along y and met4
+along x, each grid node belongs to one net, and the nets are joined one at a time by a
+cheapest-path search. The pitch keeps two wire ends on neighbouring nodes 0.32 µm apart
+(m3.2 asks for 0.3 µm). The high-impedance nets dp, dn, g, gn and o1 are routed first,
+and a path pays extra for running on a node next to another net when either of them is
+one of these.
+
+A node whose wire would cross a poly resistor body (the poly.res marker of the
+feedback, load and reference resistors) costs as much as a detour of 40 nodes, and a
+stack rises clear of the bodies wherever its jog allows. In the present cell no met3 or
+met4 crosses a body, where the previous floorplan ran 0.59 µm² of met3 and 4.47 µm² of
+met4 over them. The ports inp, inn and out are carried from their pins to the nearest
+free node of the grid's outer columns or rows and on to the cell's edge, on a layer
+that already runs on from that node, so the stub never stands alone under the minimum
+area. Their labels sit on those stubs: inp and inn on met3 at the bottom edge, out on
+met3 at the top edge. The LEF writer takes pins on any metal from met1 to met4. A net
+or port that finds no free way stops the build with its name.
+
 ``tests/test_floorplan.py`` checks the ports' order, the area, that every block but
-the driver sits inside the ring, the driver's well spacing, the spacing between
-nets on met3 and met4, and the router on small cases (two pins, two nets crossing,
-a pin off its metal, a pin under foreign met2 and a net with no free way).
+the driver sits inside the ring, that no blocks overlap, the driver's well spacing, the
+spacing between nets on met3 and met4, that every pin reaches the cell's edge, that the
+port stubs hold the minimum area, that no met3 or met4 overlaps a resistor body and that
+dp leaves the pair near the load resistors. It checks the arrangement on small cases
+(a stack inside a row, a flipped and mirrored block) and the router on small cases (two
+pins, two nets crossing, a port carried to the edge, a port beside the edge, a port
+without a pin, a kept-off box passed round and crossed where there is no way round, a
+blocked spot falling back to the next, a pin off its metal, a pin under foreign met2
+and a net with no free way). ``tests/test_lef.py`` checks that the comparator's pins
+reach the macro's edge.
 
 Figures
 ~~~~~~~
 
 ``signoff run signoff/comparator.toml`` on the working tree of the commit that
-first listed the delay rows as missed in ``signoff/pending``, whose sizing and layout
-are those of the present commit (``build/signoff/comparator``), passed drc, lvs, pex
-and lef for the comparator and its eleven sub-block cells. The clean-clone CI runs
-after it gave the same figures:
+first listed the delay rows as missed in ``signoff/pending``, whose sizing and
+floorplan came before the present ones (``build/signoff/comparator``), passed drc,
+lvs, pex and lef for the comparator and its eleven sub-block cells. The clean-clone CI
+runs after it gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -921,6 +952,63 @@ The nets that set the delay carry, in that extraction, dp 14.3 fF (3.7 fF of it 
 dn), dn 12.5 fF, g 19.3 fF and gn 20.5 fF (6.0 fF between them), o1 6.5 fF and
 o2 3.3 fF. The supplies and nb carry the most, vss 172 fF, vdd 112 fF and nb 57 fF.
 The engine's area model gives 2,125 µm² for this sizing against the drawn 2,426 µm².
+
+The present floorplan replaced one that kept the load resistors, the second pair and
+the PMOS loads in a fourth column on the right. That one left about a quarter of the
+ring empty above the bias sinks, ran dp and dn some 20 µm across the cell, and at the
+present sizing drew 2,618.6 µm², over the area row's 2,500 µm². Both were extracted on
+the present sizing with ``signoff run signoff/comparator.toml --only
+drc,lvs,pex,lef,rebuilt -j 2``, every item passing for both, and each net's
+capacitance is the sum of every capacitor on it in
+``build/signoff/comparator/netlists/comparator.spice``. The delays come from
+``signoff sim signoff/comparator.toml delay --samples 0 --corner ss_cold,ss_hot`` on
+each extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - previous floorplan
+     - present floorplan
+   * - bounding box
+     - 80.51 µm x 32.53 µm
+     - 72.08 µm x 28.82 µm
+   * - comparator.area_um2
+     - 2618.6
+     - 2077.3
+   * - dp
+     - 15.48 fF, 4.43 fF of it to dn
+     - 10.40 fF, 3.57 fF of it to dn
+   * - dn
+     - 13.48 fF
+     - 10.08 fF
+   * - g
+     - 18.52 fF
+     - 16.35 fF
+   * - gn
+     - 18.97 fF, 5.84 fF of it to g
+     - 17.09 fF, 5.42 fF of it to g
+   * - o1
+     - 6.41 fF
+     - 6.19 fF
+   * - tail
+     - 11.44 fF
+     - 9.55 fF
+   * - delay rise, ss_cold and ss_hot
+     - 40.75 ns, 40.41 ns
+     - 37.89 ns, 37.51 ns
+   * - delay fall, ss_cold and ss_hot
+     - 44.12 ns, 41.64 ns
+     - 41.64 ns, 38.95 ns
+   * - delay rise and fall with 2 kΩ at inp, ss_cold
+     - 41.60 ns, 44.80 ns
+     - 38.73 ns, 42.31 ns
+
+Most of what is left on the quiet nets belongs to the cells themselves. The input
+pair alone extracts 13.2 fF on each gate, 4.31 fF of it between them, and 6.34 fF on
+each drain. The load resistors add 0.8 fF and the second pair 0.6 fF to dp and dn, and
+o1 carries 3.0 fF inside the PMOS loads, the second pair and the driver. o1 still
+crosses the PMOS loads on its way to the driver.
 
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~

@@ -711,10 +711,12 @@ with what was done and the run or test that covers it.
        measured figures the engine finds no sizing (``benches/studies/delay_search.py``),
        so the allowance was not iterated and the delay rows stand as misses. The nets
        dp, dn, g, gn and o1 are now routed first. Routing over the resistor bodies and
-       what Magic extracts there were not checked, and are listed as
-       ``sizer:review:metal_over_resistors``.
+       what Magic extracts there were not checked at first. The compacted floorplan
+       later kept met3 and met4 off every resistor body (Routing in the design
+       document), so there is no such coupling to extract.
      - The delay rows and the prediction check's two delay misses in
-       ``signoff/pending``.
+       ``signoff/pending``; ``tests/test_floorplan.py`` for met3 and met4 over the
+       resistor bodies.
    * - 34
      - Where a net leaves a port node on met4, its met3 would be a 0.33 µm by 0.38 µm
        pad, under the 0.24 µm² of m3.6.
@@ -727,10 +729,11 @@ with what was done and the run or test that covers it.
        under routing on met3 and met4, so a router at the level above may not reach
        them.
      - minor
-     - Not changed. The LEF carries every met3 and met4 rectangle as an obstruction,
-       so an SoC router sees where it cannot go. Pins at the cell's edge are listed as
-       ``sizer:review:pin_access``.
-     - signoff's lef check passes for comparator; access from above is not checked.
+     - Not changed at first. The compacted floorplan later carried inp, inn and out
+       on met3 to the cell's edge and ran the vdd and vss pins out to the top and
+       bottom edges, and the LEF follows.
+     - ``tests/test_floorplan.py`` and ``tests/test_lef.py``: every pin reaches the
+       cell's and the macro's edge; signoff's lef check passes for comparator.
 
 The reviewer also found sound the well spacings (1.3 µm between wells, the driver's
 well 1.3 µm from the ring's), the ring's 0.48 µm tap and its 0.6 µm gap, the grid

@@ -11,7 +11,7 @@ from sizer import build
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lef"
 CELLS = list(build.drawn())
-METALS = {"met1": 68, "met2": 69}
+METALS = {"met1": 68, "met2": 69, "met3": 70, "met4": 71}
 
 
 # a strict reader of the LEF subset the writer emits
@@ -203,6 +203,15 @@ def test_pin_rects_are_the_drawn_pins(built, cell):
         assert pin.use == {"vdd": "POWER", "vss": "GROUND"}.get(label.text, "SIGNAL")
         (rect,) = pin.rects
         assert rect == ([name for name, layer in METALS.items() if layer == label.layer][0], drawn), label.text
+
+
+def test_comparator_pins_reach_the_macro_edge(built):
+    macro = read_lef(built / "lef" / "comparator.lef")
+    width, height = macro.size
+    for pin in macro.pins:
+        (rect,) = pin.rects
+        _, (x0, y0, x1, y1) = rect
+        assert x0 == 0 or y0 == 0 or x1 == width or y1 == height, f"{pin.name} at {rect} is inside the macro"
 
 
 @pytest.mark.parametrize("cell", CELLS)

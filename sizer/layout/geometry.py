@@ -66,6 +66,10 @@ class Box:
         """Mirrored about y = 0."""
         return Box(self.x0, -self.y1, self.x1, -self.y0)
 
+    def mirrored(self) -> Box:
+        """Mirrored about x = 0."""
+        return Box(-self.x1, self.y0, -self.x0, self.y1)
+
     def join(self, other: Box) -> Box:
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
@@ -117,6 +121,10 @@ class Shapes:
     def flipped(self) -> Shapes:
         return Shapes([(layer, box.flipped()) for layer, box in self.items],
                       [Label(label.text, label.layer, label.pin.flipped()) for label in self.labels])
+
+    def mirrored(self) -> Shapes:
+        return Shapes([(layer, box.mirrored()) for layer, box in self.items],
+                      [Label(label.text, label.layer, label.pin.mirrored()) for label in self.labels])
 
     def on(self, layer: Layer) -> list[Box]:
         return [box for drawn, box in self.items if drawn == layer]

@@ -7,6 +7,7 @@ from sizer.layout.layers import LI, MET1, MET2, MET3, MET4
 
 USES = {"vdd": "POWER", "vss": "GROUND"}
 OBSTRUCTED = (LI, MET1, MET2, MET3, MET4)
+PINNED = (MET1, MET2, MET3, MET4)
 
 
 def _um(value: int) -> str:
@@ -38,8 +39,8 @@ def lef(name: str, shapes: Shapes) -> str:
 
     # pins in label order
     for label in placed.labels:
-        if label.layer not in (MET1, MET2):
-            raise LayoutError(f"{name}: pin {label.text} on {label.layer.name}, not met1 or met2")
+        if label.layer not in PINNED:
+            raise LayoutError(f"{name}: pin {label.text} on {label.layer.name}, not a metal from met1 to met4")
         lines += [f"  PIN {label.text}",
                   "    DIRECTION INOUT ;",
                   f"    USE {USES.get(label.text, 'SIGNAL')} ;",

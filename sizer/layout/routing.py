@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import heapq
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -31,6 +31,9 @@ PITCH = 700
 VIA_COST = 2
 BESIDE_COST = 4
 
+# A node over a resistor body costs as much as a detour of this many nodes.
+KEEP_OFF_COST = 40
+
 # where a met2 jog may take a stack: grid columns either side, and steps up or down
 JOG_COLUMNS = 5
 JOG_ROWS = (0, 200, -200, 400, -400, 700, -700, 1050, -1050)
@@ -40,13 +43,14 @@ SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE}
 
 @dataclass
 class Pin:
-    """Where a net's via stack lands: a point on met1 or met2 of that net."""
+    """Where a net's via stack lands: a point on met1 or met2 of that net, and other such points to try after it."""
 
     net: str
     x: int
     y: int
     level: Layer
     owner: str = ""
+    fallbacks: tuple[tuple[int, int, Layer], ...] = ()
 
 
 @dataclass
@@ -54,6 +58,7 @@ class Route:
     shapes: Shapes = field(default_factory=Shapes)
     length: dict[str, int] = field(default_factory=dict)
     wires: list[tuple[str, Layer, Box]] = field(default_factory=list)
+    ports: dict[str, tuple[Layer, Box]] = field(default_factory=dict)
 
     def add(self, net: str, layer: Layer, box: Box) -> None:
         self.shapes.add(layer, box)
@@ -83,17 +88,40 @@ class Router:
     The cell below may use met1 and met2 only. A stack that would come closer than the spacing
     rule to metal of another net moves along its own metal, and rises to the grid at the end of
     a met2 jog. Nets are then joined one by one, shortest first, by a cheapest-path search over
-    grid nodes that no other net holds; a net that finds no way raises LayoutError.
+    grid nodes that no other net holds; a net that finds no way raises LayoutError. Nodes over
+    the boxes in keep_off are taken only where no way around is cheaper, and a port named in
+    edges is carried on to the nearest free edge of the area.
     """
 
-    def __init__(self, below: Shapes, area: Box, quiet: tuple[str, ...] = ()):
+    def __init__(self, below: Shapes, area: Box, quiet: tuple[str, ...] = (), keep_off: list[Box] = (),
+                 edges: tuple[str, ...] = ()):
         self.quiet = set(quiet)
+        self.edges = tuple(edges)
+        self.area = area
         self.below = {layer: _region(below.on(layer)) for layer in (MET1, MET2)}
         self.x0, self.y0 = area.x0 + PITCH // 2, area.y0 + PITCH // 2
         self.columns = (area.x1 - self.x0 - PITCH // 2) // PITCH + 1
         self.rows = (area.y1 - self.y0 - PITCH // 2) // PITCH + 1
         self.owner: dict[tuple, str] = {}
         self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: []}
+        self.kept_off = self._over(keep_off)
+
+    def _over(self, boxes: list[Box]) -> set[tuple]:
+        """Nodes whose share of a wire would overlap one of the boxes."""
+        region = _region(list(boxes))
+        nodes = set()
+        for box in boxes:
+            first = max(0, self._column(box.x0) - 1), max(0, (box.y0 - self.y0) // PITCH - 1)
+            last = min(self.columns - 1, self._column(box.x1) + 1), min(self.rows - 1, (box.y1 - self.y0) // PITCH + 2)
+            for column in range(first[0], last[0] + 1):
+                for row in range(first[1], last[1] + 1):
+                    x, y = self._point(column, row)
+                    shares = {MET3: Box(x - HALF_WIRE, y - PITCH // 2, x + HALF_WIRE, y + PITCH // 2),
+                              MET4: Box(x - PITCH // 2, y - HALF_TRACK, x + PITCH // 2, y + HALF_TRACK)}
+                    for layer, share in shares.items():
+                        if not region.interacting(_region([share])).is_empty():
+                            nodes.add((layer, column, row))
+        return nodes
 
     # pin access
 
@@ -141,13 +169,18 @@ class Router:
                 return None
         return column, row, row + 1
 
+    def _kept_off(self, net: str, x: int, y: int) -> bool:
+        stub = self._stub(net, x, y)
+        return stub is not None and any((MET3, stub[0], row) in self.kept_off for row in stub[1:])
+
     def _rise(self, pin: Pin, own: db.Region, x: int, y: int, landing: list[tuple[Layer, Box]]):
         """Where via2 goes: on the grid column nearest the landing, at the end of a met2 jog."""
         start = next(box for layer, box in landing if layer == MET2)
         nearest = self._column(x)
         columns = range(max(0, nearest - JOG_COLUMNS), min(self.columns, nearest + JOG_COLUMNS + 1))
         rises = sorted(((column, dy) for column in columns for dy in JOG_ROWS),
-                       key=lambda rise: abs(self.x0 + rise[0] * PITCH - x) + abs(rise[1]))
+                       key=lambda rise: (self._kept_off(pin.net, self.x0 + rise[0] * PITCH, y + rise[1]),
+                                         abs(self.x0 + rise[0] * PITCH - x) + abs(rise[1])))
         for column, dy in rises:
             end_x, end_y = self.x0 + column * PITCH, y + dy
             stub = self._stub(pin.net, end_x, end_y)
@@ -163,16 +196,18 @@ class Router:
         return None
 
     def access(self, pin: Pin):
-        """A via onto the pin's metal near the pin, and the grid point near it where the stack rises to met3."""
-        own = self._own(pin)
-        for distance in range(0, REACH + 1, 5 * R.GRID):
-            for dx, dy in ((0, 0),) if distance == 0 else ((distance, 0), (-distance, 0), (0, distance), (0, -distance)):
-                landing = self._landing(pin, own, pin.x + dx, pin.y + dy)
-                if landing is None:
-                    continue
-                rise = self._rise(pin, own, pin.x + dx, pin.y + dy, landing)
-                if rise is not None:
-                    return pin.x + dx, pin.y + dy, *rise
+        """The spot taken, a via onto its metal near it, and the grid point near that where the stack rises to met3."""
+        for spot in [pin] + [replace(pin, x=x, y=y, level=level, fallbacks=()) for x, y, level in pin.fallbacks]:
+            own = self._own(spot)
+            for distance in range(0, REACH + 1, 5 * R.GRID):
+                steps = ((0, 0),) if distance == 0 else ((distance, 0), (-distance, 0), (0, distance), (0, -distance))
+                for dx, dy in steps:
+                    landing = self._landing(spot, own, spot.x + dx, spot.y + dy)
+                    if landing is None:
+                        continue
+                    rise = self._rise(spot, own, spot.x + dx, spot.y + dy, landing)
+                    if rise is not None:
+                        return spot, spot.x + dx, spot.y + dy, *rise
         raise LayoutError(f"{pin.owner} pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) um: no room for a via stack")
 
     def _search(self, net: str, tree: set, targets: set) -> list:
@@ -202,7 +237,7 @@ class Router:
                     continue
                 if self.owner.get(step, net) != net:
                     continue
-                total = cost + price + self._beside(net, step)
+                total = cost + price + self._beside(net, step) + (KEEP_OFF_COST if step in self.kept_off else 0)
                 if total < costs.get(step, total + 1):
                     costs[step] = total
                     before[step] = node
@@ -243,11 +278,11 @@ class Router:
 
         # stacks first, so that every wire sees every pad
         for pin in pins:
-            via_x, via_y, x, y, (column, low, high), pads = self.access(pin)
+            spot, via_x, via_y, x, y, (column, low, high), pads = self.access(pin)
             for layer, box in pads:
                 self.placed[layer].append((pin.net, box))
                 route.add(pin.net, layer, box)
-            if pin.level == MET1:
+            if spot.level == MET1:
                 route.add(pin.net, VIA, cut(via_x, via_y, R.VIA_SIZE))
             route.add(pin.net, VIA2, cut(x, y, R.VIA2_SIZE))
             self._edge(route, pin.net, (MET3, column, low), (MET3, column, high))
@@ -255,6 +290,15 @@ class Router:
             for node in nodes:
                 self.owner[node] = pin.net
             terminals.setdefault(pin.net, []).append(nodes)
+
+        # a port's way out: any node of the outer columns and rows
+        border = {(layer, column, row) for layer in (MET3, MET4) for column in (0, self.columns - 1)
+                  for row in range(self.rows)} | \
+                 {(layer, column, row) for layer in (MET3, MET4) for column in range(self.columns)
+                  for row in (0, self.rows - 1)}
+        for net in self.edges:
+            if net not in terminals:
+                raise LayoutError(f"port {net}: no pin to carry to the edge")
 
         # quiet nets first, then short ones
         def spread(net: str) -> int:
@@ -272,17 +316,60 @@ class Router:
                 if not path:
                     raise LayoutError(f"net {net}: no free way on met3 and met4 to its pins at "
                                       + ", ".join(f"{self._point(*sorted(group)[0][1:])}" for group in left))
-                for first, second in zip(path, path[1:]):
-                    self._edge(route, net, first, second)
-                    length += PITCH if first[0] == second[0] else 0
-                for node in path:
-                    self.owner[node] = net
+                length += self._lay(route, net, path)
                 tree |= set(path)
                 reached = [group for group in left if group & tree]
                 tree |= set().union(*reached) if reached else set()
                 left = [group for group in left if not group & tree]
+
+            # A port leaves from its joined pins, by a node whose own layer carries on inside, so
+            # that the wire out to the edge never stands alone under the minimum area.
+            if net in self.edges:
+                if not [node for node in tree & border if self._wired(node, tree)]:
+                    path = self._search(net, tree, border)
+                    if not path:
+                        raise LayoutError(f"port {net}: no free way to the edge")
+                    length += self._lay(route, net, path)
+                    tree |= set(path)
+                ways = [node for node in tree & border if self._wired(node, tree)]
+                if not ways:
+                    raise LayoutError(f"port {net}: no wire reaches the edge on its own layer")
+                route.ports[net] = self._exit(route, net, min(ways))
             route.length[net] = length
         return route
+
+    def _lay(self, route: Route, net: str, path: list) -> int:
+        """Draws a path, takes its nodes for the net, and gives its length on the grid."""
+        length = 0
+        for first, second in zip(path, path[1:]):
+            self._edge(route, net, first, second)
+            length += PITCH if first[0] == second[0] else 0
+        for node in path:
+            self.owner[node] = net
+        return length
+
+    @staticmethod
+    def _wired(node, tree: set) -> bool:
+        """Whether a node's own layer runs on from it to another node of the tree."""
+        layer, column, row = node
+        steps = ((0, 1), (0, -1)) if layer == MET3 else ((1, 0), (-1, 0))
+        return any((layer, column + dx, row + dy) in tree for dx, dy in steps)
+
+    def _exit(self, route: Route, net: str, node) -> tuple[Layer, Box]:
+        """The wire from a border node on to the area's edge, which is the port's pin."""
+        layer, column, row = node
+        x, y = self._point(column, row)
+        half, end = (HALF_WIRE, END) if layer == MET3 else (HALF_TRACK, HALF_TRACK)
+        area = self.area
+        sideways = column in (0, self.columns - 1) and (layer == MET4 or row not in (0, self.rows - 1))
+        if sideways:
+            box = Box(area.x0, y - half, x + half, y + half) if column == 0 else \
+                Box(x - half, y - half, area.x1, y + half)
+        else:
+            box = Box(x - half, area.y0, x + half, y + end) if row == 0 else \
+                Box(x - half, y - end, x + half, area.y1)
+        route.add(net, layer, box)
+        return layer, box
 
 
 def _pad(x: int, y: int, across: int, along: int, vertical: bool) -> Box:

@@ -17,11 +17,11 @@ sky130_fd_sc_hd flip-flops as the period counter's least significant bit, and ri
 replica of that bit, scaled to 110 mVpp, on both supplies. The layout is drawn from eleven sub-block cells
 (the input pair, a common centroid, the resistors, the reference, the second stage and
 the driver), each signed off on its own as well, placed inside an N-well guard ring
-with the driver outside it and routed on met3 and met4. It passes the kit's DRC, LVS
-and extraction, and signoff judges every row on the extracted comparator. Our own
-check of the guard ring and the supply straps (sizer/checks/layout.py) runs on it in
-CI. The delay rows are missed after extraction, and they and everything else not
-built are listed in signoff/pending.
+with the driver outside it and routed on met3 and met4, with every pin at the cell's
+edge. It passes the kit's DRC, LVS and extraction, and signoff judges every row on the
+extracted comparator. Our own check of the guard ring and the supply straps
+(sizer/checks/layout.py) runs on it in CI. The delay rows are missed after extraction,
+and they and everything else not built are listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
