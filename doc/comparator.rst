@@ -44,9 +44,9 @@ Both candidate cores of the plan exist as complete schematics, sized by the hand
 equations through the gm/ID tables. The core study below chose core B, and the
 sizing engine sizes it. The comparator is laid out whole from eleven sub-block cells,
 each of which is also signed off on its own, and signoff judges every row on the
-extracted comparator (``signoff/comparator.toml``). Offset, hysteresis, supply,
-bounce and area hold after extraction, and the delay rows are missed, as Comparator
-layout below describes. The engine's predictions are held to ngspice by the prediction
+extracted comparator (``signoff/comparator.toml``). Every row holds after extraction
+since the delay redesign below, which reworked the driver and the core's time
+constants after the first layout missed both delay rows. The engine's predictions are held to ngspice by the prediction
 check. What is missed or not built yet is listed in ``signoff/pending``.
 
 Circuit
@@ -1120,10 +1120,11 @@ offset spread, and at a tolerance of 0.55 the best sizing still misses, also wit
 unit current of 0.6 µA (``--unit-ua 0.6 --limit-ua 1.2``) or a driver limit of
 2 µA to 2.4 µA. The extracted supply current is already 17.7 µA of
 20 µA at ff_hot, so a faster core needs less capacitance on dp, dn and o1 rather
-than more current. The delay rows stay in ``signoff/pending`` as missed, with these
-best figures.
+than more current. These were the best figures of the first sizing and floorplan, and
+the delay redesign below closed both rows.
 
-The bounce row was added to this table later, from the run of Bounce below.
+The bounce row was added to this table later, from the run of Bounce below. The table
+is the first sizing's; Delay redesign gives the rows of the redesigned comparator.
 
 Delay redesign
 --------------

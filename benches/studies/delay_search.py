@@ -27,6 +27,7 @@ from sizer.passives import Passives  # noqa: E402
 def main() -> int:
     parser = argparse.ArgumentParser(prog="python benches/studies/delay_search.py")
     parser.add_argument("--tolerance", type=float, default=sizing.TOLERANCE["delay"])
+    parser.add_argument("--g-ff", type=float, default=sizing.WIRING_FF["g"])
     parser.add_argument("--dp-ff", type=float, default=sizing.WIRING_FF["dp"])
     parser.add_argument("--o1-ff", type=float, default=sizing.WIRING_FF["o1"])
     parser.add_argument("--o2-ff", type=float, default=sizing.WIRING_FF["o2"])
@@ -37,7 +38,7 @@ def main() -> int:
     arguments = parser.parse_args()
 
     sizing.TOLERANCE["delay"] = arguments.tolerance
-    sizing.WIRING_FF.update({"dp": arguments.dp_ff, "o1": arguments.o1_ff, "o2": arguments.o2_ff})
+    sizing.WIRING_FF.update({"g": arguments.g_ff, "dp": arguments.dp_ff, "o1": arguments.o1_ff, "o2": arguments.o2_ff})
     spec = load_spec(ROOT / "designs" / "comparator.py")
     if arguments.unit_ua is not None:
         spec = replace(spec, reference=replace(spec.reference, unit_current_ua=arguments.unit_ua))
@@ -67,7 +68,8 @@ def main() -> int:
     print(best)
     for name, value in sorted(margins.items(), key=lambda item: item[1]):
         print(f"  {name:24s} {float(value) * 100:+7.1f} %")
-    print(f"  delay model {float(figures['delay_ns']):.2f} ns at ss_cold, area model {figures['area_um2']:.0f} um2")
+    worst = max(figures["delay_ns"], key=figures["delay_ns"].get)
+    print(f"  delay model {float(figures['delay_ns'][worst]):.2f} ns ({worst}), area model {figures['area_um2']:.0f} um2")
     return 0
 
 

@@ -20,8 +20,9 @@ the driver), each signed off on its own as well, placed inside an N-well guard r
 with the driver outside it and routed on met3 and met4, with every pin at the cell's
 edge. It passes the kit's DRC, LVS and extraction, and signoff judges every row on the
 extracted comparator. Our own check of the guard ring and the supply straps
-(sizer/checks/layout.py) runs on it in CI. The delay rows are missed after extraction,
-and they and everything else not built are listed in signoff/pending.
+(sizer/checks/layout.py) runs on it in CI. Every row of the specification holds after
+extraction since the delay redesign (doc/comparator.rst, Delay redesign). What is not
+built yet, and our own misses, are listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
