@@ -1295,6 +1295,128 @@ input pair of 2.945 µm fingers at a gm/ID of 19.7, at a common margin of 1.9 %
 (``build/sizing/choice.json``).
 
 
+After the redesign
+~~~~~~~~~~~~~~~~~~
+
+The compacted floorplan (Comparator layout) came with the redesign. ``signoff run
+signoff/comparator.toml -j 6`` on commit 24afab8 passed every row of the specification
+after extraction (``spec`` 17 of 17, 432 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - before the redesign
+     - after it
+   * - offset sigma, 40 samples
+     - at most 3 mV
+     - 1.94 mV (ff_hot)
+     - 1.76 mV (ff_hot)
+   * - offset spread, mean ± 3 sigma
+     - ±9 mV
+     - 6.92 mV (ss_hot)
+     - 7.23 mV (ss_cold)
+   * - hysteresis
+     - 14 mV to 26 mV
+     - 16.23 mV to 21.87 mV
+     - 15.38 mV to 23.39 mV (2 kΩ at inp)
+   * - delay rise
+     - at most 50 ns
+     - 52.31 ns (ss_hot)
+     - 37.89 ns (ss_cold), 38.73 ns with 2 kΩ
+   * - delay fall
+     - at most 50 ns
+     - 54.14 ns (ss_cold)
+     - 41.64 ns (ss_cold), 42.31 ns with 2 kΩ
+   * - supply current
+     - at most 20 µA
+     - 17.68 µA (ff_hot)
+     - 15.70 µA (ff_hot)
+   * - bounce shift
+     - at most 5 mV
+     - 0.625 mV (ss_cold)
+     - 0.375 mV (ss_cold), 0.875 mV with 2 kΩ at vcm 0.87 V
+   * - area
+     - at most 2500 µm²
+     - 2426.2 µm²
+     - 2077.3 µm²
+   * - hysteresis of every sample (stretch)
+     - 14 mV to 26 mV
+     - 14.44 mV (ss_hot)
+     - 13.22 mV (ss_hot, sample 8), missed
+
+Both delays sit at or under the design's 45 ns at every corner. The probe of the same
+layout (``signoff sim signoff/comparator.toml delay --samples 0 --at probe=1``) shows
+where the time now goes, in ns from the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, edge
+     - g - gn at zero
+     - kick on gn
+     - dp = dn
+     - o1 at vdd/2
+     - o2 at vdd/2
+     - out at vdd/2
+   * - ss_cold, rise
+     - 5.5
+     - 10.6 mV
+     - 23.5
+     - 32.4
+     - 35.0
+     - 37.89
+   * - ss_cold, fall
+     - 5.7
+     - 12.2 mV
+     - 22.7
+     - 36.2
+     - 40.8
+     - 41.64
+   * - ss_hot, rise
+     - 5.7
+     - 10.7 mV
+     - 24.5
+     - 33.9
+     - 36.1
+     - 37.51
+   * - ss_hot, fall
+     - 6.0
+     - 11.8 mV
+     - 22.5
+     - 36.3
+     - 38.1
+     - 38.95
+
+The gate step is a third of what it was, and the preamplifier's recovery (17 ns) is
+now the largest term, set by the loads and the capacitance of dp and dn. The kick on
+gn is unchanged in size but decays through RSN at 10 kΩ. The compaction took dp from
+15.5 fF to 10.4 fF and g from 18.5 fF to 16.4 fF in the extraction.
+
+The engine's predictions against these runs (``make prediction``): 40.16 ns against
+37.89 ns rising and 42.83 ns against 41.64 ns falling at ss_cold, 39.53 ns against
+37.51 ns and 39.24 ns against 38.95 ns at ss_hot, within 6 %. The wiring allowance is
+that of the first layout of the redesign, so the model now reads slightly high.
+
+At ff_hot, parked 0.25 mV before the rising trip (supply probe on the schematic), o1
+rests at 0.98 V and o2 at 1.948 V, and the current splits into 1.71 µA in the
+reference, 7.04 µA in the loads, 5.02 µA in the second stage, 1.41 µA in the first
+inverter and 0.54 µA in the output PMOS. Parked before the falling trip, o2 sits at
+3.7 mV and the first inverter draws 0.08 µA. The engine's ledger for ff_hot reads
+15.91 µA and 16.51 µA at the two parked points, against 15.70 µA measured at worst.
+
+The 40-sample offset at the input range's ends stays a recorded run, for CI's time:
+``signoff sim signoff/comparator.toml trip --samples 40 --corner ss_cold,ff_hot --at
+vcm=0.87,1.03`` on the same layout gives a sigma of at most 1.78 mV (ss_cold, vcm
+0.87 V) and a mean ± 3 sigma from −6.30 mV to 7.73 mV (ss_cold, vcm 1.03 V), against
+3 mV and ±9 mV.
+
+What the redesign leaves open is in ``signoff/pending``: the stretch row's samples at
+ss_hot (``sizer:miss:hysteresis_mismatch``), whose spread grew with the shorter RS,
+and M3's headroom at the trip at ss_cold (``sizer:miss:second_pair_headroom``).
+
+
 Bounce
 ------
 
@@ -1602,14 +1724,20 @@ Planted faults
 two lower fingers share to the dp track, and gives those fingers a drain net of their
 own in the sized pair, so schematic and layout agree and LVS matches. M1 then conducts
 through half its width. Its offset at tt moves from 0.79 mV to +35.9 mV, near
-n·UT·ln 2, and the [[fault]] entry holds it to offset_spread.
+n·UT·ln 2, and the [[fault]] entry holds it to offset_spread. That is 200 trip runs in
+series, 1325 s on this machine in the redesign's full run, where the fault was caught;
+on two cores CI stopped it at its time limit, so the entry runs with ``--release`` only.
+In CI, ``tests/test_faults.py`` applies the same patch to a copy and holds it to one
+trip run at tt, where the offset leaves the ±9 mV row.
 
 ``tests/faults/tail_resistor_bias.patch`` feeds the tail's mirror from a diode on its
 own net, supplied through 2.39 MΩ of res_xhigh_po from vdd, drawn in a block of its
 own. The tail current then follows the supply: 4.15 µA at 1.62 V, 4.84 µA at 1.80 V
 and 5.53 µA at 1.98 V, against 4.74 µA, 4.85 µA and 4.94 µA from the reference. Under
-the bounce bench it reads as the design does, 0.625 mV at ss_cold and 0.125 mV at the
-other corners, so the row does not catch it. The hysteresis of core B is set by
+the bounce bench it read as the design did, 0.625 mV at ss_cold and 0.125 mV at the
+other corners. On the redesigned comparator it reads 0.625 mV at ss_cold against the
+design's 0.375 mV, one bracket more and far under the 5 mV limit, so the row does not
+catch it. The hysteresis of core B is set by
 RS/RF and out's swing, and the pair's offset in weak inversion does not depend on its
 current, so a tail that moves by ±12 % moves the trips by much less than a bracket,
 as Comparator sizing tool: architecture (Sign-off and CI) expected. The design is not changed to catch it, and the fault stands in

@@ -898,7 +898,7 @@ runs named here are the ``signoff run`` of the redesigned comparator and the
      - serious
      - The delay was cut through RS, RSN and RF, the second stage's current and the
        driver; the loads keep their drop.
-     - offset_sigma 1.53 mV (ff_hot) and offset_spread 6.25 mV (ss_cold) after
+     - offset_sigma 1.76 mV (ff_hot) and offset_spread 7.23 mV (ss_cold) after
        extraction, against 1.94 mV and 6.92 mV before.
    * - 38
      - No flatter reference fits the supply.
@@ -922,7 +922,7 @@ runs named here are the ``signoff run`` of the redesigned comparator and the
      - serious
      - The stated maximum stays 2 kΩ, and the design document gives the new slope.
        The oscillator's divider is held below 2 kΩ (``sizer:review:source_resistance``).
-     - hysteresis_source_resistance 23.42 mV at ff_cold with 2 kΩ; a trip run at
+     - hysteresis_source_resistance 23.39 mV at ff_cold with 2 kΩ; a trip run at
        ff_cold with 3.5 kΩ reads 26.78 mV and misses, as it must.
    * - 50
      - The hysteresis reads about 14 % under vdd·RS/RF, and the window's margin falls
@@ -930,18 +930,19 @@ runs named here are the ``signoff run`` of the redesigned comparator and the
      - serious
      - The correction pass measures the hysteresis at ss_cold and ff_hot and scales
        RF, so the resistors' heads and the loop are inside it. The margin is centred
-       (15.39 mV and 23.42 mV against 14 mV and 26 mV). The smaller RS's mismatch
+       (15.38 mV and 23.39 mV against 14 mV and 26 mV). The smaller RS's mismatch
        widens the spread of samples.
      - hysteresis rows after extraction; ``sizer:miss:hysteresis_mismatch`` lists
-       13.43 mV at ss_hot sample 21 for the stretch row.
+       13.22 mV at ss_hot sample 8 for the stretch row.
    * - 51
      - The feedback's systematic offset and the new driver threshold shift both trips,
        and the offset's mean may reach the spread row's limit at the range's ends.
      - serious
      - The engine's spread holds the divider's systematic term at every corner. The
        40-sample offset at vcm 0.87 V and 1.03 V stays a recorded run.
-     - offset_spread 6.25 mV after extraction; the range-end run in the design
-       document's Delay redesign section.
+     - offset_spread 7.23 mV after extraction; at vcm 0.87 V and 1.03 V a
+       40-sample run reads −6.30 mV to 7.73 mV (design document, After the
+       redesign).
    * - 52
      - At vcm 0.87 V and ss_cold the bounce takes the pair's tail to the edge of
        saturation.

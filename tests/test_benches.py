@@ -52,12 +52,11 @@ def delay_run(tmp_path_factory):
 # Lag of the slow-ramp readings
 
 @pytest.mark.parametrize("edge", [
-    # the rising ratio sits near the band's top and has read 2.28, 2.85, 2.72 and 2.60 on sizings and
-    # coarse steps a little apart, so it is a listed miss that may pass
+    # Both ratios sit near the band's top and move with the sizing: rising 2.28, 2.85, 2.72, 2.60
+    # and now 2.59, falling 3.43, 3.65 and now 2.29. The rising one is a listed miss that may pass.
     pytest.param("rise", marks=pytest.mark.xfail(strict=False, raises=LimitMiss, reason=(
-        "lag steps 26.0 and 10.0 uV, ratio 2.60 at tt: the lag grows faster than the square root of the rate"))),
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=LimitMiss, reason=(
-        "lag steps 41.6 and 11.4 uV, ratio 3.65 at tt: the lag grows faster than the square root of the rate"))),
+        "lag steps 16.3 and 6.3 uV, ratio 2.59 at tt: the lag grows faster than the square root of the rate"))),
+    "fall",
 ])
 def test_trip_lag_halves(trip_runs, edge):
     # The band 1.5 to 2.5 keeps out a 2/3-power lag (ratio 2.52) and a linear one (4). Each reading

@@ -193,6 +193,7 @@ def test_fixture_signoff_reads(signoff):
     assert measured["trip_fall_ss_cold"] == -6.56
     assert measured["offset_sigma_tt"] == pytest.approx(statistics.stdev(0.125 * (i - 20.5) for i in range(1, 41)))
     assert measured["delay_fall_ss_cold"] == 32.93
+    assert (measured["delay_rise_ss_hot"], measured["delay_fall_ss_hot"]) == (29.35, 31.12)
     assert (measured["supply_low_ff_hot"], measured["supply_high_ff_hot"]) == (6.25, 6.75)
     names = {comparison.name for comparison in compare_figures(load_predictions(PREDICTIONS), measured)}
     assert names == set(measured)
