@@ -17,7 +17,7 @@ $(VENV)/installed: pyproject.toml
 
 # gm/ID tables of both devices at every corner, cached on the deck, the models and ngspice
 tables: $(VENV)/installed
-	$(RUN) -m sizer.gmid build/gmid --design $(DESIGN)
+	$(RUN) -m sizer.tables build/gmid --design $(DESIGN)
 
 # the engine: a SciPy search through the tables, then two schematic trip runs that centre the hysteresis
 SIZING_SOURCES := $(DESIGN) $(wildcard sizer/*.py)

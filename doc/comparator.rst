@@ -1299,7 +1299,7 @@ After the redesign
 ~~~~~~~~~~~~~~~~~~
 
 The compacted floorplan (Comparator layout) came with the redesign. ``signoff run
-signoff/comparator.toml -j 6`` on commit 24afab8 passed every row of the specification
+signoff/comparator.toml -j 6`` on commit 0e058ad passed every row of the specification
 after extraction (``spec`` 17 of 17, 432 s):
 
 .. list-table::

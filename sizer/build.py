@@ -3,32 +3,12 @@
 from __future__ import annotations
 
 import argparse
-import importlib.util
 from pathlib import Path
 
 from sizer import netlist, sizing
 from sizer.equations import size
 from sizer.gmid import Tables
-from sizer.spec import CORES, ComparatorSpec, SpecError
-
-
-def load_spec(path: str | Path) -> ComparatorSpec:
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError("design", f"no design file {path}")
-    module_spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    if not hasattr(module, "specification"):
-        raise SpecError("design", f"{path} has no function specification()")
-    try:
-        spec = module.specification()
-    except TypeError as error:
-        # a field left out of a dataclass arrives here, named by Python
-        raise SpecError("design", str(error)) from error
-    if not isinstance(spec, ComparatorSpec):
-        raise SpecError("design", f"{path} returned {type(spec).__name__}, not a ComparatorSpec")
-    return spec
+from sizer.spec import CORES, load_spec
 
 
 def blocks() -> dict:

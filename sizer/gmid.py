@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import concurrent.futures
 import hashlib
 import math
@@ -81,7 +80,7 @@ def table_name(device: str, corner: str) -> str:
 
 
 def spec_corners(design: Path = DESIGN) -> tuple[Corner, ...]:
-    from sizer.build import load_spec
+    from sizer.spec import load_spec
     return load_spec(design).corners
 
 
@@ -185,7 +184,7 @@ def cache_key(deck: str, models: str, version: str, spinit: str) -> str:
 
 # one ngspice run
 
-_TROUBLE = re.compile(r"error|warning|fail|abort|cannot|can't|not found|no such|unknown|singular|too small",
+TROUBLE = re.compile(r"error|warning|fail|abort|cannot|can't|not found|no such|unknown|singular|too small",
                       re.IGNORECASE)
 
 
@@ -232,7 +231,7 @@ def run_sweep(device: str, corner: Corner, kit: Path, folder: Path, key: str, ti
     (run / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise SweepError(f"{device} at {corner.name}: ngspice returned {result.returncode}, see {run / 'ngspice.log'}")
-    trouble = [line for line in log.splitlines() if _TROUBLE.search(line)]
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise SweepError(f"{device} at {corner.name}: ngspice printed {trouble[0]!r}, see {run / 'ngspice.log'}")
 
@@ -499,7 +498,7 @@ class Table:
     def read(cls, path: str | Path) -> Table:
         path = Path(path)
         if not path.is_file():
-            raise TableError(f"{path}: no such table; build it with python -m sizer.gmid {path.parent}")
+            raise TableError(f"{path}: no such table; build it with python -m sizer.tables {path.parent}")
         try:
             with np.load(path, allow_pickle=False) as stored:
                 fields = {name: stored[name] for name in stored.files}
@@ -674,34 +673,3 @@ class Tables:
     def at(self, device: str, corner: str | Corner, length_um: float, vsb: float, vds: float, *,
            gm_id: float | None = None, id_per_um: float | None = None) -> OperatingPoint:
         return self.table(device, corner).at(length_um, vsb, vds, gm_id=gm_id, id_per_um=id_per_um)
-
-
-def main() -> None:
-    parser = argparse.ArgumentParser(prog="python -m sizer.gmid")
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--jobs", type=int, default=None)
-    parser.add_argument("--design", type=Path, default=DESIGN)
-    parser.add_argument("--corners", default=None, help="comma-separated corner names, every corner if left out")
-    arguments = parser.parse_args()
-
-    start = time.monotonic()
-    corners = spec_corners(arguments.design)
-    if arguments.corners is not None:
-        wanted = arguments.corners.split(",")
-        unknown = sorted(set(wanted) - {corner.name for corner in corners})
-        if unknown:
-            parser.error(f"no corner named {', '.join(unknown)} in {arguments.design}")
-        corners = tuple(corner for corner in corners if corner.name in wanted)
-    for record in build(arguments.folder, arguments.jobs, corners):
-        state = "built" if record.built else "cached"
-        print(f"{record.device} {record.corner:8s} {state:6s} {record.seconds:6.2f} s")
-
-    # the passives go with the tables, and the engine needs both
-    from sizer import passives
-    for corner, built in passives.build(arguments.folder, corners):
-        print(f"passives {corner:8s} {'built' if built else 'cached'}")
-    print(f"tables in {arguments.folder}, {time.monotonic() - start:.1f} s")
-
-
-if __name__ == "__main__":
-    main()

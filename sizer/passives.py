@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH
-from sizer.gmid import SweepError, TableError, _TROUBLE, cache_key, kit_folder, model_digest, ngspice_version
+from sizer.gmid import SweepError, TableError, TROUBLE, cache_key, kit_folder, model_digest, ngspice_version
 from sizer.spec import Corner
 
 MODELS = (RES_HIGH, RES_XHIGH)
@@ -90,7 +90,7 @@ def measure(corner: Corner, kit: Path, folder: Path) -> dict[str, list[float]]:
         raise SweepError(f"resistors at {corner.name}: ngspice ran past 120 s in {run}") from None
     log = result.stdout + result.stderr
     (run / "ngspice.log").write_text(log)
-    trouble = [line for line in log.splitlines() if _TROUBLE.search(line)]
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
     if result.returncode != 0 or trouble:
         raise SweepError(f"resistors at {corner.name}: ngspice failed, see {run / 'ngspice.log'}")
 

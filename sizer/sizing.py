@@ -903,7 +903,7 @@ def sized(spec: ComparatorSpec, tables: Tables, choice: Choice) -> Comparator:
 def run(design: Path, build: Path, root: Path, correction: bool = True, out: Path | None = None,
         candidate: str = "_engine", netlist_path: Path | None = None) -> Result:
     """Size a design with the tables in build/gmid; the records go to out (build by default)."""
-    from sizer.build import load_spec
+    from sizer.spec import load_spec
 
     start = time.monotonic()
     out = build if out is None else out

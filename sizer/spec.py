@@ -2,8 +2,10 @@
 
 from __future__ import annotations
 
+import importlib.util
 import math
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 GRID_UM = 0.005
 KITS = ("sky130",)
@@ -306,3 +308,22 @@ class ComparatorSpec:
             if corner.name == name:
                 return corner
         raise SpecError("corners", f"no corner named {name!r}")
+
+
+def load_spec(path: str | Path) -> ComparatorSpec:
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError("design", f"no design file {path}")
+    module_spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    if not hasattr(module, "specification"):
+        raise SpecError("design", f"{path} has no function specification()")
+    try:
+        spec = module.specification()
+    except TypeError as error:
+        # a field left out of a dataclass arrives here, named by Python
+        raise SpecError("design", str(error)) from error
+    if not isinstance(spec, ComparatorSpec):
+        raise SpecError("design", f"{path} returned {type(spec).__name__}, not a ComparatorSpec")
+    return spec

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from sizer import netlist
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.equations import operating_point, pair_offset_sigma_mv, pair_source_voltage, size_input_pair
 
 ROOT = Path(__file__).resolve().parents[1]

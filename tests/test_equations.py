@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.circuit import NFET, RES_XHIGH, resistor_ohms
 from sizer.equations import (SIZING_VDS_V, TYPICAL, feedback_resistance_ohm, hand_figures, inversion_coefficient,
                              operating_point, pair_offset_sigma_mv, pair_source_voltage, reference_resistance_ohm,

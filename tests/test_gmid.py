@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sizer import gmid
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.gmid import FIGURES, OutsideTable, SweepError, Table, TableError, Tables
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from sizer import netlist, sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.checks.prediction import PredictionError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from sizer import sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.circuit import InputPair, SizeError, strip_widths_um
 from sizer.layout import input_pair, rules
 from sizer.layout.geometry import Box, LayoutError, nm

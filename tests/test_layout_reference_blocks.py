@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from sizer import netlist, sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.circuit import SizeError
 from sizer.comparator import Unit
 from sizer.layout import rules

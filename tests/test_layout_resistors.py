@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from sizer import netlist, sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.circuit import RES_HIGH, RES_XHIGH, Resistor, SizeError, chain
 from sizer.layout import resistors
 from sizer.layout.geometry import Box, LayoutError

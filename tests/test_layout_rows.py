@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from sizer import sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.layout import driver, resistors, rows
 from sizer.layout.geometry import LayoutError
 from sizer.layout.layers import DIFF, MET1, NWELL, POLY

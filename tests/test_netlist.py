@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from sizer import netlist, sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, SizeError, check_size
 from sizer.comparator import PORTS
 from sizer.spec import on_grid

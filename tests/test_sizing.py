@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from sizer import sizing
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.passives import Passives
 from sizer.sizing import Choice, Models, Result, Unmeetable
 from sizer.spec import on_grid

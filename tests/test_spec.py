@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sizer.build import load_spec
+from sizer.spec import load_spec
 from sizer.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]

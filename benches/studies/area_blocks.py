@@ -10,7 +10,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizer import sizing  # noqa: E402
-from sizer.build import drawn, load_spec  # noqa: E402
+from sizer.build import drawn  # noqa: E402
+from sizer.spec import load_spec  # noqa: E402
 from sizer.circuit import Finger, Resistor  # noqa: E402
 from sizer.gmid import Tables  # noqa: E402
 

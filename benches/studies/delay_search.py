@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizer import sizing  # noqa: E402
-from sizer.build import load_spec  # noqa: E402
+from sizer.spec import load_spec  # noqa: E402
 from sizer.gmid import Tables  # noqa: E402
 from sizer.passives import Passives  # noqa: E402
 

@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizer import netlist, sizing  # noqa: E402
-from sizer.build import load_spec  # noqa: E402
+from sizer.spec import load_spec  # noqa: E402
 from sizer.gmid import Tables  # noqa: E402
 
 DESIGN = Path("tests/cases/second.py")

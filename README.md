@@ -81,8 +81,9 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | path | contents |
 |---|---|
 | designs/comparator.py | the typed specification |
-| sizer/spec.py | dataclass types of a specification |
+| sizer/spec.py | dataclass types of a specification, and load_spec that reads a design file |
 | sizer/gmid.py | gm/ID tables: ngspice sweeps, cache and look-up |
+| sizer/tables.py | the command that builds the gm/ID tables and the passives |
 | sizer/passives.py | resistor values, resistor bodies and junctions per corner, beside the tables |
 | sizer/sizing.py | the SciPy engine for core B, its correction pass and predictions |
 | sizer/checks/prediction.py | the prediction check |
