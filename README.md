@@ -39,9 +39,12 @@ from designs/comparator.py into build/. `make test` runs the tests, about
 four minutes on eight cores, most of it in ngspice.
 
 `make benchmark` times the engine from the specification to a sized schematic with
-the tables cached. On this machine it took 26.4 s on six cores and 27.3 s on two
-(taskset -c 0,1), with 2 ngspice runs (the two trip runs of its correction pass),
-against the plan's aim of 30 s and 10 runs. About 15 s of that is the SciPy search.
+the tables cached. Before the delay redesign it took 26.4 s on six cores and 27.3 s on
+two (taskset -c 0,1), with 2 ngspice runs (the two trip runs of its correction pass),
+against the plan's aim of 30 s and 10 runs. The redesign's feasible region is narrow,
+so the search now runs 30 generations instead of 12, and `make` on six cores reported
+89.9 s for the sizing, about 85 s of it in the search. That misses the aim of 30 s
+and is listed in signoff/pending.
 
 `make layout-check` runs our guard ring and strap check on build/gds/comparator.gds.
 `python doc/floorplan.py` renders that GDS to doc/figures/comparator_floorplan.png.
