@@ -73,6 +73,12 @@ output ns drives MS3, which pulls na low while nb is still near vss. Two NMOS
 capacitors of 5 µm by 5 µm (MCAP, gate on nb, about 200 fF) filter the bias line that
 feeds every tail. Every tail, sink and source in the comparator is a count of the
 reference's units (bias_n, W = 2.26 µm, L = 2 µm, and bias_p, W = 2.69 µm, L = 2 µm).
+A ratio made by one wider device would not be the width ratio at these current
+densities (10 µm against a 2 µm diode gave 2.45 times the current at ss_cold, not 5).
+A branch with a PMOS and an NMOS gate-source drop in series needs 1.77 V at ss_cold,
+and no operating point shows a reference stuck at zero, so ``tests/test_headroom.py``
+powers core B up at ss_cold and 1.62 V with a 2 µs vdd ramp and checks that the
+reference starts.
 
 Driver
 ~~~~~~
@@ -85,7 +91,9 @@ carries less than the limit, at about vdd minus its VSG at that current (0.75 V 
 ss_cold, 1.5 V at ff_hot). Wherever o1 rests below that, MPI is far on, o2 stands at
 vdd and the output PMOS is off. The limit holds the crowbar current to two units
 while o1 passes the threshold, and the 0.3 µm length moves the threshold down towards
-the middle of o1's swing, which the rising edge needs (Delay redesign).
+the middle of o1's swing, which the rising edge needs (Delay redesign). At fs and sf
+the threshold follows the PMOS while o1's low rest follows the NMOS, so the two may
+meet, which the crossing runs are to show (``sizer:crossings``).
 
 Core B (chosen)
 ~~~~~~~~~~~~~~~
@@ -93,14 +101,17 @@ Core B (chosen)
 The sizes in this section are the hand sizing that the core study ran. The sizing
 that is built and signed off comes from the engine, described under Sizing engine.
 
-The hysteresis comes from resistive positive feedback. RS (20.0 kΩ) runs from inp to
-the gate g of the input pair's M1, and RF (1.90 MΩ, twelve segments) from out back to
-g. Both are sky130_fd_pr__res_xhigh_po_0p35, so their ratio does not move with
-temperature or process. A second RS (RSN) runs from inn to the gate gn of M2, so both
-gates see the same RC from the rails, and supply bounce coupled through the gate
-capacitance stays common to the pair. When out is low, g sits below inp by vdd·RS/RF/2 about the
-trip, and when out is high above it, so the hysteresis is about vdd·(RS + Rsource)/RF,
-where Rsource is the resistance of whatever drives inp.
+The hysteresis comes from resistive positive feedback. RS (20.0 kΩ) runs from inp to the
+gate g of the input pair's M1, and RF (1.90 MΩ, twelve segments) from out back to g.
+Both are sky130_fd_pr__res_xhigh_po_0p35, so their ratio does not move with temperature
+or process. A second RS (RSN) runs from inn to the gate gn of M2, so both gates see the
+same RC from the rails, and supply bounce coupled through the gate capacitance stays
+common to the pair. Without RSN, g sat behind RS while inn went straight to M2, and a
+bounce of 110 mVpp at 20 MHz moved the falling trip by 4.66 mV at ss_hot in antiphase
+and by 3.5 mV to 4.0 mV at ss_cold. With RSN the same schematic runs gave at most
+0.72 mV at ss_cold and 0.15 mV at ss_hot. When out is low, g sits below inp by
+vdd·RS/RF/2 about the trip, and when out is high above it, so the hysteresis is about
+vdd·(RS + Rsource)/RF, where Rsource is the resistance of whatever drives inp.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +148,9 @@ hysteresis depend on the source resistance at inp. We state a largest source
 resistance of 2 kΩ. RF is chosen so that the smallest hysteresis (1.62 V, no source
 resistance) and the largest (1.98 V, 2 kΩ) sit equally far inside the hysteresis row,
 17.1 mV and 22.9 mV by hand. The trip and delay benches run at both ends (``--at
-rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp. These are
+rsource=2k``), and the oscillator's divider must stay below 2 kΩ at inp. A divider of
+10 kΩ and 100 kΩ shows 9.1 kΩ at inp and would take the hysteresis to about 31 mV,
+above the 26 mV limit. These are
 the hand sizing's figures. The engine's redesigned sizing (Delay redesign) halves RS
 and RF, so the current at inp doubles to about ±1.2 µA and each kΩ at inp adds about
 2.2 mV at 1.98 V. A trip run at ff_cold with 3.5 kΩ at inp reads 26.78 mV, past the
@@ -148,19 +161,25 @@ The hand equations give a preamplifier gain of 13.2 (gm/ID of 22 /V at 1 µA int
 loads' mismatch of 4.64 %·µm referred through gm/ID, and the second stage divided by
 the gain.
 
-The kit's res_xhigh_po model reads the same resistance at every temperature. The
-ratio RS/RF does not care, but the loads set the preamplifier's gain and speed, so the
-study also runs core B with every res_xhigh_po segment scaled as a coefficient of
-about −2.5e-3 /K would scale it, by 1.18 at ss_cold and 0.77 at ss_hot (``b_tccold_*``
-and ``b_tchot_*``). The delay grows to 35.3 ns at ss_cold and the offset sigma to
-1.73 mV at ss_hot, and every row still holds.
+The kit's res_xhigh_po model reads the same resistance at every temperature in ngspice
+(one RF segment reads 158.22 kΩ at −40 °C, 27 °C and 125 °C), while res_high_po follows
+its coefficient. The ratio RS/RF does not care, but the loads set the preamplifier's
+gain and speed, so the study also runs core B with every res_xhigh_po segment scaled as
+a coefficient of about −2.5e-3 /K would scale it, by 1.18 at ss_cold and 0.77 at ss_hot
+(``b_tccold_*`` and ``b_tchot_*``). The delay grows to 35.3 ns at ss_cold, the offset
+sigma to 1.73 mV and the mean plus three sigma to 7.24 mV at ss_hot, the hysteresis
+stays at 16.8 mV to 17.0 mV, and every row still holds.
 
 A hazard of the res_xhigh_po model: its voltage coefficient lets ngspice's DC
 operating point land in a state the circuit does not have (out at 3 V and g at
 hundreds of volts) in about one in eight mismatch samples, and a plain DC sweep across
 the hysteresis jumps between branches. Every bench therefore ramps vdd from 0 V in
 2 µs, runs a transient from that state (uic), and prints an error, which voids the
-run, when out is not at the rail it must start at.
+run, when out is not at the rail it must start at or leaves the rails. A run that
+leaves the rails is first repeated with a shorter time step, up to three tries. The
+false state then showed in 3 of 200 mismatch runs of the trip bench (g near −7 kV),
+and the second try mended each. A plain DC sweep has no such guard and still lands on
+it (``sizer:miss:trip_dc_sweep``).
 
 Core A
 ~~~~~~
@@ -198,6 +217,28 @@ at inp, and the runs with the res_xhigh_po segments scaled for temperature. Rows
 marked A and B are the hand-sized candidates, B with RSN and the mirror at 16 /V.
 Rows marked E are core B as the sizing engine sized it, the comparator that is built
 and signed off, put through the same runs.
+
+The supply bench finds both trip points as the trip bench does and parks inp 1 mV,
+0.5 mV and 0.25 mV inside each, beside ±50 mV and ±100 mV. Parked that close, the first
+inverter sits at its threshold and conducts through both of its devices. A trial of core
+B with an ideal bias current drew 7 µA at ±100 mV but 48 µA at ff_hot parked near a
+trip, so the first inverter is limited to two bias units. With the limit, core B's hand
+sizing draws 6.3 µA at ff_hot at ±50 mV and ±100 mV, and 9.08 µA, 9.64 µA and 10.35 µA
+as inp is parked closer to the rising trip (``b_supply``).
+
+The trip bench locates each trip with a fast ramp and then takes it as
+2·t(s) − t(4s) from slow ramps at rates s and 4s over ±2 mV, since a ramp of
+2 mV/µs reads each trip 1 mV to 3 mV late and a ramp slow enough for 0.1 mV would
+break the CI time. The slow ramps step at 20 ns rather than 5 ns, which cut a trip run
+from 13 s to about 6 s and moved no reading at tt by more than 0.036 mV over 41 runs.
+``tests/test_benches.py`` holds the two steps within 0.1 mV, and runs the bench at tt
+at rates s, s/4 and s/16 with the ratio of the two moves held to 1.5 to 2.5. On the
+engine's sizing before the delay redesign the readings moved by 25.0 µV and then
+9.2 µV on the rising side (2.72) and by 40.1 µV and 11.7 µV on the falling side
+(3.43), and the rising ratio read 2.28 and 2.85 on the hand sizings. The lag grows
+faster than the square root of the rate, so the extrapolation leaves tens of
+microvolts of it, a few thousandths of the hysteresis
+(``sizer:miss:trip_lag_exponent``).
 
 .. include:: core_study.rst
 
@@ -251,7 +292,8 @@ the kit's model files and the ngspice version. The ten sweeps take about 10 s on
 eight cores.
 
 A look-up interpolates in gm/ID at tt and in current density at the other corners,
-linearly in 1/L, sqrt(0.8 V + VSB) and log VDS. A point outside a table, or a value
+linearly in 1/L, sqrt(0.8 V + VSB) and log VDS. At the hot corners gm/ID tops out near
+21.6 /V, where a look-up in gm/ID would fail. A point outside a table, or a value
 that a neighbouring grid curve reaches twice (the pfet's gm/ID has a shallow hump in
 moderate inversion), is an error that names the axis. Tests compare one look-up at
 L = 1.2 µm, VSB = 0.3 V and VDS = 0.6 V with a direct ngspice .op. Id and gm agree
@@ -268,7 +310,9 @@ cgg at the bias line's VGS. The EKV slope factor and specific current, where sti
 needed, are fitted to the tables at the length in question. The offset estimate keeps
 the kit's Pelgrom coefficients (3.36 mV·µm for the nfet with a geometry factor of
 about 1.15, 5.86 mV·µm for the pfet), because the tables are swept without mismatch
-and cannot give them.
+and cannot give them. The kit's oxide mismatch term is commented out, so the
+threshold term stands alone, and ``tests/test_equations.py`` holds the pair's sigma to
+1.73 mV for 10 µm².
 
 Sizing engine
 -------------
@@ -440,7 +484,13 @@ Predictions
 The prediction check (``sizer/checks/prediction.py``, run by CI after signoff as
 ``make prediction``) compares 135 predictions with ngspice: .op of the schematic at
 tt with inp at vcm ± 50 mV for every device's region and gm, and signoff's own trip,
-delay and supply runs and 40 tt samples. In the run above:
+delay and supply runs and 40 tt samples. The .op is taken in the two static states,
+because at inp = inn it may land in either state or at the metastable point. It sets
+nodesets on g, gn and out and refuses a g more than 50 mV from inp or an out off its
+rail. Without them the .op at tt in the high state landed at g = 1.8 kV with out at
+3.09 V. A device predicted off or in triode is compared on its region alone, and the
+dummies and the filter capacitor, which have no gm to compare, are left out. In the
+run above:
 
 .. list-table::
    :header-rows: 1
@@ -475,15 +525,19 @@ delay and supply runs and 40 tt samples. In the run above:
      - 6.3 % (7.62 µA against 8.14 µA, out high)
 
 No prediction is off by more than 25 %, so no ``sizer:prediction:`` row stands in
-``signoff/pending``.
+``signoff/pending``. Misses are keyed ``sizer:prediction:NAME`` because signoff stops
+with SIGNOFF ERROR on a pending row whose prefix names no check of the configuration,
+as ``comparator:prediction:NAME`` would.
 
-Two more specifications test the engine. ``tests/cases/unmeetable.py`` asks for at
-most 4 µA and 10 ns, and the engine refuses it, naming the supply and delay rows and
-by how much they miss, without writing a sizing (``tests/test_sizing.py``).
+Two more specifications test the engine. ``tests/cases/unmeetable.py`` asks for at most
+4 µA and 10 ns, and the engine refuses it, naming the supply and delay rows and by how
+much they miss, without writing a sizing (``tests/test_sizing.py``).
 ``tests/cases/second.py`` asks for at most 14 µA and 40 ns. The engine sizes it
 differently, and its schematic meets those limits at tt, ss_cold and ff_hot
-(``benches/studies/second_design.py``, which writes ``doc/second_design.rst``). The delay model reads low on every sizing run so far, and the
-engine takes its delay margin with the model 35 % slow for that reason.
+(``benches/studies/second_design.py``, which writes ``doc/second_design.rst``). The
+delay model reads low on every sizing run so far (18 % on the hand sizing and up to 25 %
+on the engine's own), and the engine takes its delay margin with the model 35 % slow for
+that reason.
 
 Input pair
 ----------
@@ -567,6 +621,8 @@ The gates of the top row are contacted above it and those of the bottom row belo
 it. The inner poly end caps of the two rows face each other at the poly spacing rule
 (poly.2, 0.21 µm), which keeps the rows close for matching. The planted fault
 ``tests/faults/poly_spacing_cut.patch`` lengthens one of those end caps by 0.1 µm.
+A smaller rule value alone would move no shape, because the contacted gates sit
+0.28 µm apart.
 
 Each row carries a met2 track for each drain net over its diffusion. The tail
 columns of both rows are joined by a met1 bar across the gap between the rows. In
@@ -601,6 +657,98 @@ In the extracted netlist of that run the two inputs carry the same wiring
 capacitance: 3.93 fF to vss, 1.64 fF to their own drain, 0.39 fF to the other
 drain and 1.14 fF to tail, with 3.55 fF between inp and inn. A first version that
 kept inp inside in both rows gave inn 3.60 fF to vss against 2.03 fF on inp.
+
+Input window
+~~~~~~~~~~~~
+
+The oscillator trips the comparator near the ends of the input range, not at vcm. With
+a beta of 0.09 and out low at ss_cold, inp sits at 0.95 V − 0.09 × 0.95 V = 0.865 V
+and inn trips about 7 mV lower, below the 0.87 V end of the range, and a 50 mV lift of
+ground takes the pair to about 0.81 V. The body effect narrows the window further.
+
+``benches/studies/pair_window.sp`` places the input pair as it was built then (four
+1.855 µm × 1.5 µm fingers a side) over a tail NMOS sized by hand for the
+specification's tail group. At tt, gm/ID = 12 /V at L = 2 µm is 1.62 µA/µm, so 2 µA
+needs W = 1.23 µm. The tail is mirrored from a diode of the same size fed by an ideal
+2 µA, and the loads are PMOS diodes of 2 µm by 1 µm. Both inputs are swept together
+from 0.70 V to 1.10 V in 1 mV steps, and the lower edge is the lowest level at which
+the tail current is still within 5 % of its value at 0.95 V. The sweep is repeated
+with vss lifted by 50 mV while vdd and the inputs stay referred to the quiet ground,
+and that edge is taken against the quiet current at 0.95 V. The deck ran with
+ngspice-45 at ss_cold and at ff_hot, one thread each, with the kit's hsa compatibility
+mode from a ``.spiceinit``, and without that file the edges moved by less than 0.1 mV.
+The deck has no resistor or capacitor, so the ss and ff sections serve as they stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail current at 0.95 V
+     - lower edge, quiet ground
+     - tail current at 0.95 V, vss + 50 mV
+     - lower edge, vss + 50 mV
+     - pair VDS at 1.03 V, quiet ground
+   * - ss_cold
+     - 1.895 µA
+     - 0.816 V
+     - 1.876 µA
+     - 0.867 V
+     - 111 mV
+   * - ff_hot
+     - 1.956 µA
+     - 0.725 V
+     - 1.946 µA
+     - 0.775 V
+     - 614 mV
+
+At ss_cold the lifted edge of 0.867 V still covers 0.87 V, with 3 mV to spare. At a
+beta of 0.09 inn trips near 0.858 V, 9 mV below that edge, so the case holds for this
+pair. At ff_hot the lower end is not at risk. These are DC levels with the study's own
+tail and loads and without mismatch, and they give no trip shift, so the figures that
+count come from trip, bounce and mismatch runs at vcm 0.87 V and 1.03 V at ss_cold and
+ff_hot. The upper end matters as much, since the pair's VDS at ss_cold is down to
+111 mV at 1.03 V. The core study runs the trip bench there on both cores (``a_vcm_*``
+and ``b_vcm_*``) and 40 mismatch samples on core B (``b_mismatch_vcm_*``). Core B's
+hysteresis at the range's ends stays within 0.1 mV of its value at 0.95 V, and its
+worst mean plus three sigma is 7.22 mV, at ss_cold and 1.03 V. After extraction they
+are rows of their own (Bounce) and a recorded offset run (After the redesign).
+
+The oscillator's divider returns to vcm, so with the buffer's output at v it holds inp
+at vcm + beta·(v − vcm), and inn passes inp's level by half the hysteresis before the
+comparator trips. With R1 = R2 the thresholds would sit near 0.475 V and 1.375 V,
+outside the window, and the oscillator would stall. Both inputs must stay within
+vcm ± 0.08 V. With the output at the rails and half the hysteresis at 13 mV, from the
+row's 26 mV, beta is bounded as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - inp from vcm
+     - largest beta for inp
+     - largest beta for inn
+   * - 0 V, either supply
+     - 0.95·beta
+     - 0.08 / 0.95 = 0.0842
+     - 0.067 / 0.95 = 0.0705
+   * - 1.62 V
+     - 0.67·beta
+     - 0.08 / 0.67 = 0.119
+     - 0.067 / 0.67 = 0.100
+   * - 1.98 V
+     - 1.03·beta
+     - 0.08 / 1.03 = 0.0777
+     - 0.067 / 1.03 = 0.0650
+
+The bound is 0.0705 at 1.62 V, set by out low, and 0.0650 at 1.98 V, set by out high,
+which is the oscillator's. At beta = 0.065 inn reaches 79.95 mV above vcm at 1.98 V
+and 74.8 mV below it at 1.62 V. With out low inp then sits at 0.888 V and inn's lowest
+trip at 0.875 V, 8 mV above the lifted edge at ss_cold. A systematic offset moves both
+trips the same way and adds to one side of inn's swing, so a comparator at the ±9 mV
+offset limit would need a beta of at most (0.08 − 0.013 − 0.009) / 1.03 = 0.056. The
+bound of 0.065 holds for a centred comparator, and the oscillator bench must print the
+extremes of both inputs (``sizer:review:trip_levels``). With beta near 0.1 the
+comparator's own hysteresis would put the period 7 % to 18 % above the formula.
 
 Sub-block layouts
 -----------------
@@ -702,18 +850,20 @@ signoff's lef check passed on all five cells (15 of 15 items) in
 ``signoff run signoff/comparator.toml --only lock,lef,faults`` on the working tree of
 the commit that added the writer. The planted fault
 ``tests/faults/lef_pins_swapped.patch`` gives the first two signal pins of a cell
-each other's rectangles while the PIN blocks keep their order. The same run caught
-it on input_pair, where inp and inn each land off their own net's metal.
+each other's rectangles while the PIN blocks keep their order, since the lef check
+reads where each pin lands and not the order of the blocks. The same run caught it on
+input_pair, where inp and inn each land off their own net's metal.
 
 Guard ring and strap check
 --------------------------
 
 Extraction cannot see whether the guard ring closes or whether the driver's current
-stays off the analog straps, so ``sizer/checks/layout.py`` checks both on the GDS
-with KLayout. It cuts met1 and met2 at the vdd and vss pin boxes and traces what
-each piece reaches through the metals, vias, li1, contacts, diffusion, taps and the
-N-well. The guard ring is the closed N+ tap loop whose hole holds every transistor
-but the driver's, whose count is given on the command line::
+stays off the analog straps, so ``sizer/checks/layout.py`` checks both on the GDS with
+KLayout. Magic joins the driver's and the analog vss through the substrate, so the
+straps' separation can only be judged on the metal. The check cuts met1 and met2 at the
+vdd and vss pin boxes and traces what each piece reaches through the metals, vias, li1,
+contacts, diffusion, taps and the N-well. The guard ring is the closed N+ tap loop whose
+hole holds every transistor but the driver's, whose count is given on the command line::
 
     python -m sizer.checks.layout build/gds/comparator.gds --cell comparator --driver-devices 8
 
@@ -842,16 +992,18 @@ Routing
 The sub-blocks use li1, met1 and met2 only, so the top cell routes above them
 (``sizer/layout/routing.py``). Each pin of a signal net first moves along its block's
 metal, met1 and the met2 joined to it through via1, to the point nearest another pin of
-its net. dp leaves the input pair from the right end of its met2 track in the upper
-row, beside the dn link, instead of from its label on the left link. The next nearest
-points and the label's own point stay behind as fallbacks. Every pin then gets a via1
-and via2 stack, moved along its own metal or to the end of a short met2 jog where other
-metal is too close, and rises onto a grid of 0.7 µm pitch. met3 runs along y and met4
-along x, each grid node belongs to one net, and the nets are joined one at a time by a
+its net. dp leaves the input pair from the right end of its met2 track in the upper row,
+beside the dn link, instead of from its label on the left link. The next nearest points
+and the label's own point stay behind as fallbacks. Every pin then gets a via1 and via2
+stack, moved along its own metal or to the end of a short met2 jog where other metal is
+too close, and rises onto a grid of 0.7 µm pitch. met3 runs along y and met4 along x,
+each grid node belongs to one net, and the nets are joined one at a time by a
 cheapest-path search. The pitch keeps two wire ends on neighbouring nodes 0.32 µm apart
-(m3.2 asks for 0.3 µm). The high-impedance nets dp, dn, g, gn and o1 are routed first,
-and a path pays extra for running on a node next to another net when either of them is
-one of these.
+(m3.2 asks for 0.3 µm). Every stack's met3 spans two grid rows, 0.33 µm by 1.08 µm, and
+every path segment at least one pitch, so no met3 piece falls under the 0.24 µm² of m3.6
+where a net leaves a port node on met4. The high-impedance nets dp, dn, g, gn and o1 are
+routed first, and a path pays extra for running on a node next to another net when
+either of them is one of these.
 
 A node whose wire would cross a poly resistor body (the poly.res marker of the
 feedback, load and reference resistors) costs as much as a detour of 40 nodes, and a
@@ -948,10 +1100,11 @@ with the comparator cell.
      - 50.09 µm²
      - 9.56 fF
 
-The nets that set the delay carry, in that extraction, dp 14.3 fF (3.7 fF of it to
-dn), dn 12.5 fF, g 19.3 fF and gn 20.5 fF (6.0 fF between them), o1 6.5 fF and
-o2 3.3 fF. The supplies and nb carry the most, vss 172 fF, vdd 112 fF and nb 57 fF.
-The engine's area model gives 2,125 µm² for this sizing against the drawn 2,426 µm².
+The nets that set the delay carry, in that extraction, dp 14.3 fF (3.7 fF of it to dn
+and 0.48 fF to o1), dn 12.5 fF, g 19.3 fF and gn 20.5 fF (6.0 fF between them), o1
+6.5 fF and o2 3.3 fF. The supplies and nb carry the most, vss 172 fF, vdd 112 fF and nb
+57 fF. The engine's area model gives 2,125 µm² for this sizing against the drawn
+2,426 µm².
 
 The present floorplan replaced one that kept the load resistors, the second pair and
 the PMOS loads in a fourth column on the right. That one left about a quarter of the
@@ -1256,7 +1409,9 @@ later in that fall. Dropping the PMOS limit instead lets MPI take o2 to vdd (1.9
 at the parked point at ff_hot, against 1.78 V), and the output PMOS then draws 0.53 µA
 there instead of 3.24 µA. Two more tail units with the loads unchanged (not in the
 table) gave 57.3 ns on the rising edge at ss_hot. The loads' drop grows with the tail
-current, so the engine resizes the loads with it.
+current, so the engine resizes the loads with it. The loads keep their drop, because
+a smaller swing on dp and dn would cut the preamplifier's gain and cost offset. The
+reference is unchanged, since no flatter reference fits the supply.
 
 The engine
 ~~~~~~~~~~
@@ -1276,20 +1431,29 @@ inp, as the sum of four steps that follow the probe:
 * driver: o2's capacitance times vdd/2 over twice the limit (o2 starts to move
   while o1 is still short of the threshold), and the output inverter into the load.
 
-The wiring allowance is the extraction's: g 25.3 fF and dp 18.0 fF, each with its
-coupling to its partner counted twice, o1 6.5 fF and o2 3.3 fF. The delay margin is
-held at 10 % below 50 ns, which is the design's 45 ns. The supply row is held against
-a ledger (``Models.ledger_ua``) of the reference, the core, the second stage, the
-driver's limit and the output PMOS's leakage at 125 °C (0.55 µA at ff_hot, from the
-supply probe), at both parked points of every corner: parked before the rising trip
-with the output PMOS leaking, and before the falling trip with the feedback current.
-The headroom of every device that must stay saturated is held at ss_cold and ss_hot,
-and at both again with vdd and vss 110 mV closer (the antiphase low point of the
-bounce), there without the static 50 mV margin. The pair decided at vcm + 100 mV is
-held at ss_cold only: at ss_hot its on side runs into triode there, which costs
-nothing once out has switched.
+No device carries twice the limit, so the driver term is a fit to the probe and is
+named so in the code.
 
-The tighter feasible region needed 30 generations of the search instead of 12. The
+The wiring allowance is the extraction's: g 25.3 fF and dp 18.0 fF, each with its
+coupling to its partner counted twice, o1 6.5 fF and o2 3.3 fF. The delay margin is held
+at 10 % below 50 ns, which is the design's 45 ns. The supply row is held against a
+ledger (``Models.ledger_ua``) of the reference, the core, the second stage, the driver's
+limit and the output PMOS's leakage at 125 °C (0.55 µA at ff_hot, from the supply
+probe), at both parked points of every corner: parked before the rising trip with the
+output PMOS leaking, and before the falling trip with the feedback current. The headroom
+of every device that must stay saturated is held at ss_cold and ss_hot, and at both
+again with vdd and vss 110 mV closer (the antiphase low point of the bounce), there
+without the static 50 mV margin. The pair decided at vcm + 100 mV is held at ss_cold
+only: at ss_hot its on side runs into triode there, which costs nothing once out has
+switched. ss_hot is held because the reference's current rises with temperature while
+the res_xhigh_po loads do not, so there the loads drop the most and t2 comes down
+towards the tail's vdsat. Before the redesign the MT2 units sat about 1 mV under
+saturation at the trip at ss_hot, while every other amplifying device kept its 50 mV (M3
+had 56 mV there and 92 mV at ff_cold), and holding them in the engine of that time gave
+a sizing whose cell came to 2,884 µm².
+
+The tighter feasible region needed 30 generations of the search instead of 12, and the
+tests that need only the search's outcome run 3 (``tests/test_sizing.py``). The
 engine chose RS = 10.0 kΩ, seven second-stage units, a reference ratio of 9 and an
 input pair of 2.945 µm fingers at a gm/ID of 19.7, at a common margin of 1.9 %
 (``build/sizing/choice.json``).
@@ -1410,7 +1574,15 @@ The 40-sample offset at the input range's ends stays a recorded run, for CI's ti
 ``signoff sim signoff/comparator.toml trip --samples 40 --corner ss_cold,ff_hot --at
 vcm=0.87,1.03`` on the same layout gives a sigma of at most 1.78 mV (ss_cold, vcm
 0.87 V) and a mean ± 3 sigma from −6.30 mV to 7.73 mV (ss_cold, vcm 1.03 V), against
-3 mV and ±9 mV.
+3 mV and ±9 mV. The feedback's systematic offset and the new driver threshold shift
+both trips there, and the engine's offset spread holds the divider's systematic term
+at every corner. At ss_cold and 1.03 V that term grows to about 2.3 mV, and with 40
+samples a mean plus three sigma is known only to about ±0.6 mV.
+
+The hysteresis reads about 14 % under vdd·RS/RF, which would leave 1.4 mV of margin at
+each end of the row. The correction pass measures the hysteresis at ss_cold and
+ff_hot and scales RF, so the resistors' heads and the loop are inside the correction,
+and the ends sit at 15.38 mV and 23.39 mV against 14 mV and 26 mV.
 
 What the redesign leaves open is in ``signoff/pending``: the stretch row's samples at
 ss_hot (``sizer:miss:hysteresis_mismatch``), whose spread grew with the shorter RS,
@@ -1438,7 +1610,11 @@ At each corner one transient of the counter, at 0.1 ns steps, measures its bit: 
 period, the settled high and low levels (the middle half of each plateau, away from
 the overshoot of up to 0.15 V at each edge) and the 10-90 % edges between them. The
 bench voids the run if the bit is more than 1 % off 20 MHz, settles more than 10 % off
-rail to rail, or takes longer than 1 ns for an edge. In the run below:
+rail to rail, or takes longer than 1 ns for an edge. The frequency alone would not
+show a wrong wave, since a replica with edges 60 times too slow, and an earlier deck
+that measured a 25 ns fall, both read 110 mVpp. Levels taken from the swing with its
+overshoot made the replica's edges 19 % to 29 % too slow, and left the live bit's
+plateaus at 96.8 mVpp at tt while the row read 107.4 mVpp. In the run below:
 
 .. list-table::
    :header-rows: 1
@@ -1473,7 +1649,9 @@ measured period, linear edges of 1/0.8 of the measured 10-90 % times, and 110 mV
 between its plateaus, centred on zero. Two voltage-controlled sources add it in series
 to the comparator's vdd and vss, with the same sign (in phase) or opposite signs
 (antiphase). The inputs and the load stay referred to the quiet ground. 110 mVpp is
-harsher than the specification's 100 mVpp, and keeps bounce_level clear of rounding.
+harsher than the specification's 100 mVpp, and keeps bounce_level clear of rounding
+(100 mVpp reads 99.99999999999987 mV in double precision). A scale fixed at 1.8 V
+would give 90 mVpp at 1.62 V.
 The bench prints the wave measured between the plateaus at each pin, at every level of
 the search, as ``ripple_mvpp``, and every one of those values is held to the row.
 
@@ -1493,23 +1671,27 @@ Then it searches each trip point under bounce with held levels. Each level is on
 transient: the supply ramps up with inp 100 mV on the far side, so that out starts at
 the right rail; the bounce starts at 5 µs while inp moves to the level in 1 µs, and
 inp is held there for 2 µs of bounce. The level counts as past the trip if out crosses
-vdd/2 at any time in that window. A level whose out leaves the rails (the false state
-of the res_xhigh_po model) is run again at a shorter time step, and the run is voided
-if it never stays inside them.
+vdd/2 at any time in that window. A level whose out leaves the rails widened by the
+bounce (the false state of the res_xhigh_po model) is run again at time steps of 7 ns
+and then 3 ns, and the run is voided if out never stays inside them. Counted as a
+flip, such a level made a stand-in comparator whose trip moved 5.75 mV read 3.75 mV.
 
 The levels sit at the quiet trip plus odd multiples of 0.125 mV. The search starts
 0.125 mV either side of the quiet trip, doubles its distance until it brackets the
 trip, and then halves the bracket to 0.25 mV. A trip that has not moved is found in
 two levels, and one that moved 2 mV in about six. The bench prints the far end of the
 final bracket as the shift, so a reading is at most 0.25 mV high and never low; an
-unmoved trip reads 0.125 mV. A trip beyond 7.875 mV prints as 8 mV with a note. The
+unmoved trip reads 0.125 mV. The middle of the bracket would let a true shift of up to
+5.125 mV read 5.0 mV and pass. A trip beyond 7.875 mV prints as 8 mV with a note. The
 figures are ``shift_in_phase_mv``, ``shift_antiphase_mv`` and ``shift_mv``, the
 largest of the four cases, as a magnitude.
 
 With the bounce set to zero the search finds the ramp's quiet trips within one
 bracket at tt, at ss_cold, at both ends of the input range and with 2 kΩ at inp
 (``signoff sim ... bounce --at bounce=0``), so the held levels and the ramps measure
-the same trip. One bounce run took 38 s to 67 s on one core in the run below.
+the same trip. A hold of 6 µs at ss_cold and vcm 0.87 V reads as the 2 µs hold does,
+and search steps of 20 ns and 2 ns read alike. One bounce run took 38 s to 67 s on one
+core in the run below.
 
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1728,7 +1910,10 @@ n·UT·ln 2, and the [[fault]] entry holds it to offset_spread. That is 200 trip
 series, 1325 s on this machine in the redesign's full run, where the fault was caught;
 on two cores CI stopped it at its time limit, so the entry runs with ``--release`` only.
 In CI, ``tests/test_faults.py`` applies the same patch to a copy and holds it to one
-trip run at tt, where the offset leaves the ±9 mV row.
+trip run at tt, where the offset leaves the ±9 mV row. The fault is planted in the
+sized pair after grid snapping rather than in the specification, which holds one gm/ID
+and length per group, so a width patch there would change both input devices, raise
+the sigma only to about 2.3 mV and go uncaught.
 
 ``tests/faults/tail_resistor_bias.patch`` feeds the tail's mirror from a diode on its
 own net, supplied through 2.39 MΩ of res_xhigh_po from vdd, drawn in a block of its
@@ -1740,5 +1925,8 @@ design's 0.375 mV, one bracket more and far under the 5 mV limit, so the row doe
 catch it. The hysteresis of core B is set by
 RS/RF and out's swing, and the pair's offset in weak inversion does not depend on its
 current, so a tail that moves by ±12 % moves the trips by much less than a bracket,
-as Comparator sizing tool: architecture (Sign-off and CI) expected. The design is not changed to catch it, and the fault stands in
-``signoff/pending`` as ``comparator:faults:tail_resistor_bias``.
+as Comparator sizing tool: architecture (Sign-off and CI) expected. In phase the tail
+does not move at all, because vdd − vss stays fixed, and the bias filter averages the
+20 MHz wave. The design is not weakened to catch the fault, which stands in
+``signoff/pending`` as ``comparator:faults:tail_resistor_bias``. A second entry could
+hold the same patch against a check of the reference's line regulation.
