@@ -534,10 +534,12 @@ Two more specifications test the engine. ``tests/cases/unmeetable.py`` asks for 
 much they miss, without writing a sizing (``tests/test_sizing.py``).
 ``tests/cases/second.py`` asks for at most 14 µA and 40 ns. The engine sizes it
 differently, and its schematic meets those limits at tt, ss_cold and ff_hot
-(``benches/studies/second_design.py``, which writes ``doc/second_design.rst``). The
-delay model reads low on every sizing run so far (18 % on the hand sizing and up to 25 %
-on the engine's own), and the engine takes its delay margin with the model 35 % slow for
-that reason.
+(``benches/studies/second_design.py``, which writes ``doc/second_design.rst``). Its
+first delay model read low on every sizing run (18 % on the hand sizing and up to 25 %
+on the engine's own), so the engine took its delay margin with the model 35 % slow. The
+model of the delay redesign reads within 6 % of the extracted runs and is held with a
+10 % allowance (Delay redesign). ``doc/second_design.rst`` was written with the first
+model and has not been rerun.
 
 Input pair
 ----------

@@ -581,7 +581,7 @@ def _score(models: Models, spec: ComparatorSpec, choice: Choice) -> tuple[float,
     return -common + tie, margins, figures, comparator
 
 
-def search(spec: ComparatorSpec, tables: Tables, passives: Passives) -> Result:
+def search(spec: ComparatorSpec, tables: Tables, passives: Passives, generations: int | None = None) -> Result:
     """Differential evolution from the hand point, fixed seed and generation count."""
     if spec.core != "B":
         raise ValueError(f"the engine sizes core B; the specification asks for core {spec.core}")
@@ -595,7 +595,8 @@ def search(spec: ComparatorSpec, tables: Tables, passives: Passives) -> Result:
         return _score(models, spec, replace(Choice.from_vector(vector),
                                             hysteresis_correction=seed.hysteresis_correction))[0]
 
-    found = differential_evolution(objective, bounds, seed=SEED, maxiter=GENERATIONS, popsize=POPULATION,
+    found = differential_evolution(objective, bounds, seed=SEED, maxiter=generations or GENERATIONS,
+                                   popsize=POPULATION,
                                    tol=0.0, atol=0.0, polish=False, init="latinhypercube", x0=seed.vector(),
                                    integrality=integrality, updating="immediate", workers=1)
     best = replace(Choice.from_vector(found.x), hysteresis_correction=seed.hysteresis_correction)
@@ -901,7 +902,7 @@ def sized(spec: ComparatorSpec, tables: Tables, choice: Choice) -> Comparator:
 
 
 def run(design: Path, build: Path, root: Path, correction: bool = True, out: Path | None = None,
-        candidate: str = "_engine", netlist_path: Path | None = None) -> Result:
+        candidate: str = "_engine", netlist_path: Path | None = None, generations: int | None = None) -> Result:
     """Size a design with the tables in build/gmid; the records go to out (build by default)."""
     from sizer.spec import load_spec
 
@@ -910,7 +911,7 @@ def run(design: Path, build: Path, root: Path, correction: bool = True, out: Pat
     spec = load_spec(design)
     tables = Tables.load(build / "gmid")
     passives = Passives.load(build / "gmid", tuple(corner.name for corner in spec.corners))
-    result = search(spec, tables, passives)
+    result = search(spec, tables, passives, generations)
     if correction:
         result = correct(result, tables, passives, root, out / "sizing", design.as_posix(), candidate)
         if result.common_margin < 0:
@@ -936,12 +937,17 @@ def main() -> int:
     parser.add_argument("build", type=Path)
     parser.add_argument("--no-correction", action="store_true", help="leave out the two trip runs")
     parser.add_argument("--benchmark", action="store_true", help="print the time and ngspice runs only")
+    parser.add_argument("--generations", type=int, default=GENERATIONS,
+                        help=f"generations of the search, {GENERATIONS} unless a quicker answer will do")
     arguments = parser.parse_args()
+    if arguments.generations < 1:
+        parser.error("the search needs at least one generation")
     root = Path(__file__).resolve().parents[1]
     for stale in ((arguments.build / "sizing" / "choice.json"), (arguments.build / "predictions" / "comparator.json")):
         stale.unlink(missing_ok=True)
     try:
-        result = run(arguments.design, arguments.build, root, not arguments.no_correction)
+        result = run(arguments.design, arguments.build, root, not arguments.no_correction,
+                     generations=arguments.generations)
     except Unmeetable as error:
         print(f"sizing: {error}")
         return 1

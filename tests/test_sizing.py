@@ -66,12 +66,20 @@ def test_unmeetable_command_fails_and_clears_the_records(tmp_path):
         stale.parent.mkdir()
         stale.write_text("{}\n")
 
-    finished = subprocess.run([sys.executable, "-m", "sizer.sizing", str(UNMEETABLE), str(build), "--no-correction"],
+    finished = subprocess.run([sys.executable, "-m", "sizer.sizing", str(UNMEETABLE), str(build), "--no-correction",
+                               "--generations", str(SHORT_SEARCH)],
                               cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode != 0
     assert "can't be met" in finished.stdout
     assert list((build / "sizing").iterdir()) == []
     assert list((build / "predictions").iterdir()) == []
+
+
+def test_generations_below_one_are_refused(tmp_path):
+    finished = subprocess.run([sys.executable, "-m", "sizer.sizing", str(UNMEETABLE), str(tmp_path), "--generations", "0"],
+                              cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 2
+    assert "at least one generation" in finished.stderr
 
 
 # the search
