@@ -20,7 +20,7 @@ tables: $(VENV)/installed
 	$(RUN) -m sizer.tables build/gmid --design $(DESIGN)
 
 # the engine: a SciPy search through the tables, then two schematic trip runs that centre the hysteresis
-SIZING_SOURCES := $(DESIGN) $(wildcard sizer/*.py)
+SIZING_SOURCES := $(DESIGN) $(filter-out sizer/datasheet.py,$(wildcard sizer/*.py))
 
 build/sizing/choice.json: $(SIZING_SOURCES) | tables
 	$(RUN) -m sizer.sizing $(DESIGN) build
@@ -64,8 +64,19 @@ prediction: views
 	$(RUN) -m sizer.checks.prediction build/predictions/comparator.json --signoff build/signoff/comparator \
 		--pending signoff/pending --out build/prediction
 
+# the datasheet from the sized comparator and a signoff run, named by the commit it was run on
+SIGNOFF_RUN ?= build/signoff/comparator
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+$(VENV)/doc-installed: $(VENV)/installed
+	$(PY) -m pip install -q -e ".[doc]"
+	touch $@
+
+datasheet: netlist $(VENV)/doc-installed
+	$(RUN) -m sizer.datasheet $(SIGNOFF_RUN) --commit $(COMMIT)
+
 clean:
 	rm -rf build
 
 
-.PHONY: all tables sizing views netlist gds lef benchmark committed layout-check test signoff prediction clean
+.PHONY: all tables sizing views netlist gds lef benchmark committed layout-check test signoff prediction datasheet clean

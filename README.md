@@ -54,6 +54,8 @@ its search to doc/figures/bounce.png; it needs matplotlib (`pip install -e ".[do
 `make prediction`, after `signoff run`, holds the engine's predictions against
 ngspice and against the `sizer:prediction:` rows of signoff/pending.
 
+`make datasheet` writes doc/datasheet/ from the sized comparator and the run in build/signoff/comparator (SIGNOFF_RUN= and COMMIT= name another run).
+
 The core study is run by hand, after `make`:
 
 ```
