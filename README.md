@@ -4,8 +4,8 @@ A Python 3.11 tool that sizes, draws and signs off the hysteretic comparator of 
 resistance-to-period oscillator in our gas-sensing SoC, on the SKY130 1.8 V devices
 (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). One typed specification,
 designs/comparator.py, goes in. A SPICE subcircuit, a GDS drawn with gdstk from
-our own device primitives and its LEF come out today. A Verilog-A model compiled by
-OpenVAF and a datasheet follow from the same sized object.
+our own device primitives, its LEF and a datasheet (doc/datasheet/comparator.rst) come
+out today. A Verilog-A model compiled by OpenVAF follows from the same sized object.
 
 The comparator is not complete yet. What is built is the specification, gm/ID tables
 of both devices at the five corners with the kit's resistors and junctions beside
@@ -99,6 +99,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/netlist.py | SPICE writer |
 | sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells, the comparator's floorplan (floorplan.py) and router (routing.py), the LEF writer |
 | sizer/build.py | builds the views into build/ |
+| sizer/datasheet.py | writes the datasheet from the sized object and a signoff run |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
 | benches/ | trip, delay, supply and bounce decks run by signoff, and benches/studies |
