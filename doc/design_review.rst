@@ -337,9 +337,10 @@ findings carry no number.
      - The input current was given as vdd/(RS + RF), while it is 0.26 µA to 0.64 µA
        and steps at each edge.
      - minor
-     - The design document gives both figures, and the datasheet will.
-     - The datasheet.
-     - open, ``sizer:datasheet``
+     - The design document and the datasheet give the steady current and the step.
+     - The datasheet's input section: up to 1.149 µA out of inp and 1.06 µA into
+       it, steps of 1.34 µA to 2.21 µA.
+     - closed
    * - 30
      - The benches guard only out, and an operating point from .op has no guard at
        all.
