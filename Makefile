@@ -20,7 +20,8 @@ tables: $(VENV)/installed
 	$(RUN) -m sizer.tables build/gmid --design $(DESIGN)
 
 # the engine: a SciPy search through the tables, then two schematic trip runs that centre the hysteresis
-SIZING_SOURCES := $(DESIGN) $(filter-out sizer/datasheet.py,$(wildcard sizer/*.py))
+# the datasheet and the model only read the engine's choice, so a change to them leaves the sizing standing
+SIZING_SOURCES := $(DESIGN) $(filter-out sizer/datasheet.py sizer/model.py,$(wildcard sizer/*.py))
 
 build/sizing/choice.json: $(SIZING_SOURCES) | tables
 	$(RUN) -m sizer.sizing $(DESIGN) build
@@ -38,6 +39,17 @@ gds: build/sizing/choice.json
 
 lef: build/sizing/choice.json
 	$(RUN) -m sizer.build $(DESIGN) build --views lef
+
+# the Verilog-A model compiled by OpenVAF; trip points and delays from the signoff run in build/signoff
+# once signoff has finished one there, or from SIGNOFF_RUN, else from the engine
+OPENVAF ?= openvaf
+SIGNOFF_RUN ?=
+model: build/sizing/choice.json
+	$(RUN) -m sizer.model $(DESIGN) build --openvaf $(OPENVAF) $(if $(SIGNOFF_RUN),--run $(SIGNOFF_RUN))
+
+# a model of the kept signoff run against its extracted comparator and the schematic, trip and delay benches at tt
+model-check: model netlist
+	$(RUN) -m pytest -q $(PYTEST_FLAGS) tests/test_model.py
 
 # time and ngspice runs of the engine, tables cached
 benchmark: tables
@@ -79,4 +91,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all tables sizing views netlist gds lef benchmark committed layout-check test signoff prediction datasheet clean
+.PHONY: all tables sizing views netlist gds lef model model-check benchmark committed layout-check test signoff prediction datasheet clean

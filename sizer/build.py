@@ -78,6 +78,11 @@ def build(design: Path, out: Path, views: set[str]) -> None:
             if "lef" in views:
                 (out / "lef" / f"{cell}.lef").write_text(lef(cell, shapes))
 
+    # the Verilog-A text only; make model compiles it
+    if "model" in views:
+        from sizer.model import write_model
+        write_model(design, out)
+
 
 def main() -> None:
     parser = argparse.ArgumentParser(prog="python -m sizer.build")

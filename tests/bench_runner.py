@@ -14,6 +14,11 @@ NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
 STANDARD_CELLS = KIT.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 
+# a copy of the finished signoff run signoff_0e058ad, with each run.log kept as run.txt because the
+# project ignores .log files, and the extracted comparator that its delay bench ran at tt
+SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "signoff_0e058ad"
+EXTRACTED = SIGNOFF_RUN / "spec" / "delay" / "tt" / "cells.spice"
+
 # tt, as signoff runs it
 TYPICAL = {"vdd": 1.8, "vcm": 0.95}
 
@@ -53,6 +58,45 @@ def standard_cells() -> str:
     if not STANDARD_CELLS.is_file():
         raise BenchError(f"{STANDARD_CELLS} is missing")
     return f'.include "{STANDARD_CELLS}"'
+
+
+def model_cells(library: Path) -> str:
+    # pre_osdi loads the library before ngspice reads the circuit. The benches' subcircuit wraps the
+    # module's N instance, which takes the nets in the subcircuit's order.
+    return "\n".join([".control", f"pre_osdi {library.resolve()}", ".endc",
+                      ".subckt comparator inp inn out vdd vss",
+                      "Ncomparator inp inn out vdd vss comparator_va",
+                      ".ends comparator",
+                      ".model comparator_va comparator"])
+
+
+# the figures each bench gives the comparison of the model with the circuit
+COMPARED = {"trip": ("trip_rise_mv", "trip_fall_mv"), "delay": ("rise_ns", "fall_ns")}
+
+
+def bench_figures(folder: Path, bench: str, cells: str, models: bool = True) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    found = figures(run(folder, assemble(bench_text(bench), TYPICAL, cells=cells, models=models)))
+    return {name: figure(found, name) for name in COMPARED[bench]}
+
+
+def model_misses(library: Path, folder: Path, circuit: dict[str, float]) -> list[str]:
+    # a model whose run the bench voids has missed the circuit as well
+    from sizer.model import compare
+    modelled = {}
+    for bench in COMPARED:
+        try:
+            modelled.update(bench_figures(folder / bench, bench, model_cells(library), models=False))
+        except BenchError as error:
+            return [f"the model's {bench} run failed: {error}"]
+    return compare(modelled, circuit)
+
+
+def signoff_run(target: Path) -> Path:
+    shutil.copytree(SIGNOFF_RUN, target)
+    for text in target.rglob("run.txt"):
+        text.rename(text.with_name("run.log"))
+    return target
 
 
 def bench_text(name: str) -> str:

@@ -18,6 +18,7 @@ VIEWS = {
     "straps_joined.patch": ("gds", "gds/comparator.gds"),
     "input_width_halved.patch": ("gds", "gds/input_pair.gds"),
     "tail_resistor_bias.patch": ("gds", "gds/comparator.gds"),
+    "model_hysteresis_flipped.patch": ("model", "model/comparator.va"),
 }
 
 
@@ -113,3 +114,30 @@ def test_halved_input_device_moves_the_offset_past_the_row(tables, tmp_path):
     planted_mv = _offset_mv(planted, tmp_path / "planted_run")
     assert abs(clean_mv) < limit
     assert abs(planted_mv) > limit, f"offset {planted_mv:.2f} mV with half of M1"
+
+
+# The model's fault is held to the figures that the kept signoff run measured on its extracted
+# comparator at tt: the clean writer's model must match them, the planted one's must not.
+
+def _model_misses(project: Path, folder: Path) -> list[str]:
+    from bench_runner import COMPARED, figure, figures, model_misses, signoff_run
+    from sizer.model import find_compiler
+    run = signoff_run(folder / "signoff")
+    subprocess.run([sys.executable, "-m", "sizer.model", "designs/comparator.py", "build", "--run", str(run),
+                    "--openvaf", find_compiler()], cwd=project, check=True,
+                   env={"PYTHONPATH": str(project), "PATH": "/usr/bin:/bin"})
+    circuit = {}
+    for bench, names in COMPARED.items():
+        printed = figures((run / "spec" / bench / "tt" / "run.log").read_text())
+        circuit.update({name: figure(printed, name) for name in names})
+    return model_misses(project / "build" / "model" / "comparator.osdi", folder / "model", circuit)
+
+
+def test_flipped_hysteresis_fails_the_model_comparison(tables, tmp_path):
+    patch = ROOT / "tests" / "faults" / "model_hysteresis_flipped.patch"
+    clean = _copy_project(tmp_path / "clean", tables)
+    planted = _copy_project(tmp_path / "planted", tables)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=planted, check=True)
+
+    assert _model_misses(clean, tmp_path / "clean_run") == []
+    assert _model_misses(planted, tmp_path / "planted_run")

@@ -4,8 +4,8 @@ A Python 3.11 tool that sizes, draws and signs off the hysteretic comparator of 
 resistance-to-period oscillator in our gas-sensing SoC, on the SKY130 1.8 V devices
 (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). One typed specification,
 designs/comparator.py, goes in. A SPICE subcircuit, a GDS drawn with gdstk from
-our own device primitives, its LEF and a datasheet (doc/datasheet/comparator.rst) come
-out today. A Verilog-A model compiled by OpenVAF follows from the same sized object.
+our own device primitives, its LEF, a Verilog-A model compiled by OpenVAF and a
+datasheet (doc/datasheet/comparator.rst) come out, all from the same sized object.
 
 The comparator is not complete yet. What is built is the specification, gm/ID tables
 of both devices at the five corners with the kit's resistors and junctions beside
@@ -56,6 +56,13 @@ ngspice and against the `sizer:prediction:` rows of signoff/pending.
 
 `make datasheet` writes doc/datasheet/ from the sized comparator and the run in build/signoff/comparator (SIGNOFF_RUN= and COMMIT= name another run).
 
+`make model` writes build/model/comparator.va and compiles it with OpenVAF into
+build/model/comparator.osdi, with the trip points and delays at tt of the finished signoff
+run in build/signoff/comparator (or `SIGNOFF_RUN=folder`), else the engine's. `make
+model-check` holds a model written from the run kept in tests/fixtures/signoff_0e058ad
+against that run's extracted comparator, and against the schematic's trip points, on the
+trip and delay benches at tt.
+
 The core study is run by hand, after `make`:
 
 ```
@@ -73,6 +80,7 @@ These come with the machine, not from a package registry:
 |---|---|
 | signoff | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the benches |
 | ngspice, Magic, netgen, KLayout | called by signoff, and by the benches and studies |
+| OpenVAF (openvaf) | compiles the Verilog-A model for ngspice |
 | SKY130 in $PDK_ROOT | device models and rule decks |
 | python3.11 | the tool itself |
 
@@ -100,6 +108,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/layout/ | rules, device, resistor and capacitor primitives, the input pair and sub-block cells, the comparator's floorplan (floorplan.py) and router (routing.py), the LEF writer |
 | sizer/build.py | builds the views into build/ |
 | sizer/datasheet.py | writes the datasheet from the sized object and a signoff run |
+| sizer/model.py | Verilog-A writer, its figures from the engine or a signoff run, and the OpenVAF call |
 | signoff/ | comparator.toml, the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
 | benches/ | trip, delay, supply and bounce decks run by signoff, and benches/studies |
