@@ -14,10 +14,9 @@ NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
 STANDARD_CELLS = KIT.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 
-# a copy of the finished signoff run signoff_0e058ad, with each run.log kept as run.txt because the
-# project ignores .log files, and the extracted comparator that its delay bench ran at tt
+# a copy of the finished signoff run signoff_0e058ad, its report, values and the tt trip and delay logs,
+# each run.log kept as run.txt because the project ignores .log files; the extraction is not kept
 SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "signoff_0e058ad"
-EXTRACTED = SIGNOFF_RUN / "spec" / "delay" / "tt" / "cells.spice"
 
 # tt, as signoff runs it
 TYPICAL = {"vdd": 1.8, "vcm": 0.95}
@@ -72,6 +71,15 @@ def model_cells(library: Path) -> str:
 
 # the figures each bench gives the comparison of the model with the circuit
 COMPARED = {"trip": ("trip_rise_mv", "trip_fall_mv"), "delay": ("rise_ns", "fall_ns")}
+
+
+def logged_figures(bench: str) -> dict[str, float]:
+    """What the kept run's extracted comparator printed on a bench at tt."""
+    path = SIGNOFF_RUN / "spec" / bench / "tt" / "run.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    found = figures(path.read_text())
+    return {name: figure(found, name) for name in COMPARED[bench]}
 
 
 def bench_figures(folder: Path, bench: str, cells: str, models: bool = True) -> dict[str, float]:

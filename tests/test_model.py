@@ -1,4 +1,3 @@
-import concurrent.futures
 import json
 import subprocess
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_runner import EXTRACTED, NETLIST, bench_figures, model_cells, model_misses, signoff_run
+from bench_runner import NETLIST, bench_figures, logged_figures, model_cells, model_misses, signoff_run
 from sizer import model
 from sizer.model import (Figures, ModelError, check_pins, compare, compile_model, find_compiler, module_pins,
                          verilog_a, write_model)
@@ -49,16 +48,11 @@ def written(run_folder, tmp_path_factory) -> tuple[Path, Figures]:
 
 @pytest.fixture(scope="module")
 def circuit(tmp_path_factory) -> dict[str, dict[str, float]]:
-    """The run's extracted comparator on both benches and the schematic on the trip bench, at tt."""
+    """The run's extracted comparator on both benches, as its logs give it, and the schematic on the
+    trip bench, run here, at tt."""
     folder = tmp_path_factory.mktemp("circuit")
-    extracted = f'.include "{EXTRACTED}"'
-    jobs = {("extracted", "trip"): extracted, ("extracted", "delay"): extracted, ("schematic", "trip"): None}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {key: pool.submit(bench_figures, folder / "_".join(key), key[1], cells) for key, cells in jobs.items()}
-        measured = {"extracted": {}, "schematic": {}}
-        for (netlist, _), job in runs.items():
-            measured[netlist].update(job.result())
-    return measured
+    extracted = {**logged_figures("trip"), **logged_figures("delay")}
+    return {"extracted": extracted, "schematic": bench_figures(folder / "schematic_trip", "trip", None)}
 
 
 def test_model_matches_the_extracted_comparator(written, circuit, tmp_path):

@@ -60,8 +60,8 @@ ngspice and against the `sizer:prediction:` rows of signoff/pending.
 build/model/comparator.osdi, with the trip points and delays at tt of the finished signoff
 run in build/signoff/comparator (or `SIGNOFF_RUN=folder`), else the engine's. `make
 model-check` holds a model written from the run kept in tests/fixtures/signoff_0e058ad
-against that run's extracted comparator, and against the schematic's trip points, on the
-trip and delay benches at tt.
+against what that run's extracted comparator printed on the trip and delay benches at tt,
+and against the schematic's trip points from the same trip bench run here.
 
 The core study is run by hand, after `make`:
 
