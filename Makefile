@@ -87,8 +87,28 @@ $(VENV)/doc-installed: $(VENV)/installed
 datasheet: netlist $(VENV)/doc-installed
 	$(RUN) -m sizer.datasheet $(SIGNOFF_RUN) --commit $(COMMIT)
 
+# Crossing corners, the input range's ends, bounce at its low end and power-up, on the extracted
+# comparator; outside CI. Every part runs even when one misses, and the target fails after them.
+CROSSING_CORNERS := ss_cold_rlow,ff_hot_1v62_rhigh,ff_cold_1v62,ss_hot_1v98,sf_cold,fs_cold,sf_hot,fs_hot
+CROSSING_JOBS ?= 5
+CROSSING_SIM := signoff sim -j $(CROSSING_JOBS)
+
+crossings: views
+	mkdir -p build/crossings
+	status=0; \
+	$(CROSSING_SIM) signoff/crossings.toml trip delay supply --samples 0 --corner $(CROSSING_CORNERS) \
+		--out build/crossings/corners > build/crossings/corners.txt 2>&1 || status=1; \
+	$(CROSSING_SIM) signoff/crossings.toml trip delay supply --samples 0 --corner ss_cold,ff_hot --at vcm=0.87,1.03 \
+		--out build/crossings/range_ends > build/crossings/range_ends.txt 2>&1 || status=1; \
+	$(CROSSING_SIM) signoff/comparator.toml bounce --samples 0 --corner ss_cold --at vcm=0.87 \
+		--out build/crossings/bounce > build/crossings/bounce.txt 2>&1 || status=1; \
+	$(CROSSING_SIM) signoff/crossings.toml powerup --corner ss_cold,ff_hot --at ramp=1u,100u --at side=1,-1 \
+		--out build/crossings/powerup > build/crossings/powerup.txt 2>&1 || status=1; \
+	cat build/crossings/corners.txt build/crossings/range_ends.txt build/crossings/bounce.txt build/crossings/powerup.txt; \
+	exit $$status
+
 clean:
 	rm -rf build
 
 
-.PHONY: all tables sizing views netlist gds lef model model-check benchmark committed layout-check test signoff prediction datasheet clean
+.PHONY: all tables sizing views netlist gds lef model model-check benchmark committed layout-check test signoff prediction datasheet crossings clean
