@@ -92,8 +92,9 @@ ss_cold, 1.5 V at ff_hot). Wherever o1 rests below that, MPI is far on, o2 stand
 vdd and the output PMOS is off. The limit holds the crowbar current to two units
 while o1 passes the threshold, and the 0.3 µm length moves the threshold down towards
 the middle of o1's swing, which the rising edge needs (Delay redesign). At fs and sf
-the threshold follows the PMOS while o1's low rest follows the NMOS, so the two may
-meet, which the crossing runs are to show (``sizer:crossings``).
+the threshold follows the PMOS while o1's low rest follows the NMOS, so the two might
+meet. The crossing runs show that they do not: out holds both states at sf and fs, cold
+at 1.62 V and hot at 1.98 V, and every row they ran is met (``doc/crossings.rst``).
 
 Core B (chosen)
 ~~~~~~~~~~~~~~~

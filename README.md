@@ -53,6 +53,11 @@ and is listed in signoff/pending.
 `python doc/bounce.py` runs the bounce bench at ss_cold through `signoff sim` and plots
 its search to doc/figures/bounce.png; it needs matplotlib (`pip install -e ".[doc]"`).
 
+`make crossings` runs the trip, delay and supply benches at the crossing corners of
+signoff/crossings.toml and at both ends of the input range, the bounce bench at ss_cold
+and vcm 0.87 V, and the power-up bench, on the extracted comparator (five workers, or
+`CROSSING_JOBS=N`). It is not part of CI; its figures are in doc/crossings.rst.
+
 `make prediction`, after `signoff run`, holds the engine's predictions against
 ngspice and against the `sizer:prediction:` rows of signoff/pending.
 
@@ -111,7 +116,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/build.py | builds the views into build/ |
 | sizer/datasheet.py | writes the datasheet from the sized object and a signoff run |
 | sizer/model.py | Verilog-A writer, its figures from the engine or a signoff run, and the OpenVAF call |
-| signoff/ | comparator.toml, the copy of the locked limits, pending |
+| signoff/ | comparator.toml, crossings.toml (crossing corners and power-up), the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
 | benches/ | trip, delay, supply and bounce decks run by signoff, and benches/studies |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
