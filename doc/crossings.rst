@@ -11,7 +11,7 @@ benches at the crossing corners, the same benches at vcm 0.87 V and 1.03 V at ss
 and ff_hot, the bounce bench at ss_cold and vcm 0.87 V, and the power-up bench at
 ss_cold and ff_hot, all on the extracted comparator and outside CI. Offset is not
 run here, since its rows need mismatch samples. Every figure below is from ``make
-crossings`` on commit 790689f with its default of five workers, and every row that
+crossings`` on commit be26755 with its default of five workers, and every row that
 it ran was met. The target took about five minutes.
 
 Crossing corners

@@ -150,8 +150,9 @@ findings carry no number.
        estimated at about 0.85 V.
      - minor
      - Range of 0.87 V to 1.03 V, tables to a VSB of 0.6 V, crossing runs at both ends.
-     - ``tests/test_spec.py``, window study (0.816 V at ss_cold).
-     - open, ``sizer:crossings``
+     - ``tests/test_spec.py``, window study (0.816 V at ss_cold); crossing runs at
+       vcm 0.87 V and 1.03 V at ss_cold and ff_hot, every row met (Crossing runs).
+     - closed
    * -
      - The output sense was not fixed.
      - minor
@@ -163,8 +164,10 @@ findings carry no number.
        operating point shows a stuck reference.
      - minor
      - Every branch checked for headroom, power-up runs at ss_cold and ff_hot.
-     - ``tests/test_headroom.py``, 2 µs vdd ramp at ss_cold and 1.62 V.
-     - open, ``sizer:crossings`` (ff_hot)
+     - ``tests/test_headroom.py``, 2 µs vdd ramp at ss_cold and 1.62 V; power-up at
+       ss_cold and ff_hot, 1 µs and 100 µs ramps, settles at the right rail (Crossing
+       runs).
+     - closed
    * -
      - The supply budget left out the decision stage's mirrored current.
      - minor
@@ -528,8 +531,9 @@ findings carry no number.
      - At fs and sf the first inverter's threshold and o1's low rest may meet.
      - minor
      - Left for the crossing runs.
-     - The crossing runs.
-     - open, ``sizer:crossings``
+     - sf and fs at −40 °C and 1.62 V and at 125 °C and 1.98 V: every row met, out
+       holds both states (Crossing runs).
+     - closed
    * - 57
      - The netlist behind the delay prediction was not named.
      - minor
