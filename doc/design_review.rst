@@ -6,8 +6,9 @@ design work, and each later change to the architecture was reviewed in the same 
 The reviewers had no part in the work and were given only the requirements and the
 plan, or the changed plan with what it changed. They worked concrete cases by hand,
 and for the chosen core, the floorplan and the bounce bench also with ngspice runs of
-their own. Each finding is a failing case that was shown, and the plan's minor
-findings carry no number.
+their own. The review of the delay redesign came after the first layout of the changed
+circuit had been drawn and extracted, not before it. Each finding is a failing case
+that was shown, and the plan's minor findings carry no number.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,9 @@ of both devices at the five corners with the kit's resistors and junctions besid
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
 holds them against ngspice, the comparator's schematic, its trip, delay, supply and
-bounce benches, and the comparator's layout. The bounce bench runs the kit's own
+bounce benches, the comparator's layout, its Verilog-A model and datasheet, and the
+runs at crossing corners and power-up (doc/crossings.rst). The oscillator and the
+engine's runs over other specifications are not built. The bounce bench runs the kit's own
 sky130_fd_sc_hd flip-flops as the period counter's least significant bit, and rides a
 replica of that bit, scaled to 110 mVpp, on both supplies. The layout is drawn from eleven sub-block cells
 (the input pair, a common centroid, the resistors, the reference, the second stage and
