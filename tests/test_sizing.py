@@ -223,17 +223,24 @@ def test_delay_margin_changes_sign_just_past_the_limit(spec, tables, passives):
     assert _delay_margin(models, comparator, choice, outside)[0] < 0
 
 
-def test_gate_term_is_the_rc_of_rs_on_the_pair(spec, tables, passives, evaluated):
-    """The gate step against a hand calculation at ss_cold: tau = RS C ln(step / overdrive)."""
-    comparator, _, figures = evaluated
-    models = Models(spec, tables, passives)
-    spread = figures["reference_spread"]
+def _pair_at_ss_cold(spec, tables, models, comparator, spread):
+    """One side's current, the pair's operating point and the load at ss_cold, worked out by hand."""
     core, pair = comparator.core, comparator.pair
     side = core.tail_units * spec.reference.unit_current_ua * 1e-6 * spread["ss_cold"] / 2
     point = tables.at(sizing.NFET, "ss_cold", pair.length_um, models._pair_source(pair, "ss_cold", side), 0.8,
                       id_per_um=side / pair.device_width_um)
     load = core.load_segments * sizing.resistor_ohms(sizing.RES_XHIGH, core.load_length_um) \
         * models._xhigh("ss_cold", core.load_length_um)
+    return side, point, load
+
+
+def test_gate_term_is_the_rc_of_rs_on_the_pair(spec, tables, passives, evaluated):
+    """The gate step against a hand calculation at ss_cold: tau = RS C ln(step / overdrive)."""
+    comparator, _, figures = evaluated
+    models = Models(spec, tables, passives)
+    spread = figures["reference_spread"]
+    core, pair = comparator.core, comparator.pair
+    side, point, load = _pair_at_ss_cold(spec, tables, models, comparator, spread)
     gain = point.gm_id * side * load
     capacitance = (point.cgg_per_um + gain * point.cgd_per_um) * pair.device_width_um \
         + models.node_f(comparator, "g", "ss_cold") + sizing.WIRING_FF["g"] * 1e-15
@@ -252,12 +259,7 @@ def test_recovery_term_is_rl_c_log_of_the_swing(spec, tables, passives, evaluate
     comparator, _, figures = evaluated
     models = Models(spec, tables, passives)
     spread = figures["reference_spread"]
-    core, pair = comparator.core, comparator.pair
-    side = core.tail_units * spec.reference.unit_current_ua * 1e-6 * spread["ss_cold"] / 2
-    point = tables.at(sizing.NFET, "ss_cold", pair.length_um, models._pair_source(pair, "ss_cold", side), 0.8,
-                      id_per_um=side / pair.device_width_um)
-    load = core.load_segments * sizing.resistor_ohms(sizing.RES_XHIGH, core.load_length_um) \
-        * models._xhigh("ss_cold", core.load_length_um)
+    side, point, load = _pair_at_ss_cold(spec, tables, models, comparator, spread)
     dp = models.node_f(comparator, "dp", "ss_cold") + sizing.WIRING_FF["dp"] * 1e-15
     _, fall_mv = models.trip_points_mv(comparator, "ss_cold")
     before = sizing.STEP_V - fall_mv * 1e-3
