@@ -105,5 +105,6 @@ def specification() -> ComparatorSpec:
             series_resistance_ohm=20e3,
             source_resistance_max_ohm=2e3,
             feedback_segments=12,
+            speedup_margin=2.0,
         ),
     )

@@ -160,6 +160,51 @@ class Resistor:
         return resistor_ohms(self.model, self.length_um)
 
 
+# the kit's MIM capacitor between met3 (bottom plate) and capm (top plate, reached from met4 through via3)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# its model: 2 fF per um2 over the drawn sides, each grown by 0.15 um (parameters_cap_nom.spice)
+MIM_FF_PER_UM2 = 2.0
+MIM_GROWTH_UM = 0.15
+# capm.1: the smallest side of the capm plate
+MIN_MIM_SIDE_UM = 1.0
+
+
+def mim_farads(width_um: float, length_um: float) -> float:
+    """Typical capacitance of one MIM plate of the given drawn sides, as the kit models it."""
+    return MIM_FF_PER_UM2 * 1e-15 * (width_um + MIM_GROWTH_UM) * (length_um + MIM_GROWTH_UM)
+
+
+def mim_side_um(farads: float) -> float:
+    """Side, on the grid, of the square MIM plate whose typical capacitance is nearest to farads."""
+    if farads <= 0:
+        raise SizeError(f"no MIM plate gives {farads} F")
+    side = (farads / (MIM_FF_PER_UM2 * 1e-15)) ** 0.5 - MIM_GROWTH_UM
+    return round(max(round(side / GRID_UM) * GRID_UM, MIN_MIM_SIDE_UM), 6)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One MIM plate: top is the capm plate's net, bottom the met3 plate's."""
+
+    name: str
+    model: str
+    top: str
+    bottom: str
+    width_um: float
+    length_um: float
+
+    def __post_init__(self):
+        if self.model != MIM:
+            raise SizeError(f"{self.name}: {self.model} is not a capacitor this tool draws")
+        for label, value in (("W", self.width_um), ("L", self.length_um)):
+            if value < MIN_MIM_SIDE_UM - 1e-9 or not on_grid(value):
+                raise SizeError(f"{self.name}: {label} = {value} um is off the grid or below {MIN_MIM_SIDE_UM} um")
+
+    @property
+    def farads(self) -> float:
+        return mim_farads(self.width_um, self.length_um)
+
+
 def chain(name: str, model: str, start: str, end: str, body: str, length_um: float, segments: int) -> list[Resistor]:
     """Equal resistor bodies in series from start to end, joined at nets NAME_1, NAME_2 and so on."""
     if segments < 1:

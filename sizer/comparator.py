@@ -4,8 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from sizer.circuit import (NFET, PFET, RES_HIGH, RES_XHIGH, Finger, Group, InputPair, Instance, Resistor, SizeError,
-                           chain)
+from sizer.circuit import (MIM, NFET, PFET, RES_HIGH, RES_XHIGH, Capacitor, Finger, Group, InputPair, Instance,
+                           Resistor, SizeError, chain)
 
 PORTS = ("inp", "inn", "out", "vdd", "vss")
 
@@ -160,7 +160,8 @@ class CoreB:
 
     Rs runs from inp to the pair's gate g and Rf from out back to g, so the
     hysteresis is about vdd Rs / Rf. A matching Rs runs from inn to gn. o1 rises
-    when inp is above inn.
+    when inp is above inn. The MIM capacitor Cf across Rf lifts g as soon as out
+    swings, so that supply bounce cannot undo a decision while Rf settles.
     """
 
     pair: InputPair
@@ -176,6 +177,7 @@ class CoreB:
     mirror: Unit
     mirror_units: int
     source_resistance_max_ohm: float
+    speedup_side_um: float
     name: str = field(default="B", init=False)
 
     def items(self, bias: Unit, bias_p: Unit) -> list:
@@ -196,6 +198,8 @@ class CoreB:
             + chain("RF", RES_XHIGH, "out", "g", "vss", self.feedback_length_um, self.feedback_segments)
             + chain("RL1", RES_XHIGH, "vdd", "dp", "vss", self.load_length_um, self.load_segments)
             + chain("RL2", RES_XHIGH, "vdd", "dn", "vss", self.load_length_um, self.load_segments)
+            # the met3 plate on out, which drives it; the capm plate on g
+            + [Capacitor("CF", MIM, "g", "out", self.speedup_side_um, self.speedup_side_um)]
         )
         return [Instance("PAIR", "input_pair", ("g", "gn", "dp", "dn", "tail", "vdd", "vss"))] \
             + _fingers(groups) + resistors

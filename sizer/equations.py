@@ -5,7 +5,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, resistor_length_um, resistor_ohms
+from sizer.circuit import (NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, mim_side_um, resistor_length_um,
+                           resistor_ohms)
 from sizer.comparator import Comparator, CoreA, CoreB, Driver, Inverter, Reference, Unit
 from sizer.gmid import OperatingPoint, Tables, thermal_voltage
 from sizer.spec import ComparatorSpec, DeviceGroup, snap_up
@@ -152,6 +153,21 @@ def feedback_resistance_ohm(spec: ComparatorSpec, series_ohm: float) -> float:
     return (low + high) / ((row.minimum + row.maximum) * 1e-3)
 
 
+def speedup_farads(spec: ComparatorSpec, tables: Tables, pair: InputPair, series_ohm: float,
+                   feedback_ohm: float) -> float:
+    """Cf across Rf: the margin times the Cf with Cf Rf = Cg (Rs + the largest source resistance).
+
+    Cg is the pair's gate capacitance at tt. At that value g moves at once, as out swings, by
+    the share of the swing that Rf gives it in the end, at every source resistance up to the
+    largest, so the decision holds while Rf settles; the margin covers the wiring and the tail.
+    """
+    group = spec.group("input_pair")
+    point = operating_point(tables, group, pair_source_voltage(tables, spec), vds=0.8)
+    gate_f = point.cgg_per_um * pair.device_width_um
+    core = spec.core_b
+    return core.speedup_margin * gate_f * (series_ohm + core.source_resistance_max_ohm) / feedback_ohm
+
+
 def size_core_b(spec: ComparatorSpec, tables: Tables) -> CoreB:
     core = spec.core_b
     unit_ua = spec.reference.unit_current_ua
@@ -167,13 +183,16 @@ def size_core_b(spec: ComparatorSpec, tables: Tables) -> CoreB:
     side_ua = core.second_stage_current_ua / 2
     second_width = snap_up(width_um(tables, second, side_ua, vds=0.3))
     mirror_width = snap_up(width_um(tables, mirror, side_ua))
+    pair = size_input_pair(spec, tables)
+    feedback_length = resistor_length_um(RES_XHIGH, feedback)
+    feedback_ohm = core.feedback_segments * resistor_ohms(RES_XHIGH, feedback_length)
     return CoreB(
-        pair=size_input_pair(spec, tables),
+        pair=pair,
         tail_units=_units(2 * pair_group.current_ua, unit_ua, "tail"),
         load_length_um=resistor_length_um(RES_XHIGH, load),
         load_segments=core.load_segments,
         series_length_um=series,
-        feedback_length_um=resistor_length_um(RES_XHIGH, feedback),
+        feedback_length_um=feedback_length,
         feedback_segments=core.feedback_segments,
         second_pair=Unit(second_width, second.length_um),
         second_pair_units=1,
@@ -181,6 +200,7 @@ def size_core_b(spec: ComparatorSpec, tables: Tables) -> CoreB:
         mirror=Unit(mirror_width, mirror.length_um),
         mirror_units=1,
         source_resistance_max_ohm=core.source_resistance_max_ohm,
+        speedup_side_um=mim_side_um(speedup_farads(spec, tables, pair, series_ohm, feedback_ohm)),
     )
 
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from typing import Iterable
 
-from sizer.circuit import Finger, InputPair, Instance, Resistor
+from sizer.circuit import Capacitor, Finger, InputPair, Instance, Resistor
 
 
 def _number(value: float) -> str:
@@ -25,6 +25,12 @@ def resistor_line(resistor: Resistor) -> str:
     return f"X{resistor.name} {resistor.plus} {resistor.minus} {resistor.body} {resistor.model} L={_number(resistor.length_um)}"
 
 
+def capacitor_line(capacitor: Capacitor) -> str:
+    # the kit's terminals: c0 the capm plate, c1 the met3 plate, as Magic extracts them
+    return (f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {capacitor.model} "
+            f"W={_number(capacitor.width_um)} L={_number(capacitor.length_um)}")
+
+
 def instance_line(instance: Instance) -> str:
     return f"X{instance.name} {' '.join(instance.nets)} {instance.cell}"
 
@@ -34,6 +40,8 @@ def line(item) -> str:
         return device_line(item)
     if isinstance(item, Resistor):
         return resistor_line(item)
+    if isinstance(item, Capacitor):
+        return capacitor_line(item)
     if isinstance(item, Instance):
         return instance_line(item)
     raise TypeError(f"no SPICE line for {type(item).__name__}")

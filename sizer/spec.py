@@ -190,11 +190,14 @@ class CoreBSpec:
     series_resistance_ohm: float
     source_resistance_max_ohm: float
     feedback_segments: int
+    # Cf across Rf over the value that compensates Rf against the pair's gate at the largest source resistance
+    speedup_margin: float = 2.0
     # Rf over the value that centres the hand figures in the row, set by the engine's correction pass
     hysteresis_correction: float = 1.0
 
     def __post_init__(self):
-        for name in ("load_drop_v", "second_stage_current_ua", "series_resistance_ohm", "hysteresis_correction"):
+        for name in ("load_drop_v", "second_stage_current_ua", "series_resistance_ohm", "speedup_margin",
+                     "hysteresis_correction"):
             _require_number(f"core_b.{name}", getattr(self, name))
         _require_number("core_b.source_resistance_max_ohm", self.source_resistance_max_ohm, positive=False)
         if self.source_resistance_max_ohm < 0:
