@@ -14,6 +14,8 @@ Edges of out at each trip point on a slow ramp while both supplies bounce
 .param approach=0.3u
 * Steps of the bounce's phase against the trip, spread over one bounce period
 .param phases=6
+* 1 writes out's waveform of each run to wave-1 (in phase) and wave-2 (antiphase)
+.param waves=0
 
 .csparam rate={rate}
 .csparam span={span}
@@ -25,6 +27,7 @@ Edges of out at each trip point on a slow ramp while both supplies bounce
 .csparam hold={hold}
 .csparam approach={approach}
 .csparam phases={phases}
+.csparam waves={waves}
 
 * Quiet supply, ramped up with inp held far below, so out starts low
 vquiet quiet 0 pwl(0 0 2u {vdd})
@@ -132,7 +135,8 @@ end
 alter @vinp[pwl] = [ $pairs ]
 
 * Edges of out in each window, from the start of an approach to the end of the hold after its
-* ramp. Each window must hold exactly one crossing of vdd/2; extra_edges is the largest excess.
+* ramp. Each window must hold exactly one crossing of vdd/2, and the first must come on the slow
+* ramp; extra_edges is the largest excess.
 set extra = 0
 set cases = 0
 foreach phase 1 -1
@@ -165,6 +169,14 @@ foreach phase 1 -1
     echo "Error: vdd bounces $&vdd_mvpp mVpp and vss $&vss_mvpp mVpp, not the bench's"
   end
 
+  if waves
+    if $phase > 0
+      wrdata wave-1 v(out)
+    else
+      wrdata wave-2 v(out)
+    end
+  end
+
   let n = length(time)
   let above = v(out) gt $half
   let later = above[1,n-1]
@@ -177,17 +189,20 @@ foreach phase 1 -1
     foreach sense 1 -1
       if $sense > 0
         let from = t + hold
-        let to = t + $leg + hold
       else
         let from = t + $leg + hold
-        let to = t + 2*$leg + hold
       end
+      let ramp_from = from + approach
+      let ramp_to = from + approach + 2*span/rate
+      let to = from + $leg
       let inside = (times gt from) and (times le to)
       let crossings = floor(mean(flips*inside)*length(flips) + 0.5)
+      let on_ramp = (times gt ramp_from) and (times le ramp_to)
+      let ramp_crossings = floor(mean(flips*on_ramp)*length(flips) + 0.5)
       let step_k = k
-      echo "phase $phase sense $sense step $&step_k: $&crossings crossings of vdd/2"
-      if crossings < 1
-        echo "Error: out does not cross vdd/2 in phase $phase sense $sense step $&step_k"
+      echo "phase $phase sense $sense step $&step_k: $&crossings crossings of vdd/2, $&ramp_crossings on the ramp"
+      if ramp_crossings < 1
+        echo "Error: out does not cross vdd/2 on the ramp in phase $phase sense $sense step $&step_k"
       end
       let excess = crossings - 1
       if excess > $extra

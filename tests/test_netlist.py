@@ -5,7 +5,7 @@ import pytest
 
 from sizer import netlist, sizing
 from sizer.spec import load_spec
-from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, SizeError, check_size
+from sizer.circuit import MIM, NFET, PFET, RES_HIGH, RES_XHIGH, InputPair, SizeError, check_size
 from sizer.comparator import PORTS
 from sizer.spec import on_grid
 
@@ -151,7 +151,15 @@ def test_comparator_holds_the_pair(whole, pair):
 def test_every_device_by_full_kit_name(whole):
     for fields in _elements(whole):
         if fields[-1] != "input_pair":
-            assert fields[5] in MOS or fields[4] in RESISTORS, " ".join(fields)
+            assert fields[5] in MOS or fields[4] in RESISTORS or fields[3] == MIM, " ".join(fields)
+
+
+def test_speedup_capacitor_across_the_feedback(whole, sized):
+    # the capm plate on g, the met3 plate on out
+    (line,) = [fields for fields in _elements(whole) if len(fields) > 3 and fields[3] == MIM]
+    assert line[:3] == ["XCF", "g", "out"]
+    (capacitor,) = [item for item in sized.items() if getattr(item, "model", None) == MIM]
+    assert _parameters(line[4:]) == {"W": f"{capacitor.width_um:g}", "L": f"{capacitor.length_um:g}"}
 
 
 def test_every_mos_has_junctions(whole):
