@@ -33,6 +33,8 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
 UNITS = {"uA": "µA", "um2": "µm²"}
 MINUS = "\u2212"
+# where the delay bench starts each step, below vcm for the rising edge and above it for the falling one
+DELAY_STEP_FROM_MV = 50
 
 # signoff's note on each stretch row, which gates nothing and so has no item
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|not measured|measured)(?: on the schematic)?: ")
@@ -606,7 +608,7 @@ def render(sized: Sized, report: Report, lines: list[Line], commit: str, plots: 
                               f"{quantity(spec.vcm_v, 'V')} at the corners"],
         ["load at out", quantity(spec.load_ff, "fF")],
         ["source resistance at inp", f"at most {quantity(core.source_resistance_max_ohm / 1e3, 'kΩ')}"],
-        ["overdrive of the delay rows", quantity(spec.overdrive_mv, "mV")],
+        ["overdrive of the delay rows", delay_step(spec.overdrive_mv)],
     ])
     samples = by_name["offset_sigma"].row.samples
     text += [f"The rows are held at {len(corners)} corners, with the resistors and capacitors at the same extreme "
@@ -655,8 +657,8 @@ def render(sized: Sized, report: Report, lines: list[Line], commit: str, plots: 
                  f"   Trip points and offset over {samples} samples ({run_name}).", ""]
         text += heading("Delay", "~")
         text += [".. figure:: figures/delay.png", "   :width: 80%", "",
-                 f"   Rising and falling delay at each corner, {quantity(spec.overdrive_mv, 'mV')} overdrive into "
-                 f"{quantity(spec.load_ff, 'fF')} ({run_name}).", ""]
+                 f"   Rising and falling delay at each corner into {quantity(spec.load_ff, 'fF')} ({run_name}). "
+                 f"{delay_step(spec.overdrive_mv)}", ""]
         text += heading("Supply current", "~")
         text += ["The supply row takes the worst of ten operating points: both output states with inp 50 mV "
                  "and 100 mV from vcm, and three points parked 1, 0.5 and 0.25 mV short of each trip point. "
@@ -689,6 +691,12 @@ def render(sized: Sized, report: Report, lines: list[Line], commit: str, plots: 
         text += ["Each sub-block cell is signed off on its own as well, and signoff reports its bounding box:", ""]
         text += list_table(["cell", "area"], [[cell, quantity(value, "um2")] for cell, value in blocks])
     return "\n".join(text).rstrip() + "\n"
+
+
+def delay_step(overdrive_mv: float) -> str:
+    start = quantity(DELAY_STEP_FROM_MV, "mV")
+    return (f"inp steps from vcm {MINUS} {start} (rising) or vcm + {start} (falling) to "
+            f"{quantity(overdrive_mv, 'mV')} past the trip point. Within the input range a larger step is slower.")
 
 
 def costs(sized: Sized, by_name: dict[str, Line], corners: list[str]) -> list[str]:

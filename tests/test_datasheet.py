@@ -65,6 +65,16 @@ def test_no_plots_is_said(written):
     assert ".. figure:: figures/" not in written
 
 
+def test_delay_step_is_the_bench_s(written):
+    # the delay bench steps inp from vcm - 50 mV and vcm + 50 mV
+    from sizer.datasheet import DELAY_STEP_FROM_MV
+    bench = (ROOT / "benches" / "delay.sp").read_text()
+    step = f"{DELAY_STEP_FROM_MV}m"
+    assert f"let below = centre - {step}\n" in bench
+    assert f"let above = centre + {step}\n" in bench
+    assert "inp steps from vcm \u2212 50 mV (rising) or vcm + 50 mV (falling) to 10 mV past the trip point" in written
+
+
 # margins
 
 def test_margin_against_hand_calculation(written):
