@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from sizer import equations, netlist
-from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, Capacitor, resistor_length_um, resistor_ohms
+from sizer.circuit import NFET, PFET, RES_HIGH, RES_XHIGH, resistor_length_um, resistor_ohms
 from sizer.comparator import Comparator
 from sizer.gmid import OutsideTable, TableError, Tables
 from sizer.passives import Passives
@@ -306,8 +306,6 @@ class Models:
             if hasattr(item, "ohms") and net in (item.plus, item.minus):
                 # a distributed body: half of it on each end
                 total += self.passives.body_f_per_um(item.model, corner) * item.length_um / 2
-            if isinstance(item, Capacitor) and net in (item.top, item.bottom):
-                total += item.farads
         return total
 
     # delay at ss_cold, with the reference's current there
@@ -359,9 +357,7 @@ class Models:
         first = driver.first
         threshold = vdd - self.tables.at(PFET, corner, first.pfet_length, 0.0, 0.5,
                                          id_per_um=limit / first.pfet_width_um).vgs
-        # out also charges Cf, whose other plate g hardly moves
-        speedup_f = sum(item.farads for item in comparator.items() if isinstance(item, Capacitor))
-        load = (self.spec.load_ff * 1e-15 + speedup_f) * vdd / 2
+        load = self.spec.load_ff * 1e-15 * vdd / 2
         output = {"rise": _on_current(self.tables, PFET, corner, driver.output.pfet_length, vdd)
                   * driver.output.pfet_width_um,
                   "fall": _on_current(self.tables, NFET, corner, driver.output.length_um, vdd)
