@@ -107,3 +107,12 @@ M4_WIDTH = 0.3  # m4.1
 M4_SPACE = 0.3  # m4.2
 M4_ENCLOSE_VIA3 = 0.065  # m4.3
 M4_AREA = 0.24  # m4.4a
+
+# MIM capacitor: capm over its met3 plate, reached from met4 through via3
+CAPM_WIDTH = 1.0  # capm.1
+CAPM_SPACE = 0.84  # capm.2a
+M3_ENCLOSE_CAPM = 0.14  # capm.3
+CAPM_ENCLOSE_VIA3 = 0.14  # capm.4
+CAPM_SPACE_VIA3 = 0.14  # capm.5
+CAPM_SPACE_VIA2 = 0.14  # capm.8
+CAPM_SPACE_M3 = 1.34  # capm.11, as Magic checks it; KLayout's capm.2b_a keeps 1.2 from the plate grown by capm.3
