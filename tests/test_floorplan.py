@@ -6,7 +6,7 @@ import pytest
 from sizer import build, sizing
 from sizer.layout import floorplan
 from sizer.layout.geometry import Box, LayoutError, Shapes
-from sizer.layout.layers import MET1, MET2, MET3, MET4, NWELL, VIA2, VIA3
+from sizer.layout.layers import CAPM, MET1, MET2, MET3, MET4, NWELL, VIA2, VIA3
 from sizer.layout.primitives import R
 from sizer.layout.resistors import POLY_RES
 from sizer.layout.routing import Pin, Router
@@ -254,6 +254,18 @@ def test_pin_under_foreign_met2_is_refused():
     below.add(MET2, Box(0, 0, 12000, 8000))
     with pytest.raises(LayoutError, match="no room"):
         Router(below, AREA).route([Pin("a", 1200, 1500, MET1)])
+
+
+def test_wires_keep_clear_of_a_blocks_mim_capacitor():
+    below = _bars(Box(1000, 3000, 1400, 4000), Box(9000, 3000, 9400, 4000))
+    capm = below.add(CAPM, Box(4500, 2800, 5900, 4200))
+    below.add(MET3, capm.grow(R.M3_ENCLOSE_CAPM))
+    below.add(MET4, capm)
+    route = Router(below, AREA).route([Pin("a", 1200, 3500, MET1), Pin("a", 9200, 3500, MET1)])
+    met3, met4 = _region(route.shapes.on(MET3)), _region(route.shapes.on(MET4))
+    assert not met4.is_empty()
+    assert _region([capm]).separation_check(met3, R.CAPM_SPACE_M3).is_empty() and (met3 & _region([capm])).is_empty()
+    assert _region([capm]).separation_check(met4, R.M4_SPACE).is_empty() and (met4 & _region([capm])).is_empty()
 
 
 def test_a_net_with_no_free_way_is_refused():

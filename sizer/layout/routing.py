@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 import klayout.db as db
 
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
-from sizer.layout.layers import MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, Layer
+from sizer.layout.layers import CAPM, MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, Layer
 from sizer.layout.primitives import R
 
 # met1 and met2 pads of a via1 and via2 stack, long side along the pin's metal
@@ -39,6 +39,9 @@ JOG_COLUMNS = 5
 JOG_ROWS = (0, 200, -200, 400, -400, 700, -700, 1050, -1050)
 
 SPACE = {MET1: R.M1_SPACE, MET2: R.M2_SPACE}
+
+# owner of the grid nodes that a block's own met3 and met4 take
+BLOCK = "(block)"
 
 
 @dataclass
@@ -85,12 +88,14 @@ def _spaced(box: Box, others: list[tuple[str, Box]], net: str, space: int) -> bo
 class Router:
     """Drops a via stack on every pin and joins each net's stacks through met3 and met4.
 
-    The cell below may use met1 and met2 only. A stack that would come closer than the spacing
-    rule to metal of another net moves along its own metal, and rises to the grid at the end of
-    a met2 jog. Nets are then joined one by one, shortest first, by a cheapest-path search over
-    grid nodes that no other net holds; a net that finds no way raises LayoutError. Nodes over
-    the boxes in keep_off are taken only where no way around is cheaper, and a port named in
-    edges is carried on to the nearest free edge of the area.
+    The cell below wires on met1 and met2. Its own met3 and met4, such as a MIM capacitor's,
+    hold the nodes near them for no net, and so does the met3 keep-out around capm. A stack
+    that would come closer than the spacing rule to metal of another net moves along its own
+    metal, and rises to the grid at the end of a met2 jog. Nets are then joined one by one,
+    shortest first, by a cheapest-path search over grid nodes that no other net holds; a net
+    that finds no way raises LayoutError. Nodes over the boxes in keep_off are taken only where
+    no way around is cheaper, and a port named in edges is carried on to the nearest free edge
+    of the area.
     """
 
     def __init__(self, below: Shapes, area: Box, quiet: tuple[str, ...] = (), keep_off: list[Box] = (),
@@ -106,8 +111,16 @@ class Router:
         self.placed: dict[Layer, list[tuple[str, Box]]] = {MET1: [], MET2: []}
         self.kept_off = self._over(keep_off)
 
-    def _over(self, boxes: list[Box]) -> set[tuple]:
-        """Nodes whose share of a wire would overlap one of the boxes."""
+        # the blocks' met3 and met4, each with the space around it that a wire of another net must keep
+        taken = {MET3: [box.grow(R.M3_SPACE) for box in below.on(MET3)]
+                 + [box.grow(R.CAPM_SPACE_M3) for box in below.on(CAPM)],
+                 MET4: [box.grow(R.M4_SPACE) for box in below.on(MET4)]}
+        for layer, boxes in taken.items():
+            for node in self._over(boxes, (layer,)):
+                self.owner[node] = BLOCK
+
+    def _over(self, boxes: list[Box], layers: tuple[Layer, ...] = (MET3, MET4)) -> set[tuple]:
+        """Nodes whose share of a wire on one of the layers would overlap one of the boxes."""
         region = _region(list(boxes))
         nodes = set()
         for box in boxes:
@@ -119,7 +132,7 @@ class Router:
                     shares = {MET3: Box(x - HALF_WIRE, y - PITCH // 2, x + HALF_WIRE, y + PITCH // 2),
                               MET4: Box(x - PITCH // 2, y - HALF_TRACK, x + PITCH // 2, y + HALF_TRACK)}
                     for layer, share in shares.items():
-                        if not region.interacting(_region([share])).is_empty():
+                        if layer in layers and not region.interacting(_region([share])).is_empty():
                             nodes.add((layer, column, row))
         return nodes
 
