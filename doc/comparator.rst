@@ -951,8 +951,8 @@ inside one N-well guard ring, with the driver outside the ring on the right.
 ``COLUMNS`` lists the columns from left to right, each from the bottom up with the
 blocks of a row side by side, and a list inside a row is a stack of its own. The
 reference resistor fills the first column. The feedback resistors (RF, RS and RSN in
-one substrate ring) stand under the bias filter in the second, so that the heads of
-RS and RSN sit level with the input pair's gate links. The third column has the
+one substrate ring, with the speed-up capacitor CF) stand under the bias filter in the
+second, so that the heads of RS and RSN sit level with the input pair's gate links. The third column has the
 reference sinks and the bias sinks along the bottom and one row of three above them:
 the input pair with the start-up source on top, the second pair with the load
 resistors over it, and the PMOS loads. dp and dn leave the pair at its right end and
@@ -964,6 +964,26 @@ pins face the nets they join (``FLIPPED`` and ``MIRRORED``). Blocks are 0.5 µm 
 or 1.3 µm where both carry n-well (nwell.2a is 1.27 µm), and 0.6 µm from the ring.
 Where a block's well would come closer than 1.27 µm to the ring's well it is bridged
 into it, as for the PMOS loads on the right.
+
+Speed-up capacitor
+~~~~~~~~~~~~~~~~~~
+
+CF is a MIM capacitor (sky130_fd_pr__cap_mim_m3_1) drawn by
+``sizer/layout/capacitors.py``. Its capm plate is exactly W by L of the netlist, so Magic
+extracts the same w and l (1.38 µm square today). The met3 plate encloses the capm by
+0.14 µm (capm.3) and runs 0.405 µm further down, where a row of via2 at 0.14 µm from
+the capm (capm.8) takes the bottom plate to met2. Via3 fill the capm 0.14 µm inside its
+edge (capm.4) and met4 covers it. The rule values sit in ``sizer/layout/rules.py`` with
+the other periphery rules.
+
+In the feedback resistors cell, CF sits under the bottom heads of the last RF bodies.
+Its met3 plate (out) reaches out's head by met2, which runs left under the bottom heads
+and up the gap between the first two bodies. The capm plate (g) rises to met4, which
+runs right to a met3 pad 1.34 µm from the capm, since capm.11 keeps unrelated met3 that
+far away. From the pad met2 climbs the gap left of RS to g's head. Nothing above met1
+crosses a resistor body, and the cell keeps its size (13.295 µm by 17.785 µm) and its
+pins. CF and its keep-out stay left of any met3 wire that the router may drop on inp's
+head, so inp and inn still leave straight down to the bottom edge.
 
 Supplies
 ~~~~~~~~
@@ -992,10 +1012,13 @@ lef_pins_swapped) in the run below.
 Routing
 ~~~~~~~
 
-The sub-blocks use li1, met1 and met2 only, so the top cell routes above them
-(``sizer/layout/routing.py``). Each pin of a signal net first moves along its block's
-metal, met1 and the met2 joined to it through via1, to the point nearest another pin of
-its net. dp leaves the input pair from the right end of its met2 track in the upper row,
+The sub-blocks wire on li1, met1 and met2, so the top cell routes above them
+(``sizer/layout/routing.py``). CF is the only met3 and met4 below the router. A grid
+node is held for no net where its wire would come within 1.34 µm of a capm on met3, or
+within the spacing rule of a block's own met3 or met4. Each pin of a signal net first
+moves along its block's metal, met1 and the met2 joined to it through via1, to the point
+nearest another pin of its net. met2 that via2 takes up to the block's own met3 is left
+out, so out keeps its pin on its head and not on CF's met2. dp leaves the input pair from the right end of its met2 track in the upper row,
 beside the dn link, instead of from its label on the left link. The next nearest points
 and the label's own point stay behind as fallbacks. Every pin then gets a via1 and via2
 stack, moved along its own metal or to the end of a short met2 jog where other metal is
@@ -1022,13 +1045,16 @@ or port that finds no free way stops the build with its name.
 ``tests/test_floorplan.py`` checks the ports' order, the area, that every block but
 the driver sits inside the ring, that no blocks overlap, the driver's well spacing, the
 spacing between nets on met3 and met4, that every pin reaches the cell's edge, that the
-port stubs hold the minimum area, that no met3 or met4 overlaps a resistor body and that
-dp leaves the pair near the load resistors. It checks the arrangement on small cases
-(a stack inside a row, a flipped and mirrored block) and the router on small cases (two
-pins, two nets crossing, a port carried to the edge, a port beside the edge, a port
+port stubs hold the minimum area, that no met3 or met4 overlaps a resistor body, that
+routed met3 keeps 1.34 µm from CF's capm and routed met4 keeps clear of its met4, and
+that dp leaves the pair near the load resistors. It checks the arrangement on small
+cases (a stack inside a row, a flipped and mirrored block) and the router on small cases
+(two pins, two nets crossing, a port carried to the edge, a port beside the edge, a port
 without a pin, a kept-off box passed round and crossed where there is no way round, a
-blocked spot falling back to the next, a pin off its metal, a pin under foreign met2
-and a net with no free way). ``tests/test_lef.py`` checks that the comparator's pins
+block's MIM capacitor passed round, a blocked spot falling back to the next, a pin off
+its metal, a pin under foreign met2 and a net with no free way).
+``tests/test_layout_capacitors.py`` checks the capacitor's shapes against each rule
+value and that a side under 1.0 µm, off the grid or missing is refused. ``tests/test_lef.py`` checks that the comparator's pins
 reach the macro's edge.
 
 Figures

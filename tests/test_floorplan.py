@@ -106,6 +106,17 @@ def test_no_met3_or_met4_over_a_resistor_body(top):
         assert over.is_empty(), f"{layer.name} over a resistor body at {over.bbox()}"
 
 
+def test_routes_keep_clear_of_the_speedup_capacitor(top):
+    block = next(block for block in top.placed if block.name == "feedback_resistors")
+    capm = _region(block.shapes.on(CAPM))
+    assert capm.count() == 1
+    met3 = _region([box for _, layer, box in top.route.wires if layer == MET3])
+    assert capm.separation_check(met3, R.CAPM_SPACE_M3).is_empty() and (met3 & capm).is_empty()
+    own = _region(block.shapes.on(MET4))
+    met4 = _region([box for _, layer, box in top.route.wires if layer == MET4])
+    assert own.separation_check(met4, R.M4_SPACE).is_empty() and (met4 & own).is_empty()
+
+
 def test_dp_leaves_the_pair_near_the_load_resistors(top):
     # from the end of its met2 track in the upper row, not from its label on the left link
     pair = next(block for block in top.placed if block.name == "input_pair")

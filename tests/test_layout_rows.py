@@ -8,7 +8,7 @@ from sizer import sizing
 from sizer.spec import load_spec
 from sizer.layout import driver, resistors, rows
 from sizer.layout.geometry import LayoutError
-from sizer.layout.layers import DIFF, MET1, NWELL, POLY
+from sizer.layout.layers import CAPM, DIFF, MET1, NWELL, POLY
 from sizer.layout.primitives import NFET_01V8
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -210,9 +210,12 @@ def test_startup_source_refuses_a_second_ms1(comparator, monkeypatch):
 def test_feedback_resistors_draws_every_body_at_its_length(comparator):
     shapes = resistors.feedback_resistors_layout(comparator)
     items = resistors.feedback_resistors_items(comparator)
-    assert [item.name for item in items] == [f"RF_{index}" for index in range(1, 13)] + ["RS", "RSN"]
+    *bodies_of, capacitor = items
+    assert [item.name for item in items] == [f"RF_{index}" for index in range(1, 13)] + ["RS", "RSN", "CF"]
     bodies = sorted((box.width, box.height) for box in shapes.on(resistors.POLY_RES))
-    assert bodies == sorted((350, round(item.length_um * 1000)) for item in items)
+    assert bodies == sorted((350, round(item.length_um * 1000)) for item in bodies_of)
+    assert [(box.width, box.height) for box in shapes.on(CAPM)] == \
+        [(round(capacitor.width_um * 1000), round(capacitor.length_um * 1000))]
     assert [label.text for label in shapes.labels] == list(resistors.FEEDBACK_PORTS)
 
 
@@ -221,3 +224,33 @@ def test_feedback_resistors_refuses_unequal_input_resistors(comparator, monkeypa
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
         resistors.feedback_resistors_items(comparator)
+
+
+def test_feedback_resistors_refuses_a_comparator_without_cf(comparator, monkeypatch):
+    items = [item for item in comparator.items() if item.name != "CF"]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="CF"):
+        resistors.feedback_resistors_layout(comparator)
+
+
+def test_feedback_resistors_refuses_cf_turned_round(comparator, monkeypatch):
+    items = [replace(item, top="out", bottom="g") if item.name == "CF" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="g and out"):
+        resistors.feedback_resistors_items(comparator)
+
+
+@pytest.mark.parametrize("side", [1.0, 2.2])
+def test_feedback_resistors_draw_cf_at_its_side(comparator, monkeypatch, side):
+    items = [replace(item, width_um=side, length_um=side) if item.name == "CF" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    shapes = resistors.feedback_resistors_layout(comparator)
+    assert [(box.width, box.height) for box in shapes.on(CAPM)] == [(round(side * 1000),) * 2]
+    assert [label.text for label in shapes.labels] == list(resistors.FEEDBACK_PORTS)
+
+
+def test_feedback_resistors_refuse_cf_wider_than_the_room_under_rf(comparator, monkeypatch):
+    items = [replace(item, width_um=9.0, length_um=9.0) if item.name == "CF" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="room under RF"):
+        resistors.feedback_resistors_layout(comparator)

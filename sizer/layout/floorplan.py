@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
-from sizer.layout.layers import MET1, MET2, NWELL, VIA, Layer
+from sizer.layout.layers import MET1, MET2, NWELL, VIA, VIA2, Layer
 from sizer.layout.primitives import WELL_TAP, R, Ring, tap_ring
 from sizer.layout.resistors import POLY_RES
 from sizer.layout.routing import M1_PAD, M2_PAD, Pin, Route, Router
@@ -171,8 +171,13 @@ def _region(boxes: list[Box]) -> db.Region:
 
 
 def _conductor(block: Placed, pin: Pin) -> list[tuple[Layer, Box]]:
-    """A block's met1 and met2 under one of its pins, and whatever via1 joins to them."""
+    """A block's met1 and met2 under one of its pins, and whatever via1 joins to them.
+
+    met2 that via2 takes up to the block's own met3, such as the wiring of a MIM capacitor,
+    is left out, so that no pin moves onto it and takes its port away from the label.
+    """
     metal = {layer: _region(block.shapes.on(layer)) for layer in (MET1, MET2)}
+    metal[MET2] = metal[MET2].not_interacting(_region(block.shapes.on(VIA2)))
     cuts = _region(block.shapes.on(VIA))
     reached = {MET1: db.Region(), MET2: db.Region()}
     reached[pin.level] = metal[pin.level].interacting(db.Region(db.Box(pin.x, pin.y, pin.x + 1, pin.y + 1)))

@@ -7,10 +7,13 @@ from dataclasses import dataclass
 import gdstk
 
 from sizer import netlist
-from sizer.circuit import MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_WIDTH_UM, Resistor, SizeError
-from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, grid_down, library, nm
-from sizer.layout.layers import LI, LICON, MCON, MET1, NPC, POLY, PSDM, Layer
+from sizer.circuit import (MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_WIDTH_UM, Capacitor, Resistor,
+                           SizeError)
+from sizer.layout.capacitors import mim_capacitor
+from sizer.layout.geometry import Box, LayoutError, Shapes, cut, cuts_along, grid_down, library, nm
+from sizer.layout.layers import CAPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, PSDM, VIA, VIA2, VIA3, Layer
 from sizer.layout.primitives import SUBSTRATE_TAP, R, tap_ring
+from sizer.layout.routing import HALF_WIRE, PITCH
 from sizer.layout.rows import LANDING
 
 # resistor layers of sky130A.map
@@ -223,9 +226,9 @@ def _ring(shapes: Shapes, poly: Box):
     inner = poly.grow(RESISTOR_SPACE)
     inner = inner.join(shapes.bounds(LI).grow(R.LI_SPACE))
     inner = inner.join(shapes.bounds(MET1).grow(R.M1_SPACE))
-    for implant in (RPM, URPM):
-        if shapes.bounds(implant) is not None:
-            inner = inner.join(shapes.bounds(implant))
+    for layer in (RPM, URPM, MET2, MET3, MET4, CAPM):
+        if shapes.bounds(layer) is not None:
+            inner = inner.join(shapes.bounds(layer))
     # The resistor's P+ would sit closer than psdm.2 to the ring's, so P+ fills the ring.
     shapes.add(PSDM, inner)
     ring = tap_ring(SUBSTRATE_TAP, inner)
@@ -307,7 +310,18 @@ LABEL_PITCH = 750
 LANDING_X, LANDING_Y = LANDING[MET1]
 
 
-def feedback_resistors_items(comparator) -> list[Resistor]:
+def _speedup_item(comparator) -> Capacitor:
+    found = [item for item in comparator.items() if isinstance(item, Capacitor) and item.name == "CF"]
+    if not found:
+        raise LayoutError("the comparator has no speed-up capacitor CF")
+    (capacitor,) = found
+    if (capacitor.top, capacitor.bottom) != ("g", "out"):
+        raise LayoutError(f"CF has its capm plate on {capacitor.top} and its met3 plate on {capacitor.bottom}, "
+                          "not on g and out")
+    return capacitor
+
+
+def feedback_resistors_items(comparator) -> list[Resistor | Capacitor]:
     feedback = _chain_items(comparator, "RF")
     (positive,), (negative,) = _chain_items(comparator, "RS"), _chain_items(comparator, "RSN")
     if (feedback[0].plus, feedback[-1].minus) != ("out", "g"):
@@ -318,11 +332,73 @@ def feedback_resistors_items(comparator) -> list[Resistor]:
         raise LayoutError("RS and RSN differ, so they cannot be drawn as a pair")
     if positive.model != feedback[0].model:
         raise LayoutError("RS and RF are of different models, so one implant cannot cover them")
-    return feedback + [positive, negative]
+    return feedback + [positive, negative, _speedup_item(comparator)]
+
+
+def _speedup(shapes: Shapes, capacitor: Capacitor, chain: Chain, pair: Box, lane: int, out: Box, g: Box) -> None:
+    """CF under the bottom heads of RF's last bodies, its met3 plate on out and its capm plate on g.
+
+    All of CF's met3, and the 1.34 um around the capm that capm.11 keeps from other met3, stays
+    left of lane, so that inp and inn still run straight down from their heads on the level above.
+    The capm plate rises to met4, which runs right to a met3 pad beside the capm, and met2 climbs
+    from there up the gap left of RS to g. Out's met2 runs left under the bottom heads and up the
+    gap between the first two bodies. Nothing above met1 crosses a resistor body.
+    """
+    if len(chain.bodies) < 2:
+        raise LayoutError("RF is a single body, so CF's met2 to out has no gap to climb")
+    bodies = chain.bodies[0].body.y0
+    strap = max(R.M4_WIDTH, R.VIA3_SIZE + 2 * R.M4_ENCLOSE_VIA3)
+    across = max(R.VIA2_SIZE + 2 * R.M3_ENCLOSE_VIA2, R.VIA3_SIZE + 2 * R.M3_ENCLOSE_VIA3)
+
+    # g's met3 pad next to the lane, below the bodies, and the capm 1.34 um left of it
+    pad_x1 = grid_down(lane - R.M3_SPACE - R.GRID)
+    pad_y1 = bodies - R.M3_SPACE
+    right_cut = cut(pad_x1 - R.M3_ENCLOSE_VIA3_END - R.VIA3_SIZE // 2, pad_y1 - across // 2, R.VIA3_SIZE)
+    left_cut = cut(right_cut.x0 - R.VIA3_SPACE - R.VIA2_SIZE // 2, pad_y1 - across // 2, R.VIA2_SIZE)
+    pad = Box(left_cut.x0 - R.M3_ENCLOSE_VIA2, pad_y1 - across, pad_x1, pad_y1)
+    cap = mim_capacitor(capacitor.width_um, capacitor.length_um)
+    cap = cap.moved(pad.x0 - R.CAPM_SPACE_M3 - cap.capm.x1, pad.y1 - cap.plate.y1)
+    if cap.plate.x0 < chain.poly.x0:
+        raise LayoutError(f"CF of {capacitor.width_um} by {capacitor.length_um} um is wider than the room "
+                          "under RF's bottom heads")
+    shapes.extend(cap.shapes)
+    shapes.add(MET3, pad)
+    shapes.add(VIA3, right_cut)
+    shapes.add(VIA2, left_cut)
+    shapes.add(MET4, Box(cap.top.x1 - strap, right_cut.y0 - R.M4_ENCLOSE_VIA3, right_cut.x1 + R.M4_ENCLOSE_VIA3,
+                         right_cut.y1 + R.M4_ENCLOSE_VIA3))
+
+    # g: met2 from the pad right to the gap left of RS, then up to the head
+    gap = grid_down((chain.poly.x1 + pair.x0) // 2)
+    riser = R.VIA_SIZE + 2 * R.M2_ENCLOSE_VIA
+    shapes.add(MET2, Box(left_cut.x0 - R.M2_ENCLOSE_VIA2_END, left_cut.y0 - R.M2_ENCLOSE_VIA2,
+                         gap + riser // 2, left_cut.y1 + R.M2_ENCLOSE_VIA2))
+    _climb(shapes, gap, left_cut.y0 - R.M2_ENCLOSE_VIA2, g, chain.bodies[-1].body.y1)
+
+    # out: met2 left along the bottom, then up between the first two bodies
+    first, second = chain.bodies[0].poly, chain.bodies[1].poly
+    column = grid_down((first.x1 + second.x0) // 2)
+    shapes.add(MET2, Box(column - riser // 2, cap.bottom.y0, cap.bottom.x0, cap.bottom.y1))
+    _climb(shapes, column, cap.bottom.y0, out, chain.bodies[0].body.y1)
+
+
+def _climb(shapes: Shapes, x: int, y0: int, head: Box, body_top: int) -> None:
+    """A met2 riser at x from y0 up to a via onto the met1 of a head, just clear of the body below it."""
+    riser = R.VIA_SIZE + 2 * R.M2_ENCLOSE_VIA
+    half = R.VIA_SIZE // 2 + R.M1_ENCLOSE_VIA
+    center_x = x if head.x0 + half <= x <= head.x1 - half else grid_down((head.x0 + head.x1) // 2)
+    via = Box(center_x - R.VIA_SIZE // 2, body_top + R.M2_ENCLOSE_VIA, center_x + R.VIA_SIZE // 2,
+              body_top + R.M2_ENCLOSE_VIA + R.VIA_SIZE)
+    if via.y0 - R.M1_ENCLOSE_VIA_END < head.y0 or via.y1 + R.M1_ENCLOSE_VIA_END > head.y1:
+        raise LayoutError("a head's met1 is too short for the via of CF's met2")
+    shapes.add(VIA, via)
+    shapes.add(MET2, Box(x - riser // 2, y0, x + riser // 2, via.y1 + R.M2_ENCLOSE_VIA))
+    shapes.add(MET2, Box(min(x - riser // 2, via.x0 - R.M2_ENCLOSE_VIA_END), via.y0 - R.M2_ENCLOSE_VIA,
+                         max(x + riser // 2, via.x1 + R.M2_ENCLOSE_VIA_END), via.y1 + R.M2_ENCLOSE_VIA))
 
 
 def feedback_resistors_layout(comparator) -> Shapes:
-    *feedback, positive, _ = feedback_resistors_items(comparator)
+    *feedback, positive, _, capacitor = feedback_resistors_items(comparator)
     kind = kind_of(positive.model)
     chain = chains(kind, feedback[0].length_um, "F" * len(feedback))
     pair = chains(kind, positive.length_um, "PN")
@@ -341,12 +417,16 @@ def feedback_resistors_layout(comparator) -> Shapes:
     negative_ends = [end.moved(dx, dy) for end in pair.bodies[1].ends]
 
     # g joined over the two neighbouring heads; inn out to the right on a pad of its own
-    shapes.add(MET1, _bridge(last, positive_ends[near]))
+    g = shapes.add(MET1, _bridge(last, positive_ends[near]))
     head = negative_ends[far]
     x = grid_down((head.x0 + head.x1) // 2) + LABEL_PITCH
     y = grid_down((head.y0 + head.y1) // 2)
     inn = shapes.add(MET1, Box(x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y))
     shapes.add(MET1, Box(head.x0, inn.y0, inn.x1, inn.y1))
+
+    # CF, left of any met3 wire that the level above may drop on inp's head
+    lane = positive_ends[far].x0 - PITCH // 2 - HALF_WIRE
+    _speedup(shapes, capacitor, chain, pair.poly.moved(dx, dy), lane, chain.terminals["F"][0][0], g)
     ring = _ring(shapes, poly)
 
     # the ring's side is narrower than a via stack's pad, so the vss label gets one
