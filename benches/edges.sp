@@ -142,15 +142,42 @@ set cases = 0
 foreach phase 1 -1
   alter @evdd[gain] = 1
   alter @evss[gain] = $phase
+
+  * A run that leaves the rails, or whose out misses a trip, may have landed in the res_xhigh_po
+  * model's false state, as in the coarse ramp, and is repeated with a shorter step.
   foreach limit 5n 2n 1n
     tran $limit $stop 0 $limit uic
     meas tran peak_v max v(out) from=$begin to=$stop
     meas tran floor_v min v(out) from=$begin to=$stop
     let rails = peak_v lt $rail_ceiling and floor_v gt $rail_floor
-    if rails
+
+    * crossings of vdd/2 in each window, rising trip first
+    let n = length(time)
+    let above = v(out) gt $half
+    let later = above[1,n-1]
+    let earlier = above[0,n-2]
+    let flips = abs(later - earlier)
+    let times = time[1,n-1]
+    let counts = vector(2*phases)
+    let ramp_counts = vector(2*phases)
+    let w = 0
+    while w < 2*phases
+      let k = floor(w/2)
+      let from = $begin + k*$cycle + hold + (w - 2*k)*$leg
+      let ramp_from = from + approach
+      let ramp_to = ramp_from + 2*span/rate
+      let to = from + $leg
+      let inside = (times gt from) and (times le to)
+      let counts[w] = floor(mean(flips*inside)*length(flips) + 0.5)
+      let on_ramp = (times gt ramp_from) and (times le ramp_to)
+      let ramp_counts[w] = floor(mean(flips*on_ramp)*length(flips) + 0.5)
+      let w = w + 1
+    end
+    let missed = vecmin(ramp_counts) lt 1
+    if rails and missed = 0
       break
     end
-    echo "bounce run at a $limit step left the rails, from $&floor_v V to $&peak_v V"
+    echo "bounce run at a $limit step left the rails or missed a trip, from $&floor_v V to $&peak_v V"
   end
   if rails = 0
     echo "Error: out leaves the rails under bounce in phase $phase, from $&floor_v V to $&peak_v V"
@@ -177,41 +204,23 @@ foreach phase 1 -1
     end
   end
 
-  let n = length(time)
-  let above = v(out) gt $half
-  let later = above[1,n-1]
-  let earlier = above[0,n-2]
-  let flips = abs(later - earlier)
-  let times = time[1,n-1]
-  let k = 0
-  while k < phases
-    let t = $begin + k*$cycle
-    foreach sense 1 -1
-      if $sense > 0
-        let from = t + hold
-      else
-        let from = t + $leg + hold
-      end
-      let ramp_from = from + approach
-      let ramp_to = from + approach + 2*span/rate
-      let to = from + $leg
-      let inside = (times gt from) and (times le to)
-      let crossings = floor(mean(flips*inside)*length(flips) + 0.5)
-      let on_ramp = (times gt ramp_from) and (times le ramp_to)
-      let ramp_crossings = floor(mean(flips*on_ramp)*length(flips) + 0.5)
-      let step_k = k
-      echo "phase $phase sense $sense step $&step_k: $&crossings crossings of vdd/2, $&ramp_crossings on the ramp"
-      if ramp_crossings < 1
-        echo "Error: out does not cross vdd/2 on the ramp in phase $phase sense $sense step $&step_k"
-      end
-      let excess = crossings - 1
-      if excess > $extra
-        set extra = "$&excess"
-      end
-      let next = $cases + 1
-      set cases = "$&next"
+  let w = 0
+  while w < 2*phases
+    let step_k = floor(w/2)
+    let sense = 1 - 2*(w - 2*step_k)
+    let crossings = counts[w]
+    let ramp_crossings = ramp_counts[w]
+    echo "phase $phase sense $&sense step $&step_k: $&crossings crossings of vdd/2, $&ramp_crossings on the ramp"
+    if ramp_crossings < 1
+      echo "Error: out does not cross vdd/2 on the ramp in phase $phase sense $&sense step $&step_k"
     end
-    let k = k + 1
+    let excess = crossings - 1
+    if excess > $extra
+      set extra = "$&excess"
+    end
+    let next = $cases + 1
+    set cases = "$&next"
+    let w = w + 1
   end
 end
 

@@ -89,6 +89,7 @@ def specification() -> ComparatorSpec:
             limit_current_ua=1.0,
             first=(Size("first_nfet", 0.42, 0.15), Size("first_pfet", 0.84, 0.3)),
             output=(Size("output_nfet", 1.0, 0.15), Size("output_pfet", 2.0, 0.15)),
+            hold_side_um=1.0,
         ),
         core_a=CoreASpec(
             beta=Ratio(3, 1),

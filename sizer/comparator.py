@@ -77,13 +77,15 @@ class Driver:
     draws little while o1 sits near its threshold. Its PMOS, long and straight from vdd,
     decides the threshold: o2 falls only where the PMOS carries less than the limit, at
     about vdd - VSG, so o2 sits at vdd wherever o1 rests below that, and the output PMOS
-    is off (doc/comparator.rst, Driver).
+    is off (doc/comparator.rst, Driver). CP, a MIM plate from out back to o1, gives the
+    two inverters a hysteresis of their own for the moments after out swings.
     """
 
     first: Inverter
     output: Inverter
     limit_units: int
     nmos: Unit
+    hold_side_um: float
     decision: str = "o1"
 
     def items(self) -> list:
@@ -95,7 +97,9 @@ class Driver:
             Group("MPO", PFET, "out", "o2", "vdd", "vdd", output.pfet_width_um, output.pfet_length, 1),
             Group("MNO", NFET, "out", "o2", "vss", "vss", output.nfet_width_um, output.length_um, 1),
         ]
-        return _fingers(groups)
+        # out's edge kicks the decision node onward, so the driver holds it while the bounce moves its threshold
+        hold = Capacitor("CP", MIM, self.decision, "out", self.hold_side_um, self.hold_side_um)
+        return _fingers(groups) + [hold]
 
 
 @dataclass(frozen=True)

@@ -133,6 +133,7 @@ def size_driver(spec: ComparatorSpec, tables: Tables) -> Driver:
         output=Inverter(output_n.width_um, output_p.width_um, output_n.length_um),
         limit_units=_units(driver.limit_current_ua, spec.reference.unit_current_ua, "driver limit"),
         nmos=unit(tables, spec.group("bias_n")),
+        hold_side_um=driver.hold_side_um,
     )
 
 

@@ -170,9 +170,12 @@ class DriverSpec:
     limit_current_ua: float
     first: tuple[Size, Size]
     output: tuple[Size, Size]
+    # side of the MIM plate from out back to o1
+    hold_side_um: float = 1.0
 
     def __post_init__(self):
         _require_number("driver.limit_current_ua", self.limit_current_ua)
+        _require_number("driver.hold_side_um", self.hold_side_um)
         for label, pair in (("first", self.first), ("output", self.output)):
             if len(pair) != 2:
                 raise SpecError(f"driver.{label}", "expected an nfet and a pfet")
