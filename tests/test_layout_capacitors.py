@@ -100,3 +100,13 @@ def test_moved_keeps_the_parts_together():
     assert moved.bottom == drawn.bottom.moved(1000, -500)
     assert moved.shapes.bounds() == drawn.shapes.bounds().moved(1000, -500)
     assert capacitors.STRIP == drawn.capm.y0 - drawn.plate.y0
+
+
+def test_flipped_puts_the_strip_above_the_capm():
+    drawn = mim_capacitor(1.0, 1.0)
+    flipped = drawn.flipped()
+    assert flipped.capm == drawn.capm.flipped()
+    assert (flipped.capm.width, flipped.capm.height) == (1000, 1000)
+    assert flipped.bottom.y0 > flipped.capm.y1
+    assert flipped.plate.y1 - flipped.capm.y1 == capacitors.STRIP
+    assert flipped.shapes.on(MET4) == [flipped.top]

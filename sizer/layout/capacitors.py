@@ -32,6 +32,11 @@ class MimCapacitor:
         return MimCapacitor(self.shapes.moved(dx, dy), self.capm.moved(dx, dy), self.plate.moved(dx, dy),
                             self.top.moved(dx, dy), self.bottom.moved(dx, dy))
 
+    def flipped(self) -> MimCapacitor:
+        """Mirrored about y = 0, which puts the met2 strip above the capm."""
+        return MimCapacitor(self.shapes.flipped(), self.capm.flipped(), self.plate.flipped(), self.top.flipped(),
+                            self.bottom.flipped())
+
 
 def check_side(label: str, side_um: float | None) -> int:
     """A side of the capm plate in nm, once it is known to be on the grid and no narrower than capm.1."""
