@@ -174,13 +174,16 @@ def _conductor(block: Placed, pin: Pin) -> list[tuple[Layer, Box]]:
     """A block's met1 and met2 under one of its pins, and whatever via1 joins to them.
 
     met2 that via2 takes up to the block's own met3, such as the wiring of a MIM capacitor,
-    is left out, so that no pin moves onto it and takes its port away from the label.
+    is left out, so that no pin moves onto it and takes its port away from the label. A label
+    on such met2 keeps it, as the driver's o1 does, where via2 takes it up to CP.
     """
+    probe = db.Region(db.Box(pin.x, pin.y, pin.x + 1, pin.y + 1))
     metal = {layer: _region(block.shapes.on(layer)) for layer in (MET1, MET2)}
-    metal[MET2] = metal[MET2].not_interacting(_region(block.shapes.on(VIA2)))
+    labelled = metal[MET2].interacting(probe) if pin.level == MET2 else db.Region()
+    metal[MET2] = metal[MET2].not_interacting(_region(block.shapes.on(VIA2))) + labelled
     cuts = _region(block.shapes.on(VIA))
     reached = {MET1: db.Region(), MET2: db.Region()}
-    reached[pin.level] = metal[pin.level].interacting(db.Region(db.Box(pin.x, pin.y, pin.x + 1, pin.y + 1)))
+    reached[pin.level] = metal[pin.level].interacting(probe)
     count = -1
     while count != sum(region.count() for region in reached.values()):
         count = sum(region.count() for region in reached.values())
