@@ -154,12 +154,13 @@ def test_every_device_by_full_kit_name(whole):
             assert fields[5] in MOS or fields[4] in RESISTORS or fields[3] == MIM, " ".join(fields)
 
 
-def test_speedup_capacitor_across_the_feedback(whole, sized):
-    # the capm plate on g, the met3 plate on out
-    (line,) = [fields for fields in _elements(whole) if len(fields) > 3 and fields[3] == MIM]
-    assert line[:3] == ["XCF", "g", "out"]
-    (capacitor,) = [item for item in sized.items() if getattr(item, "model", None) == MIM]
-    assert _parameters(line[4:]) == {"W": f"{capacitor.width_um:g}", "L": f"{capacitor.length_um:g}"}
+def test_mim_capacitors_across_the_feedback_and_the_driver(whole, sized):
+    # capm plate first, met3 plate second
+    lines = {fields[0]: fields for fields in _elements(whole) if len(fields) > 3 and fields[3] == MIM}
+    assert {name: line[1:3] for name, line in lines.items()} == {"XCF": ["g", "out"], "XCP": ["o1", "out"]}
+    for capacitor in [item for item in sized.items() if getattr(item, "model", None) == MIM]:
+        line = lines[f"X{capacitor.name}"]
+        assert _parameters(line[4:]) == {"W": f"{capacitor.width_um:g}", "L": f"{capacitor.length_um:g}"}
 
 
 def test_every_mos_has_junctions(whole):
