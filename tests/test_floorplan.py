@@ -106,8 +106,9 @@ def test_no_met3_or_met4_over_a_resistor_body(top):
         assert over.is_empty(), f"{layer.name} over a resistor body at {over.bbox()}"
 
 
-def test_routes_keep_clear_of_the_speedup_capacitor(top):
-    block = next(block for block in top.placed if block.name == "feedback_resistors")
+@pytest.mark.parametrize("name", ["feedback_resistors", floorplan.DRIVER])
+def test_routes_keep_clear_of_the_mim_capacitors(top, name):
+    block = next(block for block in top.placed if block.name == name)
     capm = _region(block.shapes.on(CAPM))
     assert capm.count() == 1
     met3 = _region([box for _, layer, box in top.route.wires if layer == MET3])
@@ -115,6 +116,25 @@ def test_routes_keep_clear_of_the_speedup_capacitor(top):
     own = _region(block.shapes.on(MET4))
     met4 = _region([box for _, layer, box in top.route.wires if layer == MET4])
     assert own.separation_check(met4, R.M4_SPACE).is_empty() and (met4 & own).is_empty()
+
+
+def test_driver_o1_rises_from_its_own_wire(top):
+    # o1's met2 in the driver also carries the via2 up to CP
+    driver = next(block for block in top.placed if block.name == floorplan.DRIVER)
+    wire = _region([box for box in driver.shapes.on(MET2)]).interacting(_region(driver.shapes.on(VIA2)))
+    stacks = _region([box for net, layer, box in top.route.wires if net == "o1" and layer == MET2
+                      and _inside(box, driver.bounds)])
+    assert not stacks.is_empty() and not (stacks & wire).is_empty()
+
+
+def test_a_label_on_met2_under_via2_keeps_its_metal():
+    shapes = Shapes()
+    wire = shapes.add(MET2, Box(0, 0, 280, 3000))
+    shapes.add(VIA2, Box(40, 2000, 240, 2200))
+    shapes.label("a", MET2, Box(40, 500, 240, 700))
+    block = floorplan.Placed("block", shapes)
+    pin = Pin("a", 140, 600, MET2, "block")
+    assert floorplan._conductor(block, pin) == [(MET2, wire)]
 
 
 def test_dp_leaves_the_pair_near_the_load_resistors(top):

@@ -5,10 +5,11 @@ import klayout.db as db
 import pytest
 
 from sizer import sizing
+from sizer.circuit import MIM, Capacitor
 from sizer.spec import load_spec
 from sizer.layout import driver, resistors, rows
 from sizer.layout.geometry import LayoutError
-from sizer.layout.layers import CAPM, DIFF, MET1, NWELL, POLY
+from sizer.layout.layers import CAPM, DIFF, MET1, MET2, MET3, MET4, NWELL, POLY, VIA, VIA2, VIA3
 from sizer.layout.primitives import NFET_01V8
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -189,6 +190,79 @@ def test_driver_refuses_sizes_it_cannot_draw(comparator, monkeypatch, name, chan
     items = [replace(item, **change) if item.name == name else item for item in comparator.items()]
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
+        driver.driver_layout(comparator)
+
+
+def test_driver_items_end_with_cp_from_o1_to_out(comparator):
+    *fingers, hold = driver.driver_items(comparator)
+    assert fingers == driver.driver_fingers(comparator)
+    assert hold == Capacitor("CP", MIM, "o1", "out", 1.0, 1.0)
+    lines = driver.driver_netlist(comparator).splitlines()
+    assert "XCP o1 out sky130_fd_pr__cap_mim_m3_1 W=1 L=1" in lines
+    assert len([line for line in lines if line.startswith("X")]) == len(fingers) + 1
+
+
+def _reached(shapes, layer, label):
+    """Every conductor joined to the metal under a label, as {layer: region}; capm only through via3."""
+    metal = {drawn: _region(shapes, drawn) for drawn in (MET1, MET2, MET3, MET4, CAPM)}
+    on_capm = _region(shapes, VIA3) & metal[CAPM]
+    cuts = {VIA: (MET1, MET2), VIA2: (MET2, MET3)}
+    pin = db.Region(db.Box(label.pin.x0, label.pin.y0, label.pin.x1, label.pin.y1))
+    reached = {drawn: db.Region() for drawn in metal}
+    reached[layer] = metal[layer].interacting(pin)
+    count = -1
+    while count != sum(region.count() for region in reached.values()):
+        count = sum(region.count() for region in reached.values())
+        for cut, (low, high) in cuts.items():
+            joined = _region(shapes, cut).interacting(reached[low] + reached[high])
+            reached[low] += metal[low].interacting(joined)
+            reached[high] += metal[high].interacting(joined)
+        plain = _region(shapes, VIA3) - on_capm
+        joined = plain.interacting(reached[MET3] + reached[MET4])
+        reached[MET3] += metal[MET3].interacting(joined)
+        reached[MET4] += metal[MET4].interacting(joined)
+        reached[CAPM] += metal[CAPM].interacting(on_capm.interacting(reached[MET4]))
+        reached = {drawn: region.merged() for drawn, region in reached.items()}
+    return reached
+
+
+def test_driver_draws_cp_with_its_plates_on_o1_and_out(comparator):
+    shapes = driver.driver_layout(comparator)
+    assert [(box.width, box.height) for box in shapes.on(CAPM)] == [(1000, 1000)]
+    labels = {label.text: label for label in shapes.labels}
+    capm = _region(shapes, CAPM)
+    plate = _region(shapes, MET3).interacting(capm)
+    o1 = _reached(shapes, MET2, labels["o1"])
+    out = _reached(shapes, MET1, labels["out"])
+    assert not o1[CAPM].is_empty() and (o1[MET3] & plate).is_empty()
+    assert not (out[MET3] & plate).is_empty() and out[CAPM].is_empty() and out[MET4].is_empty()
+
+
+def test_driver_keeps_its_other_met3_off_cp(comparator):
+    shapes = driver.driver_layout(comparator)
+    capm = _region(shapes, CAPM)
+    others = _region(shapes, MET3).not_interacting(capm)
+    assert not others.is_empty()
+    assert capm.separation_check(others, 1340).is_empty()
+    # CP stays within the outline of the devices and their met1
+    devices = shapes.bounds(DIFF).join(shapes.bounds(NWELL)).join(shapes.bounds(MET1))
+    upper = shapes.bounds(MET2).join(shapes.bounds(MET3)).join(shapes.bounds(MET4))
+    assert devices.x0 <= upper.x0 and devices.y0 <= upper.y0 and upper.x1 <= devices.x1 and upper.y1 <= devices.y1
+
+
+def test_driver_refuses_a_comparator_without_cp(comparator, monkeypatch):
+    items = [item for item in comparator.items() if item.name != "CP"]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="CP"):
+        driver.driver_layout(comparator)
+    with pytest.raises(LayoutError, match="CP"):
+        driver.driver_netlist(comparator)
+
+
+def test_driver_refuses_cp_turned_round(comparator, monkeypatch):
+    items = [replace(item, top="out", bottom="o1") if item.name == "CP" else item for item in comparator.items()]
+    monkeypatch.setattr(type(comparator), "items", lambda self: items)
+    with pytest.raises(LayoutError, match="o1 and out"):
         driver.driver_layout(comparator)
 
 

@@ -2,9 +2,10 @@
 
 from __future__ import annotations
 
-from sizer.circuit import NFET, PFET, Finger
+from sizer.circuit import NFET, PFET, Capacitor, Finger
+from sizer.layout.capacitors import mim_capacitor
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
-from sizer.layout.layers import DIFF, MET1, MET2, NWELL, VIA, Layer
+from sizer.layout.layers import DIFF, MET1, MET2, MET3, MET4, NWELL, VIA, VIA2, VIA3, Layer
 from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, stack, tap
 from sizer.layout.routing import PITCH
 from sizer.layout.rows import LANDING, SOURCE, Diffusion, Strip, _rail_below, _schematic, diffusion
@@ -18,6 +19,10 @@ GROUPS = {"MPI": ("o2", "o1", "vdd", "vdd"), "MNI": ("o2", "o1", "t1", "vss"), "
 
 # the one group drawn with as many fingers as the comparator gives it
 LIMIT = "MNS"
+
+# the MIM capacitor from out back to o1, and the nets of its capm and met3 plates
+HOLD = "CP"
+HOLD_PLATES = ("o1", "out")
 
 PIN = 100
 WIRE = 170
@@ -43,6 +48,21 @@ def driver_fingers(comparator) -> list[Finger]:
     if len({(finger.width_um, finger.length_um) for finger in fingers if finger.name.startswith(LIMIT + "_")}) != 1:
         raise LayoutError(f"driver: the {LIMIT} fingers differ in size")
     return fingers
+
+
+def _hold_item(comparator) -> Capacitor:
+    found = [item for item in comparator.items() if isinstance(item, Capacitor) and item.name == HOLD]
+    if len(found) != 1:
+        raise LayoutError(f"driver: the comparator has {len(found)} capacitors named {HOLD}, not one")
+    (capacitor,) = found
+    if (capacitor.top, capacitor.bottom) != HOLD_PLATES:
+        raise LayoutError(f"driver: {HOLD} has its capm plate on {capacitor.top} and its met3 plate on "
+                          f"{capacitor.bottom}, not on {' and '.join(HOLD_PLATES)}")
+    return capacitor
+
+
+def driver_items(comparator) -> list[Finger | Capacitor]:
+    return driver_fingers(comparator) + [_hold_item(comparator)]
 
 
 def _landing(shapes: Shapes, net: str, x: int, y: int, layer: Layer = MET1) -> None:
@@ -167,8 +187,49 @@ def _t1(shapes: Shapes, inverters: Diffusion, limit: Diffusion) -> None:
     shapes.add(MET2, Box(x - side, track - side, x + side, y + end))
 
 
+def _hold(shapes: Shapes, capacitor: Capacitor, o1: Box, out: Box) -> None:
+    """CP right of o1's met2 wire, its capm plate on o1 and its met3 plate on out.
+
+    The capacitor is drawn upside down, so that its met2 strip lies above every met2 of the cell
+    and runs straight left to a via on out's PMOS strip. o1 rises in one met3 pad on its own wire,
+    via2 below and via3 above, and met4 crosses from there to the capm. The pad stands exactly the
+    1.34 um of capm.11 off the capm, so the met4 on o1 is as short as the rule allows.
+    """
+    across = max(R.VIA2_SIZE + 2 * R.M3_ENCLOSE_VIA2, R.VIA3_SIZE + 2 * R.M3_ENCLOSE_VIA3)
+    strap = max(R.M4_WIDTH, R.VIA3_SIZE + 2 * R.M4_ENCLOSE_VIA3)
+    x = _center(o1)
+    pad_x0 = x - grid_down(across // 2)
+
+    # capacitor beside the pad, its met2 strip just clear of the cell's other met2
+    cap = mim_capacitor(capacitor.width_um, capacitor.length_um).flipped()
+    cap = cap.moved(pad_x0 + across + R.CAPM_SPACE_M3 - cap.capm.x0,
+                    shapes.bounds(MET2).y1 + R.M2_SPACE - cap.bottom.y0)
+    shapes.extend(cap.shapes)
+
+    # o1: via2 on its wire, via3 level with the middle of the capm, met4 across
+    upper = cut(x, _middle(cap.capm), R.VIA3_SIZE)
+    lower = cut(x, upper.y0 - R.VIA2_SPACE - R.VIA2_SIZE // 2, R.VIA2_SIZE)
+    if o1.width < R.VIA2_SIZE + 2 * R.M2_ENCLOSE_VIA2 or not \
+            o1.y0 + R.M2_ENCLOSE_VIA2_END <= lower.y0 < lower.y1 <= o1.y1 - R.M2_ENCLOSE_VIA2_END:
+        raise LayoutError(f"driver: o1's met2 wire has no room for the via2 to {HOLD}")
+    shapes.add(VIA2, lower)
+    shapes.add(VIA3, upper)
+    shapes.add(MET3, Box(pad_x0, lower.y0 - R.M3_ENCLOSE_VIA2, pad_x0 + across, upper.y1 + R.M3_ENCLOSE_VIA3_END))
+    shapes.add(MET4, Box(upper.x0 - R.M4_ENCLOSE_VIA3, upper.y0 - R.M4_ENCLOSE_VIA3, cap.top.x0 + strap,
+                         upper.y1 + R.M4_ENCLOSE_VIA3))
+
+    # out: met2 from the strip left to out's PMOS strip
+    via = cut(_center(out), _middle(cap.bottom), R.VIA_SIZE)
+    if not (out.x0 + R.M1_ENCLOSE_VIA <= via.x0 and via.x1 <= out.x1 - R.M1_ENCLOSE_VIA
+            and out.y0 + R.M1_ENCLOSE_VIA_END <= via.y0 and via.y1 <= out.y1 - R.M1_ENCLOSE_VIA_END):
+        raise LayoutError(f"driver: {HOLD}'s met2 to out misses out's PMOS strip")
+    shapes.add(VIA, via)
+    shapes.add(MET2, Box(via.x0 - R.M2_ENCLOSE_VIA_END, cap.bottom.y0, cap.bottom.x1, cap.bottom.y1))
+
+
 def driver_layout(comparator) -> Shapes:
     fingers = {finger.name: finger for finger in driver_fingers(comparator)}
+    capacitor = _hold_item(comparator)
     nmos, pmos = _inverters(fingers)
     lower, inverters, limit, vss_rail = _nmos(nmos, _limit(fingers))
     upper = pmos.shapes
@@ -223,9 +284,10 @@ def driver_layout(comparator) -> Shapes:
     for bar in (inputs, top_bars["o1"]):
         shapes.extend(stack(x, _middle(bar), "met1", "met2", vertical=False))
     half = LANDING[MET2][0]
-    shapes.add(MET2, Box(x - half, _middle(inputs), x + half, _middle(top_bars["o1"])))
+    o1 = shapes.add(MET2, Box(x - half, _middle(inputs), x + half, _middle(top_bars["o1"])))
 
     _t1(shapes, inverters, limit)
+    _hold(shapes, capacitor, o1, top_strips["out"])
 
     # Labels sit on pads of the via stack's size, clear of other nets, and at least 0.7 um apart in x
     # so that the met3 verticals dropped on them stay apart. Labels on met1 keep met2 clear as well.
@@ -248,4 +310,4 @@ def driver_layout(comparator) -> Shapes:
 
 
 def driver_netlist(comparator, source: str = SOURCE) -> str:
-    return _schematic("driver", DRIVER_PORTS, driver_fingers(comparator), source)
+    return _schematic("driver", DRIVER_PORTS, driver_items(comparator), source)
