@@ -96,6 +96,12 @@ the threshold follows the PMOS while o1's low rest follows the NMOS, so the two 
 meet. The crossing runs show that they do not: out holds both states at sf and fs, cold
 at 1.62 V and hot at 1.98 V, and every row they ran is met (``doc/crossings.rst``).
 
+CP, a MIM capacitor of the kit's smallest size (1 µm square, 2.65 fF), runs from out
+back to o1. While out swings, it moves o1 the same way, so the two inverters hold their
+own decision for the moment after it, when bounce in antiphase moves their threshold
+with vdd (Edges at a trip point). It draws no current and leaves every DC figure as it
+was.
+
 Core B (chosen)
 ~~~~~~~~~~~~~~~
 
@@ -114,6 +120,16 @@ and by 3.5 mV to 4.0 mV at ss_cold. With RSN the same schematic runs gave at mos
 vdd·RS/RF/2 about the trip, and when out is high above it, so the hysteresis is about
 vdd·(RS + Rsource)/RF, where Rsource is the resistance of whatever drives inp.
 
+CF, a MIM capacitor across RF, moves g as soon as out swings. RF alone moves it only as
+its own distributed RC and the pair's gate capacitance settle, some 10 ns at tt, which
+leaves the decision open to supply bounce (Edges at a trip point). The engine makes
+CF·RF twice Cg·(RS + 2 kΩ), with Cg the pair's gate capacitance at tt, so that out's
+edge moves g at once by more than RF moves it in the end, at every source resistance
+up to 2 kΩ. Its sizing gives 4.68 fF (203 fF of gate, 10.0 kΩ and 1.04 MΩ), a plate
+1.38 µm square, 2 % of g's capacitance. The engine's delay model leaves CF out, since
+that 2 % on g and the 5 % it adds to out's load would move the search to another
+sizing for a fraction of a nanosecond.
+
 .. list-table::
    :header-rows: 1
 
@@ -127,8 +143,8 @@ vdd·(RS + Rsource)/RF, where Rsource is the resistance of whatever drives inp.
      - M3 (gate dn) and M4 (gate dp), 0.775 µm by 1 µm, tail MT2 (2 units, 1 µA)
      - PMOS mirror M5 (diode on m3) and M6 into o1, 2.705 µm by 1 µm
    * - feedback
-     - RS from inp to g, RSN from inn to gn, RF from out to g
-     - 20.0 kΩ, 20.0 kΩ and 1.90 MΩ, res_xhigh_po
+     - RS from inp to g, RSN from inn to gn, RF from out to g, CF across RF
+     - 20.0 kΩ, 20.0 kΩ and 1.90 MΩ, res_xhigh_po; CF a MIM capacitor
    * - driver
      - as above
      - o1 rises when inp rises above inn, so out is high when inp is above inn
@@ -965,11 +981,12 @@ or 1.3 µm where both carry n-well (nwell.2a is 1.27 µm), and 0.6 µm from the 
 Where a block's well would come closer than 1.27 µm to the ring's well it is bridged
 into it, as for the PMOS loads on the right.
 
-Speed-up capacitor
-~~~~~~~~~~~~~~~~~~
+MIM capacitors
+~~~~~~~~~~~~~~
 
-CF is a MIM capacitor (sky130_fd_pr__cap_mim_m3_1) drawn by
-``sizer/layout/capacitors.py``. Its capm plate is exactly W by L of the netlist, so Magic
+CF and CP are MIM capacitors (sky130_fd_pr__cap_mim_m3_1) drawn by
+``sizer/layout/capacitors.py``. We describe CF; CP is the same primitive drawn upside
+down. Its capm plate is exactly W by L of the netlist, so Magic
 extracts the same w and l (1.38 µm square today). The met3 plate encloses the capm by
 0.14 µm (capm.3) and runs 0.405 µm further down, where a row of via2 at 0.14 µm from
 the capm (capm.8) takes the bottom plate to met2. Via3 fill the capm 0.14 µm inside its
@@ -984,6 +1001,13 @@ far away. From the pad met2 climbs the gap left of RS to g's head. Nothing above
 crosses a resistor body, and the cell keeps its size (13.295 µm by 17.785 µm) and its
 pins. CF and its keep-out stay left of any met3 wire that the router may drop on inp's
 head, so inp and inn still leave straight down to the bottom edge.
+
+CP (1 µm square) fills the driver cell's empty upper right corner, with its met2 strip
+above the capm, so that out's wire clears the top of o1's met2 by 0.14 µm. Its met3
+plate reaches out's PMOS drain strip by met2, and o1 rises from its own met2 wire
+through a via2, a met3 pad 1.34 µm from the capm and a via3 to a met4 strap into the
+capm's met4. The driver keeps its size (5.115 µm by 9.34 µm) and its pins, and o1
+carries 0.58 fF more wiring than before.
 
 Supplies
 ~~~~~~~~
@@ -1927,6 +1951,50 @@ two of which hold:
 
 .. image:: figures/bounce.png
    :width: 100%
+
+Edges at a trip point
+~~~~~~~~~~~~~~~~~~~~~
+
+The counter counts edges of out, so out must cross vdd/2 exactly once at each trip
+point, however slowly inp passes it. On a slow ramp the comparator spends some 100 ns
+in its linear region, with o1 near the driver's threshold, and bounce reaches that
+region in two ways. Seen from the comparator's rails, each bounce edge is a step of
+both inputs together. g recovers through RS and the source resistance and gn through
+RSN alone, so with a source at inp and a stiff inn the two differ for a few ns after
+every edge: at tt with 2 kΩ at inp, g − gn swings by 7.6 mV to 9.6 mV peak to peak
+before the trip. In antiphase vdd − vss also steps by 100 mV, and the first inverter's
+threshold, at about vdd minus MPI's VSG, steps with vdd. RF moves g by the hysteresis
+only after out has swung: in the same runs g − gn reached 18 mV of its 21 mV step
+12 ns after out crossed vdd/2, averaged over five trips. A kick of the other sign
+inside that time can send out back. CF holds the decision at the input, since out's
+edge moves g through it at once, and CP holds it at the driver, since out's edge moves
+o1 onward through it (Core B, Driver).
+
+``benches/edges.sp`` finds the quiet trips with a coarse ramp of 10 mV/µs, then runs
+six cycles under a 20 MHz square wave of 100 mVpp with 0.2 ns edges on both rails
+(in phase in one transient, in antiphase in a second). Each cycle holds inp 100 mV
+below vcm for 0.5 µs, moves it in 0.3 µs to 3 mV below the rising trip, ramps it at
+2 mV/µs to 3 mV past it, holds it 100 mV above vcm, and does the same down through the
+falling trip. A cycle lasts 152 bounce periods and a sixth, so each cycle meets the
+bounce 8.3 ns later in its period. The bench counts out's crossings of vdd/2 in each
+window, from the start of an approach to the end of the hold after its ramp, and
+prints the largest count less one as ``extra_edges``. A window whose first crossing
+misses its ramp voids the run, and a run that leaves the rails or misses a trip is
+repeated at steps of 2 ns and 1 ns, for the res_xhigh_po model's false state. The
+ramps reach 3 mV beyond each quiet trip, against the 0.875 mV that bounce moves a trip
+at most (Rows after extraction, above). The row ``bounce_edges`` holds
+``extra_edges`` to 0 with 2 kΩ at inp at the five corners, and one run takes about
+2 minutes on one core after extraction.
+
+``tests/test_edges.py`` runs the bench on a stand-in comparator whose hysteresis and
+coupling of each rail's motion are set by hand. It checks one edge in each of the 24
+windows of a clean stand-in, extra edges from a kick larger than the hysteresis in
+phase only and in antiphase only, the largest excess over both phases in either order,
+the counts against out's waveform counted again in Python, a trip pushed off the ramp
+(2.5 mV passes, 3.5 mV voids), the bounce at 99 % and 97 % of its height, out past the
+rails quietly and under bounce, an inverted stand-in and a missing bench.
+
+EDGES_RESULTS
 
 CI time
 ~~~~~~~

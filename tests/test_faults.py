@@ -19,7 +19,7 @@ VIEWS = {
     "input_width_halved.patch": ("gds", "gds/input_pair.gds"),
     "tail_resistor_bias.patch": ("gds", "gds/comparator.gds"),
     "model_hysteresis_flipped.patch": ("model", "model/comparator.va"),
-    "speedup_capacitor_removed.patch": ("netlist", "netlist/comparator.spice"),
+    "hold_capacitors_removed.patch": ("gds", "gds/comparator.gds"),
 }
 
 
@@ -117,13 +117,13 @@ def test_halved_input_device_moves_the_offset_past_the_row(tables, tmp_path):
     assert abs(planted_mv) > limit, f"offset {planted_mv:.2f} mV with half of M1"
 
 
-# The signoff fault without the speed-up capacitor holds it to bounce_edges after extraction at
-# every corner. Here the same patch is held to the edges bench at tt on the schematic, with 2 kohm
-# at inp, where the comparator without Cf fires more than once at a trip point as well.
+# The signoff fault without CF and CP holds it to bounce_edges after extraction at every corner.
+# Here the same patch is held to the edges bench at tt on the schematic, with 2 kohm at inp, where
+# the comparator without them fires more than once at a trip point as well.
 
-def test_comparator_without_speedup_capacitor_makes_extra_edges(tables, tmp_path):
+def test_comparator_without_hold_capacitors_makes_extra_edges(tables, tmp_path):
     from bench_runner import TYPICAL, assemble, bench_text, figure, figures, run
-    patch = ROOT / "tests" / "faults" / "speedup_capacitor_removed.patch"
+    patch = ROOT / "tests" / "faults" / "hold_capacitors_removed.patch"
     planted = _copy_project(tmp_path / "planted", tables)
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=planted, check=True)
     _build(planted, "netlist")
