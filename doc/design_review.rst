@@ -554,6 +554,13 @@ that was shown, and the plan's minor findings carry no number.
      - Tests that need only the search's outcome run 3 generations.
      - ``tests/test_sizing.py``, ``.ci/run`` prints its time.
      - closed
+   * - 60
+     - Found after sign-off, not by a review: under bounce, out crossed vdd/2 two or three
+       times at a trip point.
+     - serious
+     - MIM capacitors CF across RF and CP from out to o1.
+     - ``bounce_edges``, ``hold_capacitors_removed.patch``.
+     - closed
 
 Findings 1 to 16 and the minor findings without a number come from the review of the
 plan, and 17 to 19 from a later reading of the same plan by reading and arithmetic

@@ -11,12 +11,15 @@ The comparator is not complete yet. What is built is the specification, gm/ID ta
 of both devices at the five corners with the kit's resistors and junctions beside
 them, the hand sizing of both candidate cores, the sizing engine for core B (chosen
 by the core study in doc/comparator.rst) with its predictions and the check that
-holds them against ngspice, the comparator's schematic, its trip, delay, supply and
-bounce benches, the comparator's layout, its Verilog-A model and datasheet, and the
+holds them against ngspice, the comparator's schematic, its trip, delay, supply,
+bounce and edges benches, the comparator's layout, its Verilog-A model and datasheet, and the
 runs at crossing corners and power-up (doc/crossings.rst). The oscillator and the
 engine's runs over other specifications are not built. The bounce bench runs the kit's own
 sky130_fd_sc_hd flip-flops as the period counter's least significant bit, and rides a
-replica of that bit, scaled to 110 mVpp, on both supplies. The layout is drawn from eleven sub-block cells
+replica of that bit, scaled to 110 mVpp, on both supplies. The edges bench ramps inp
+slowly through each trip point under bounce and counts out's crossings of vdd/2, which
+must be one; two MIM capacitors, CF across the feedback resistor and CP from out back to
+the driver's input, hold each decision while the bounce goes on. The layout is drawn from eleven sub-block cells
 (the input pair, a common centroid, the resistors, the reference, the second stage and
 the driver), each signed off on its own as well, placed inside an N-well guard ring
 with the driver outside it and routed on met3 and met4, with every pin at the cell's
@@ -120,7 +123,7 @@ OPEN, which means every failing item is on the list in signoff/pending.
 | sizer/model.py | Verilog-A writer, its figures from the engine or a signoff run, and the OpenVAF call |
 | signoff/ | comparator.toml, crossings.toml (crossing corners and power-up), the copy of the locked limits, pending |
 | netlist/ | committed copies of generated netlists |
-| benches/ | trip, delay, supply and bounce decks run by signoff, and benches/studies |
+| benches/ | trip, delay, supply, bounce and edges decks run by signoff, and benches/studies |
 | tests/ | pytest, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | design document and design review table |
 
