@@ -672,6 +672,12 @@ def render(sized: Sized, report: Report, lines: list[Line], commit: str, plots: 
                  f"The shifts come in steps of 0.125 mV, one bracket of the bench's search.", "",
                  ".. figure:: figures/bounce.png", "   :width: 80%", "",
                  f"   Largest shift of either trip point under bounce ({run_name}).", ""]
+        edges = by_name["bounce_edges"].worst
+        text += [f"The edges bench ramps inp at 2 mV/µs through each trip point while a 100 mVpp square wave "
+                 f"with 0.2 ns edges rides on both rails, at six phases of the bounce against the trip, in phase "
+                 f"and in antiphase, with 2 kΩ at inp and inn held stiff. out must cross vdd/2 exactly once at "
+                 f"each trip point, and the row counts the crossings beyond the first: "
+                 f"{shown_figure(edges, corners, where=True)} at worst.", ""]
     else:
         text += ["The plots were left out of this datasheet: it was written with --no-plots.", ""]
 
