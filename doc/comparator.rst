@@ -46,8 +46,11 @@ sizing engine sizes it. The comparator is laid out whole from eleven sub-block c
 each of which is also signed off on its own, and signoff judges every row on the
 extracted comparator (``signoff/comparator.toml``). Every row holds after extraction
 since the delay redesign below, which reworked the driver and the core's time
-constants after the first layout missed both delay rows. The engine's predictions are held to ngspice by the prediction
-check. What is missed or not built yet is listed in ``signoff/pending``.
+constants after the first layout missed both delay rows. Two MIM capacitors, CF across
+RF and CP from out back to o1, hold each decision under supply bounce, so that out
+makes one edge at each trip point (Edges at a trip point); the signoff run of commit
+72b702d met every row with them. The engine's predictions are held to ngspice by the
+prediction check. What is missed or not built yet is listed in ``signoff/pending``.
 
 Circuit
 -------
@@ -2018,7 +2021,7 @@ edges`` unless named otherwise:
      - ``tests/faults/hold_capacitors_removed.patch`` on commit 87e6d7c
      - 2 at tt, ff_cold and ff_hot; 0 at ss_cold and ss_hot
    * - bounce_edges: 2 kΩ, 0.2 ns edges, five corners
-     - FINALRUN
+     - ``signoff run`` of commit 72b702d
      - 0 at every corner
    * - 0 Ω, 1 kΩ and 2 kΩ, each at 0.2 ns and 1 ns edges, five corners (30 runs)
      - ``--at rsource=1m,1000,2000 --at edge=0.2n,1n`` on commit fb302e3

@@ -14,9 +14,9 @@ NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
 STANDARD_CELLS = KIT.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 
-# a copy of the finished signoff run signoff_0e058ad, its report, values and the tt trip and delay logs,
+# a copy of the finished signoff run of commit 72b702d, its report, values and the tt trip and delay logs,
 # each run.log kept as run.txt because the project ignores .log files; the extraction is not kept
-SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "signoff_0e058ad"
+SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "signoff_72b702d"
 
 # tt, as signoff runs it
 TYPICAL = {"vdd": 1.8, "vcm": 0.95}

@@ -12,9 +12,9 @@ from sizer.datasheet import Reading
 from sizer.spec import Row
 
 ROOT = Path(__file__).resolve().parents[1]
-# a signoff run of commit 0e058ad cut down to a few samples; the plots' run folders are left out
+# a signoff run of commit 72b702d cut down to a few samples; the plots' run folders are left out
 CASE = ROOT / "tests" / "cases" / "datasheet"
-COMMIT = "0e058ad"
+COMMIT = "72b702d"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -78,11 +78,11 @@ def test_delay_step_is_the_bench_s(written):
 # margins
 
 def test_margin_against_hand_calculation(written):
-    # hysteresis, worst at ss_hot: 15.3747 mV against the nearer limit of 14 mV
-    hand = (15.3747 - 14) / 14 * 100
+    # hysteresis, worst at ss_hot: 15.3605 mV against the nearer limit of 14 mV
+    hand = (15.3605 - 14) / 14 * 100
     row = Row("hysteresis", "trip.hysteresis_mv", "mV", "", minimum=14, maximum=26)
-    assert datasheet.margin_percent(row, 15.3747) == pytest.approx(hand)
-    assert summary(written)["hysteresis"] == ["14 mV to 26 mV", "15.37 mV (ss_hot)", f"{hand:.1f} %", "met"]
+    assert datasheet.margin_percent(row, 15.3605) == pytest.approx(hand)
+    assert summary(written)["hysteresis"] == ["14 mV to 26 mV", "15.36 mV (ss_hot)", f"{hand:.1f} %", "met"]
 
 
 @pytest.mark.parametrize("row, value, hand", [
@@ -112,14 +112,14 @@ def test_pending_row_is_shown_pending_with_its_figure(run, tmp_path, source):
     out = tmp_path / "datasheet"
     assert write(run, out, "--no-plots", pending=pending) == 0
     text = (out / "comparator.rst").read_text()
-    assert summary(text)["delay_fall"] == ["at most 50 ns", "41.64 ns (ss_cold)", "17 %", "pending"]
+    assert summary(text)["delay_fall"] == ["at most 50 ns", "44.4 ns (ss_cold)", "11 %", "pending"]
     assert "``delay_fall`` (pending)" in text
     assert summary(text)["delay_rise"][-1] == "met"
 
 
 def test_stretch_rows_are_marked(written):
     rows = summary(written)
-    assert rows["hysteresis_mismatch"][1:] == ["13.22 mV (ss_hot, sample 8)", "\u22125.6 %", "missed (stretch)"]
+    assert rows["hysteresis_mismatch"][1:] == ["13.57 mV (ss_hot, sample 34)", "\u22123.0 %", "missed (stretch)"]
     assert rows["oscillator_period"][-1] == "not measured (stretch)"
 
 
@@ -148,8 +148,8 @@ def test_values_in_reverse_give_the_same_datasheet(run, tmp_path, written):
 
 def test_source_resistance_and_its_hysteresis(written):
     assert "The largest source resistance at inp is 2 kΩ" in written
-    # ff_cold: 23.3894 mV with 2 kOhm at inp against 18.9477 mV without
-    growth = (23.3894 - 18.9477) / 2
+    # ff_cold: 23.4189 mV with 2 kOhm at inp against 18.9618 mV without
+    growth = (23.4189 - 18.9618) / 2
     assert [cells for cells in tables(written) if cells[0] == "ff_cold" and len(cells) == 5][-1][3] \
         == f"{growth:.3f} mV/kΩ"
 
@@ -184,8 +184,8 @@ DAMAGE = {
     "report without verdict": (lambda run: edit_report(run, lambda report: report.pop("verdict")), "verdict"),
     "report without spec": (lambda run: edit_report(run, lambda report: report["checks"].pop("spec")), "spec"),
     "no unit column": (lambda run: drop_column(run, "unit"), "no column unit"),
-    "unparsed value": (lambda run: edit_values(run, lambda line: line.replace(",37.89,", ",37.8.9,")),
-                       "'37.8.9' of delay_rise"),
+    "unparsed value": (lambda run: edit_values(run, lambda line: line.replace(",39.49,", ",39.4.9,")),
+                       "'39.4.9' of delay_rise"),
     "short line": (lambda run: edit_values(run, lambda line: "area,layout\n" if line.startswith("area,") else line),
                    "expected 5 fields"),
     "row absent": (lambda run: edit_values(run, lambda line: "" if line.startswith("delay_rise,") else line),

@@ -71,7 +71,7 @@ ngspice and against the `sizer:prediction:` rows of signoff/pending.
 `make model` writes build/model/comparator.va and compiles it with OpenVAF into
 build/model/comparator.osdi, with the trip points and delays at tt of the finished signoff
 run in build/signoff/comparator (or `SIGNOFF_RUN=folder`), else the engine's. `make
-model-check` holds a model written from the run kept in tests/fixtures/signoff_0e058ad
+model-check` holds a model written from the run kept in tests/fixtures/signoff_72b702d
 against what that run's extracted comparator printed on the trip and delay benches at tt,
 and against the schematic's trip points from the same trip bench run here.
 
