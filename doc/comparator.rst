@@ -124,7 +124,7 @@ vdd·RS/RF/2 about the trip, and when out is high above it, so the hysteresis is
 vdd·(RS + Rsource)/RF, where Rsource is the resistance of whatever drives inp.
 
 CF, a MIM capacitor across RF, moves g as soon as out swings. RF alone moves it only as
-its own distributed RC and the pair's gate capacitance settle, some 10 ns at tt, which
+its own distributed RC and the pair's gate capacitance settle, about 12 ns at tt, which
 leaves the decision open to supply bounce (Edges at a trip point). The engine makes
 CF·RF twice Cg·(RS + 2 kΩ), with Cg the pair's gate capacitance at tt, so that out's
 edge moves g at once by more than RF moves it in the end, at every source resistance
@@ -1959,19 +1959,21 @@ Edges at a trip point
 ~~~~~~~~~~~~~~~~~~~~~
 
 The counter counts edges of out, so out must cross vdd/2 exactly once at each trip
-point, however slowly inp passes it. On a slow ramp the comparator spends some 100 ns
-in its linear region, with o1 near the driver's threshold, and bounce reaches that
-region in two ways. Seen from the comparator's rails, each bounce edge is a step of
-both inputs together. g recovers through RS and the source resistance and gn through
-RSN alone, so with a source at inp and a stiff inn the two differ for a few ns after
-every edge: at tt with 2 kΩ at inp, g − gn swings by 7.6 mV to 9.6 mV peak to peak
-before the trip. In antiphase vdd − vss also steps by 100 mV, and the first inverter's
-threshold, at about vdd minus MPI's VSG, steps with vdd. RF moves g by the hysteresis
-only after out has swung: in the same runs g − gn reached 18 mV of its 21 mV step
-12 ns after out crossed vdd/2, averaged over five trips. A kick of the other sign
-inside that time can send out back. CF holds the decision at the input, since out's
-edge moves g through it at once, and CP holds it at the driver, since out's edge moves
-o1 onward through it (Core B, Driver).
+point, however slowly inp passes it. On a slow ramp o1 creeps up to the driver's
+threshold, and bounce reaches the decision in two ways while it does. Seen from the
+comparator's rails, each bounce edge is a step of both inputs together. g recovers
+through RS and the source resistance and gn through RSN alone, so with a source at inp
+and a stiff inn the two differ for a few ns after every edge. In antiphase vdd − vss
+also steps by 100 mV, and the first inverter's threshold, at about vdd minus MPI's VSG,
+steps with vdd. RF moves g by the hysteresis only after out has swung, through its own
+distributed RC onto the pair's gate. We wrote out g, gn, o1 and out from the edges
+bench at tt with 2 kΩ at inp on the extracted design of commit 17faf91, which has
+neither capacitor. There g − gn swung by 7.6 mV to 9.6 mV peak to peak on the ramps
+before the trip, o1 rose 0.15 V in the last 200 ns before out crossed, and g − gn
+reached 18 mV of its 21 mV step only 12 ns after out crossed, averaged over five clean
+trips. A kick of the other sign inside those 12 ns could send out back. CF holds the
+decision at the input, since out's edge moves g through it at once (Core B), and CP
+holds it at the driver, since out's edge moves o1 onward through it (Driver).
 
 ``benches/edges.sp`` finds the quiet trips with a coarse ramp of 10 mV/µs, then runs
 six cycles under a 20 MHz square wave of 100 mVpp with 0.2 ns edges on both rails
@@ -1997,11 +1999,10 @@ the counts against out's waveform counted again in Python, a trip pushed off the
 (2.5 mV passes, 3.5 mV voids), the bounce at 99 % and 97 % of its height, out past the
 rails quietly and under bounce, an inverted stand-in and a missing bench.
 
-The two capacitors leave every DC figure where it was. CF holds the input side:
-out's edge moves g at once (Core B). CP holds the driver: out's edge steps o1 by
-vdd·CP/(CP + Co1), about 0.3 V at tt with o1's 12.6 fF (5.8 fF of devices from the
+The two capacitors leave every DC figure where it was. Out's edge steps o1 through CP
+by vdd·CP/(CP + Co1), about 0.3 V at tt with o1's 12.6 fF (5.8 fF of devices from the
 tables and 6.8 fF of extracted wiring), three times the 100 mV by which antiphase
-bounce moves the threshold. Either alone holds the row's own cases. On the schematic
+bounce moves the threshold. Either capacitor alone holds the row's own cases. On the schematic
 at 1 ns bounce edges, CF alone still let out fire three times at tt with no source
 resistance and at ss_hot with 1 kΩ, in antiphase, so both are drawn.
 
@@ -2033,9 +2034,13 @@ edges`` unless named otherwise:
 In one of the 30 runs (ss_hot, 0 Ω, 0.2 ns) the in-phase transient landed in the
 res_xhigh_po model's false state and was repeated at a 2 ns step. The capacitors cost
 delay: against the run of commit 0e058ad, the rising delay at ss_cold grew from
-37.89 ns to 39.49 ns and the falling one from 41.64 ns to 44.4 ns (45.1 ns with 2 kΩ),
-mostly CP's load on o1 before out moves. That passes the 45 ns target of the delay
-redesign with 2 kΩ, which ``signoff/pending`` lists as ``sizer:miss:delay_target``.
+37.89 ns to 39.49 ns and the falling one from 41.64 ns to 44.4 ns (45.1 ns with 2 kΩ).
+The delay bench on the extraction of commit 72b702d at ss_cold, with one capacitor's
+line taken out at a time, reads 38.38 ns and 42.17 ns without CP and 39.34 ns and
+44.30 ns without CF, so CP's load on o1 before out moves costs most of it, 1.1 ns on
+the rising edge and 2.2 ns on the falling one, and the wiring the two added the rest. With 2 kΩ that is past the 45 ns that the
+delay redesign aimed at, though inside the row's 50 ns, and ``signoff/pending`` lists it
+as ``sizer:miss:delay_target``.
 
 CI time
 ~~~~~~~

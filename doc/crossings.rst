@@ -319,3 +319,42 @@ inputs, held at their full levels, through RS and RF. A counter on the same vdd 
 take that pulse for an edge. No row covers it, so it is not counted as a miss; whether
 the oscillator's inputs can stand at their levels before vdd is up is for the
 oscillator bench (``sizer:bench:oscillator``).
+
+With the hold capacitors
+------------------------
+
+CF and CP (Hysteretic comparator, Edges at a trip point) came after the runs above, so
+``make crossings`` was run again on commit 771fc33, which has both, again with five
+workers. Every row that it ran was met. The worst figures of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - crossing corners
+     - ends of the input range
+   * - hysteresis
+     - 15.37 mV (ff_hot_1v62_rhigh)
+     - 15.42 mV (ss_cold, 0.87 V)
+   * - delay_rise
+     - 40.85 ns (ss_hot_1v98)
+     - 39.54 ns (ss_cold, 0.87 V)
+   * - delay_fall
+     - 39.99 ns (ss_hot_1v98)
+     - 44.73 ns (ss_cold, 0.87 V)
+   * - supply_current
+     - 13.38 µA (fs_hot)
+     - 15.75 µA (ff_hot, 1.03 V)
+   * - hysteresis_source_resistance
+     - 22.64 mV (sf_hot)
+     - 23.33 mV (ff_hot, 0.87 V)
+   * - delay_rise_source_resistance
+     - 41.74 ns (ss_hot_1v98)
+     - 40.40 ns (ss_cold, 0.87 V)
+   * - delay_fall_source_resistance
+     - 40.80 ns (ss_hot_1v98)
+     - 45.46 ns (ss_cold, 0.87 V)
+
+The bounce rows at ss_cold and vcm 0.87 V read 0.625 mV (0.875 mV with 2 kΩ at inp).
+Out settles at the right rail in all eight power-up runs, and the pulse with inp below
+inn is as before, 0.90 V at ss_cold with the 100 µs ramp while vdd is at 0.717 V.
