@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from sizer.circuit import (NFET, PFET, RES_HIGH, RES_XHIGH, Finger, Group, SizeError, chain, resistor_length_um,
-                           resistor_ohms, strip_widths_um)
+from sizer.circuit import (MIM, NFET, PFET, RES_HIGH, RES_XHIGH, Capacitor, Finger, Group, SizeError, chain,
+                           mim_farads, mim_side_um, resistor_length_um, resistor_ohms, strip_widths_um)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 RESISTOR_MODELS = KIT / "continuous" / "models_resistors.spice"
@@ -322,3 +322,70 @@ def test_junction_convention(length):
 def test_garbled_strip_is_refused():
     with pytest.raises(SizeError, match="neither end nor shared"):
         Finger("M1_1", NFET, "dp", "inp", "tail", "vss", 1.0, 1.0, "middle", "end")
+
+
+# MIM capacitors
+
+def test_mim_capacitance_by_hand():
+    # 2 fF/um2 over each side grown by 0.15 um: 1.53 um by 1.53 um
+    assert mim_farads(1.38, 1.38) == pytest.approx(2e-15 * 1.53 * 1.53)
+    assert mim_farads(1.0, 2.0) == pytest.approx(2e-15 * 1.15 * 2.15)
+
+
+def test_mim_side_round_trip():
+    assert mim_side_um(mim_farads(1.38, 1.38)) == 1.38
+    # below the kit's smallest plate the side stays at capm.1's 1 um
+    assert mim_side_um(1e-15) == 1.0
+    with pytest.raises(SizeError, match="no MIM plate"):
+        mim_side_um(0.0)
+
+
+@pytest.mark.parametrize("width, length, message", [
+    (0.995, 1.0, "below 1.0 um"), (1.0, 1.0025, "off the grid"),
+])
+def test_capacitor_refuses_a_bad_side(width, length, message):
+    with pytest.raises(SizeError, match=message):
+        Capacitor("CX", MIM, "a", "b", width, length)
+
+
+def test_capacitor_refuses_another_model():
+    with pytest.raises(SizeError, match="not a capacitor"):
+        Capacitor("CX", "sky130_fd_pr__cap_mim_m3_2", "a", "b", 1.0, 1.0)
+
+
+def test_capacitor_of_the_smallest_side():
+    assert Capacitor("CX", MIM, "a", "b", 1.0, 1.0).farads == pytest.approx(2.645e-15)
+
+
+@pytest.fixture(scope="module")
+def ngspice_farads(tmp_path_factory):
+    # the charge that a 1 V step puts on the kit's capacitor, read at tt in ngspice
+    assert shutil.which("ngspice"), "ngspice is not on this machine"
+    folder = tmp_path_factory.mktemp("mim")
+    shutil.copy(KIT / "spinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(f"""one MIM capacitor at 27 C
+.lib "{KIT / 'sky130.lib.spice'}" tt
+.temp 27
+Vstep a 0 pwl(0 0 1n 1)
+Xcap a 0 {MIM} w=1.38 l=1.38
+.control
+set num_threads=1
+tran 10p 2n
+let charge = -integ(i(Vstep))
+let farads = charge[length(charge) - 1]
+print farads
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-2000:]
+    found = re.findall(r"^farads = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout[-2000:]
+    return float(found[0])
+
+
+def test_mim_capacitor_against_ngspice(ngspice_farads):
+    assert mim_farads(1.38, 1.38) == pytest.approx(ngspice_farads, rel=0.01)

@@ -5,10 +5,10 @@ from pathlib import Path
 import pytest
 
 from sizer.spec import load_spec
-from sizer.circuit import NFET, RES_XHIGH, resistor_ohms
+from sizer.circuit import NFET, RES_XHIGH, mim_side_um, resistor_ohms
 from sizer.equations import (SIZING_VDS_V, TYPICAL, feedback_resistance_ohm, hand_figures, inversion_coefficient,
                              operating_point, pair_offset_sigma_mv, pair_source_voltage, reference_resistance_ohm,
-                             size, size_input_pair, width_um)
+                             size, size_input_pair, speedup_farads, width_um)
 from sizer.gmid import slope_factor, thermal_voltage
 from sizer.spec import DeviceGroup
 
@@ -240,3 +240,23 @@ def test_empty_core_name_is_refused(spec, tables):
 
 def test_default_core_is_the_spec_core(spec, sized):
     assert sized.core.name == spec.core
+
+
+# speed-up capacitor across RF
+
+def test_speedup_capacitor_compensates_the_feedback(spec, tables):
+    core = size(spec, tables, "B").core
+    pair = core.pair
+    gate_f = operating_point(tables, spec.group("input_pair"), pair_source_voltage(tables, spec),
+                             vds=0.8).cgg_per_um * pair.device_width_um
+    # by hand: the pair's gate in saturation lies between half and all of Cox W L, Cox about 8.3 fF/um2
+    full = 8.3e-15 * pair.device_width_um * pair.length_um
+    assert 0.5 * full < gate_f < full
+
+    # Cf RF against Cg (RS + 2 kohm), with the margin of 2
+    farads = speedup_farads(spec, tables, pair, core.series_ohms, core.feedback_ohms)
+    assert farads * core.feedback_ohms == pytest.approx(2 * gate_f * (core.series_ohms + 2000))
+    assert core.speedup_side_um == mim_side_um(farads)
+
+    doubled = replace(spec, core_b=replace(spec.core_b, speedup_margin=4.0))
+    assert speedup_farads(doubled, tables, pair, core.series_ohms, core.feedback_ohms) == pytest.approx(2 * farads)
