@@ -2046,12 +2046,14 @@ CI time
 ~~~~~~~
 
 CI must end within 60 minutes on two cores, and we hold it to 50. The clean-clone run of
-``.ci/run`` on commit 0551137 (``taskset -c 0,1``, empty HOME) took 2394 s: 202 s for
-the tables and views, 704 s for the tests, 1469 s for ``signoff run`` (1109 s of it in
-``spec``, 360 s in ``faults``) and 14 s for the prediction check, with 325 ngspice runs
-in all. The bounce bench's rows are the dearest part of ``spec``, twelve runs of 38 s
-to 67 s each. The halved input device's fault, held to offset_spread, is 200 trip runs
-in series and would not fit beside them, so it runs at a release only (Planted faults).
+``.ci/run`` on commit 771fc33 (``taskset -c 0,1``, empty HOME) took 2531 s: 197 s for
+the tables and views, 760 s for the tests, 1556 s for ``signoff run`` (1219 s of it in
+``spec``, 336 s in ``faults``) and 14 s for the prediction check, with 358 ngspice runs
+in all. The bounce bench's rows and the five edges runs of ``bounce_edges`` are the
+dearest part of ``spec``. The halved input device's fault, held to offset_spread, is
+200 trip runs in series, and the fault without CF and CP needs a rebuild, an extraction
+and five edges runs, so neither fits beside them and both run at a release only
+(Planted faults).
 
 Planted faults
 ~~~~~~~~~~~~~~

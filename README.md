@@ -40,10 +40,10 @@ make test
 pyproject.toml, builds the gm/ID tables into build/gmid (about 15 s on eight cores,
 cached on the sweep deck, the kit's model files and the ngspice version), sizes the
 comparator with the engine (build/sizing, build/predictions) and builds every view
-from designs/comparator.py into build/. `make test` runs the tests, about 12 minutes
-(704 s in the clean-clone CI on two cores at commit 0551137), most of it in ngspice.
+from designs/comparator.py into build/. `make test` runs the tests, about 13 minutes
+(760 s in the clean-clone CI on two cores at commit 771fc33), most of it in ngspice.
 `.ci/run` does all of this from a fresh clone, then `signoff run` and the prediction
-check, and prints its time: 2394 s on two cores at commit 0551137.
+check, and prints its time: 2531 s on two cores at commit 771fc33.
 
 `make benchmark` times the engine from the specification to a sized schematic with
 the tables cached. Before the delay redesign it took 26.4 s on six cores and 27.3 s on
