@@ -182,6 +182,16 @@ def test_kit_reader_refuses_an_undefined_parameter():
         kit_resistance_ohm(text, "sky130_fd_pr__res_xhigh_po", 0.35, LENGTH_UM)
 
 
+def _ngspice(folder: Path) -> str:
+    """What ngspice printed for folder/deck.sp, which must run without an error."""
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-2000:]
+    return result.stdout
+
+
 # the same point in ngspice, at 27 C, where the kit's temperature terms move it a little
 
 @pytest.fixture(scope="module")
@@ -207,13 +217,9 @@ print rxhigh
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-2000:]
-    found = dict(re.findall(r"^r(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert set(found) == {"high", "xhigh"}, result.stdout[-2000:]
+    output = _ngspice(folder)
+    found = dict(re.findall(r"^r(\w+) = (\S+)$", output, re.MULTILINE))
+    assert set(found) == {"high", "xhigh"}, output[-2000:]
     return {RES_HIGH: float(found["high"]), RES_XHIGH: float(found["xhigh"])}
 
 
@@ -377,13 +383,9 @@ print farads
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-2000:]
-    found = re.findall(r"^farads = (\S+)$", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout[-2000:]
+    output = _ngspice(folder)
+    found = re.findall(r"^farads = (\S+)$", output, re.MULTILINE)
+    assert len(found) == 1, output[-2000:]
     return float(found[0])
 
 

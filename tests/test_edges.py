@@ -43,6 +43,15 @@ def window_counts(output: str) -> dict[tuple[int, int, int], int]:
     return counts
 
 
+def clean_or_voided(output: str, passes: bool, message: str) -> None:
+    # a run on the near side of a limit reads no extra edges; one past it is voided with the message
+    if passes:
+        assert figure(figures(output), "extra_edges") == 0
+    else:
+        with pytest.raises(BenchError, match=message):
+            figures(output)
+
+
 def test_clean_comparator_makes_one_edge_in_every_window(tmp_path):
     output = run_edges(tmp_path)
     counts = window_counts(output)
@@ -96,11 +105,7 @@ def test_trip_off_the_ramp_voids_the_run(tmp_path, offset, passes):
     # Under bounce in phase the trips move by 2.5 mV and 3.5 mV, against the 3 mV that each ramp runs
     # beyond its quiet trip, so in the second case the rising trip comes only on the way to the far side.
     output = run_edges(tmp_path, offset=offset)
-    if passes:
-        assert figure(figures(output), "extra_edges") == 0
-    else:
-        with pytest.raises(BenchError, match="does not cross vdd/2 on the ramp in phase 1"):
-            figures(output)
+    clean_or_voided(output, passes, "does not cross vdd/2 on the ramp in phase 1")
 
 
 @pytest.mark.parametrize("gain, passes", [("0.99", True), ("0.97", False)])
@@ -108,22 +113,14 @@ def test_bounce_must_reach_the_rails(tmp_path, gain, passes):
     # vdd's bounce held to 99 % and 97 % of the bench's, against 2 %
     bench = bench_text("edges").replace("alter @evdd[gain] = 1", f"alter @evdd[gain] = {gain}")
     output = run_edges(tmp_path, bench=bench)
-    if passes:
-        assert figure(figures(output), "extra_edges") == 0
-    else:
-        with pytest.raises(BenchError, match="vdd bounces"):
-            figures(output)
+    clean_or_voided(output, passes, "vdd bounces")
 
 
 @pytest.mark.parametrize("high, passes", [(1.09, True), (1.11, False)])
 def test_out_past_the_rails_on_the_quiet_ramp_voids_the_run(tmp_path, high, passes):
     # out at 1.962 V and 1.998 V against 1.1 vdd = 1.98 V
     output = run_edges(tmp_path, high=high)
-    if passes:
-        assert figure(figures(output), "extra_edges") == 0
-    else:
-        with pytest.raises(BenchError, match="coarse ramp"):
-            figures(output)
+    clean_or_voided(output, passes, "coarse ramp")
 
 
 @pytest.mark.parametrize("swell, passes", [(0.06, True), (0.067, False)])
@@ -131,11 +128,7 @@ def test_out_past_the_rails_under_bounce_voids_the_run(tmp_path, swell, passes):
     # In phase out reaches 1.85 V + 3.6 V times swell, 2.066 V and 2.091 V, against
     # 1.1 vdd + 100 mV = 2.08 V.
     output = run_edges(tmp_path, swell=swell)
-    if passes:
-        assert figure(figures(output), "extra_edges") == 0
-    else:
-        with pytest.raises(BenchError, match="leaves the rails under bounce in phase 1"):
-            figures(output)
+    clean_or_voided(output, passes, "leaves the rails under bounce in phase 1")
 
 
 def test_inverted_comparator_voids_the_run(tmp_path):

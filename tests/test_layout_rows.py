@@ -250,20 +250,26 @@ def test_driver_keeps_its_other_met3_off_cp(comparator):
     assert devices.x0 <= upper.x0 and devices.y0 <= upper.y0 and upper.x1 <= devices.x1 and upper.y1 <= devices.y1
 
 
-def test_driver_refuses_a_comparator_without_cp(comparator, monkeypatch):
-    items = [item for item in comparator.items() if item.name != "CP"]
-    monkeypatch.setattr(type(comparator), "items", lambda self: items)
-    with pytest.raises(LayoutError, match="CP"):
-        driver.driver_layout(comparator)
-    with pytest.raises(LayoutError, match="CP"):
-        driver.driver_netlist(comparator)
+# each cell that draws a capacitor, with its name and the nets of its capm and met3 plates
+CAPACITOR_CELLS = {
+    "CP": (("o1", "out"), driver.driver_layout, driver.driver_netlist),
+    "CF": (("g", "out"), resistors.feedback_resistors_layout, resistors.feedback_resistors_netlist),
+}
 
 
-def test_driver_refuses_cp_turned_round(comparator, monkeypatch):
-    items = [replace(item, top="out", bottom="o1") if item.name == "CP" else item for item in comparator.items()]
+@pytest.mark.parametrize("name", CAPACITOR_CELLS)
+@pytest.mark.parametrize("change", ["missing", "doubled", "turned round"])
+def test_cells_refuse_a_wrong_capacitor(comparator, monkeypatch, name, change):
+    (top, bottom), layout, schematic = CAPACITOR_CELLS[name]
+    capacitor = next(item for item in comparator.items() if item.name == name)
+    others = [item for item in comparator.items() if item.name != name]
+    items = {"missing": others, "doubled": others + [capacitor, capacitor],
+             "turned round": others + [replace(capacitor, top=bottom, bottom=top)]}[change]
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
-    with pytest.raises(LayoutError, match="o1 and out"):
-        driver.driver_layout(comparator)
+    message = f"{top} and {bottom}" if change == "turned round" else f"capacitors named {name}, not one"
+    for view in (layout, schematic):
+        with pytest.raises(LayoutError, match=message):
+            view(comparator)
 
 
 def test_startup_source_draws_its_one_long_gate_in_a_well(comparator):
@@ -297,20 +303,6 @@ def test_feedback_resistors_refuses_unequal_input_resistors(comparator, monkeypa
     items = [replace(item, length_um=4.0) if item.name == "RSN" else item for item in comparator.items()]
     monkeypatch.setattr(type(comparator), "items", lambda self: items)
     with pytest.raises(LayoutError):
-        resistors.feedback_resistors_items(comparator)
-
-
-def test_feedback_resistors_refuses_a_comparator_without_cf(comparator, monkeypatch):
-    items = [item for item in comparator.items() if item.name != "CF"]
-    monkeypatch.setattr(type(comparator), "items", lambda self: items)
-    with pytest.raises(LayoutError, match="CF"):
-        resistors.feedback_resistors_layout(comparator)
-
-
-def test_feedback_resistors_refuses_cf_turned_round(comparator, monkeypatch):
-    items = [replace(item, top="out", bottom="g") if item.name == "CF" else item for item in comparator.items()]
-    monkeypatch.setattr(type(comparator), "items", lambda self: items)
-    with pytest.raises(LayoutError, match="g and out"):
         resistors.feedback_resistors_items(comparator)
 
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from sizer.circuit import MIM, SizeError
+from sizer.circuit import MIM, Capacitor, SizeError
 from sizer.layout import rules
 from sizer.layout.geometry import Box, LayoutError, Shapes, cuts_along, nm
 from sizer.layout.layers import CAPM, MET2, MET3, MET4, VIA2, VIA3
@@ -36,6 +36,18 @@ class MimCapacitor:
         """Mirrored about y = 0, which puts the met2 strip above the capm."""
         return MimCapacitor(self.shapes.flipped(), self.capm.flipped(), self.plate.flipped(), self.top.flipped(),
                             self.bottom.flipped())
+
+
+def capacitor_item(comparator, name: str, plates: tuple[str, str]) -> Capacitor:
+    """The comparator's one capacitor of that name, with its capm and met3 plates on the given nets."""
+    found = [item for item in comparator.items() if isinstance(item, Capacitor) and item.name == name]
+    if len(found) != 1:
+        raise LayoutError(f"the comparator has {len(found)} capacitors named {name}, not one")
+    (capacitor,) = found
+    if (capacitor.top, capacitor.bottom) != plates:
+        raise LayoutError(f"{name} has its capm plate on {capacitor.top} and its met3 plate on {capacitor.bottom}, "
+                          f"not on {' and '.join(plates)}")
+    return capacitor
 
 
 def check_side(label: str, side_um: float | None) -> int:

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from sizer.circuit import NFET, PFET, Capacitor, Finger
-from sizer.layout.capacitors import mim_capacitor
+from sizer.layout.capacitors import capacitor_item, mim_capacitor
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, grid_down
 from sizer.layout.layers import DIFF, MET1, MET2, MET3, MET4, NWELL, VIA, VIA2, VIA3, Layer
 from sizer.layout.primitives import NFET_01V8, PFET_01V8, SUBSTRATE_TAP, WELL_TAP, MosKind, R, stack, tap
@@ -51,14 +51,7 @@ def driver_fingers(comparator) -> list[Finger]:
 
 
 def _hold_item(comparator) -> Capacitor:
-    found = [item for item in comparator.items() if isinstance(item, Capacitor) and item.name == HOLD]
-    if len(found) != 1:
-        raise LayoutError(f"driver: the comparator has {len(found)} capacitors named {HOLD}, not one")
-    (capacitor,) = found
-    if (capacitor.top, capacitor.bottom) != HOLD_PLATES:
-        raise LayoutError(f"driver: {HOLD} has its capm plate on {capacitor.top} and its met3 plate on "
-                          f"{capacitor.bottom}, not on {' and '.join(HOLD_PLATES)}")
-    return capacitor
+    return capacitor_item(comparator, HOLD, HOLD_PLATES)
 
 
 def driver_items(comparator) -> list[Finger | Capacitor]:

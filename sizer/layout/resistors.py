@@ -9,7 +9,7 @@ import gdstk
 from sizer import netlist
 from sizer.circuit import (MIN_RESISTOR_LENGTH_UM, RES_HIGH, RES_XHIGH, RESISTOR_WIDTH_UM, Capacitor, Resistor,
                            SizeError)
-from sizer.layout.capacitors import mim_capacitor
+from sizer.layout.capacitors import capacitor_item, mim_capacitor
 from sizer.layout.geometry import Box, LayoutError, Shapes, cut, cuts_along, grid_down, library, nm
 from sizer.layout.layers import CAPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, PSDM, VIA, VIA2, VIA3, Layer
 from sizer.layout.primitives import SUBSTRATE_TAP, R, tap_ring
@@ -311,14 +311,7 @@ LANDING_X, LANDING_Y = LANDING[MET1]
 
 
 def _speedup_item(comparator) -> Capacitor:
-    found = [item for item in comparator.items() if isinstance(item, Capacitor) and item.name == "CF"]
-    if not found:
-        raise LayoutError("the comparator has no speed-up capacitor CF")
-    (capacitor,) = found
-    if (capacitor.top, capacitor.bottom) != ("g", "out"):
-        raise LayoutError(f"CF has its capm plate on {capacitor.top} and its met3 plate on {capacitor.bottom}, "
-                          "not on g and out")
-    return capacitor
+    return capacitor_item(comparator, "CF", ("g", "out"))
 
 
 def feedback_resistors_items(comparator) -> list[Resistor | Capacitor]:
